@@ -1,0 +1,51 @@
+"""The `hushwire` command: parses and dispatches, nothing else.
+
+Each package owns its sub-commands in a `cmd.py` with `register(subparsers)`; each sub-parser sets
+`func` to the function that does the work. Any HushwireError becomes one line on stderr, exit 2.
+"""
+import argparse
+import importlib
+import sys
+
+from .errors import HushwireError
+
+# package modules that provide sub-commands, in the order shown by --help
+COMMAND_MODULES = ("device", "cell", "wire", "fdtd", "liberty", "sta")
+
+
+def build_parser():
+    p = argparse.ArgumentParser(prog="hushwire",
+                                description="coupled-bus delay and crosstalk kit (sky130)")
+    sub = p.add_subparsers(dest="command", metavar="COMMAND")
+    for name in COMMAND_MODULES:
+        try:
+            mod = importlib.import_module(f"hushwire.{name}.cmd")
+        except ModuleNotFoundError as e:
+            if e.name == f"hushwire.{name}.cmd":
+                continue
+            raise
+        mod.register(sub)
+    return p
+
+
+
+
+def main(argv=None):
+    parser = build_parser()
+    args = parser.parse_args(argv)
+    if not getattr(args, "func", None):
+        parser.print_help()
+        return 2
+    try:
+        rc = args.func(args)
+    except HushwireError as e:
+        print(f"hushwire {args.command}: error: {e}".replace("\n", " "), file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print(f"hushwire {args.command}: interrupted", file=sys.stderr)
+        return 130
+    return int(rc or 0)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

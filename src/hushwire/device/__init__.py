@@ -1,0 +1,1 @@
+"""device/: Sakurai–Newton nth-power-law MOSFET models fitted to ngspice sweeps."""

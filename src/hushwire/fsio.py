@@ -1,0 +1,56 @@
+"""Files on disk: atomic writes (temp file then rename) and the git-ignored run folder."""
+import json
+import os
+import tempfile
+import time
+from pathlib import Path
+
+
+def run_root():
+    """Root of generated output. $HUSHWIRE_RUNS or ./runs (git-ignored)."""
+    root = Path(os.environ.get("HUSHWIRE_RUNS", "runs")).resolve()
+    root.mkdir(parents=True, exist_ok=True)
+    return root
+
+
+def new_run_dir(tag):
+    """A fresh folder under the run root, unique per call."""
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    d = Path(tempfile.mkdtemp(prefix=f"{tag}-{stamp}-", dir=run_root()))
+    return d
+
+
+def atomic_write_text(path, text):
+    """Write text to path via a temp file in the same folder and os.replace: never half-written."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return path
+
+
+def atomic_write_json(path, obj):
+    return atomic_write_text(path, json.dumps(obj, indent=2, sort_keys=False) + "\n")
+
+
+def atomic_savefig(fig, path, **kw):
+    """Save a matplotlib figure atomically (PNG)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
+    os.close(fd)
+    try:
+        fig.savefig(tmp, **kw)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return path

@@ -1,0 +1,1 @@
+"""liberty/: NLDM Liberty characterisation from ngspice, and reading Liberty headers."""

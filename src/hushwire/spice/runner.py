@@ -1,0 +1,120 @@
+"""A thin ngspice runner.
+
+Decks are template files (``.sp``) with ``{name}`` placeholders (Python str.format; write literal
+braces as ``{{ }}``, e.g. for ``.param x={{a*b}}``). A deck runs as ``ngspice -b`` in its own run
+folder; results come back from ``wrdata`` files and ``.meas`` lines in the log. A non-zero exit, an
+``Error`` line or a failed ``.meas`` raises SpiceError naming the deck and quoting ngspice.
+"""
+import os
+import re
+import subprocess
+from importlib import resources
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import HushwireError, SpiceError
+from ..fsio import atomic_write_text
+
+NGSPICE = os.environ.get("HUSHWIRE_NGSPICE", "ngspice")
+
+# ngspice messages that mean the run is not to be trusted.
+_ERROR_RE = re.compile(r"^\s*(error|fatal)\b.*|.*\b(singular matrix|timestep too small|"
+                       r"no such vector|measure .* failed|meas.* failed|could not find)\b.*",
+                       re.I | re.M)
+# Known harmless lines (e.g. the spinit note about missing .spiceinit).
+_IGNORE_RE = re.compile(r"(Error on line 0|Note: can't find init file)", re.I)
+
+
+def template_path(package, name):
+    """Path to a template shipped in hushwire.<package>/templates/<name>."""
+    p = resources.files(f"hushwire.{package}").joinpath("templates", name)
+    if not p.is_file():
+        raise HushwireError(f"deck template not found: hushwire/{package}/templates/{name}")
+    return Path(str(p))
+
+
+def render(text, **params):
+    try:
+        return text.format(**params)
+    except KeyError as e:
+        raise HushwireError(f"deck template needs parameter {e.args[0]!r}") from None
+
+
+def render_file(path, **params):
+    return render(Path(path).read_text(), **params)
+
+
+def _spice_errors(text):
+    bad = []
+    for m in _ERROR_RE.finditer(text):
+        line = m.group(0).strip()
+        if line and not _IGNORE_RE.search(line):
+            bad.append(line)
+    return bad
+
+
+def run_deck(deck, cwd=None, timeout=1800):
+    """Run ``ngspice -b deck`` in cwd (default: the deck's folder). Returns the log text."""
+    deck = Path(deck).resolve()
+    cwd = Path(cwd) if cwd else deck.parent
+    log = deck.with_suffix(".log")
+    try:
+        proc = subprocess.run([NGSPICE, "-b", str(deck)], cwd=cwd, capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise HushwireError(f"ngspice not found on PATH (deck {deck})") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(deck, f"timed out after {timeout} s") from None
+    text = proc.stdout + "\n" + proc.stderr
+    log.write_text(text)
+    bad = _spice_errors(text)
+    if proc.returncode != 0 or bad:
+        msg = bad[0] if bad else (text.strip().splitlines() or ["(no output)"])[-1]
+        raise SpiceError(deck, f"{msg} (exit {proc.returncode}, log {log})")
+    return text
+
+
+def run_template(template, run_dir, deck_name=None, **params):
+    """Render a template file into run_dir and run it. Returns (deck_path, log_text)."""
+    template = Path(template)
+    run_dir = Path(run_dir)
+    deck = run_dir / (deck_name or template.name)
+    atomic_write_text(deck, render_file(template, **params))
+    return deck, run_deck(deck)
+
+
+def read_wrdata(path, names=None):
+    """Read an ngspice ``wrdata`` file. wrdata writes (scale, value) pairs per vector; returns
+    a dict name -> column, with 'x' the scale of the first vector. names: the vectors in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise HushwireError(f"wrdata file missing: {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise HushwireError(f"wrdata file empty: {path}")
+    out = {"x": data[:, 0]}
+    vals = data[:, 1::2]
+    if names is None:
+        names = [f"v{i}" for i in range(vals.shape[1])]
+    if len(names) != vals.shape[1]:
+        raise HushwireError(f"{path}: expected {len(names)} vectors, found {vals.shape[1]}")
+    for n, col in zip(names, vals.T):
+        out[n] = col
+    return out
+
+
+_MEAS_RE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def read_meas(log, names, deck="(deck)"):
+    """Pick ``.meas`` results name = value from an ngspice log; a missing one is an error."""
+    found = {}
+    for m in _MEAS_RE.finditer(log):
+        found.setdefault(m.group(1).lower(), float(m.group(2)))
+    out = {}
+    for n in names:
+        if n.lower() not in found:
+            raise SpiceError(deck, f".meas {n} gave no value")
+        out[n] = found[n.lower()]
+    return out
