@@ -1,0 +1,212 @@
+"""Public API of hushwire.device (other packages build on this; see briefs/interfaces.md).
+
+    fit(device, corner, temps, w=1.0, l=0.15, out_dir=None) -> ModelSet
+    ModelSet.at(temp) -> NthPower     (interpolated; `.extrapolated` True above 125 C)
+    ModelSet.save(path) / ModelSet.load(path)
+    get_model(device, corner, temp, w=1.0, l=0.15) -> NthPower     (cached under the run root)
+
+Sizes in um. `l=None` means the device's minimum bin length (0.15 um for the 1.8 V devices,
+0.5 um for g5v0d10v5).
+
+Temperature interpolation (ModelSet.at), per parameter, between the fitted temperatures:
+  - Vt, n, K, m, lam: piecewise-linear in T;
+  - B: not interpolated directly. The drive current Id(VDD, VDD) of each fitted temperature is
+    interpolated (monotone piecewise-cubic, PCHIP, in T on ln Id; linear for two temperatures), and
+    B is set so the interpolated model reproduces it. (Vt, n and B trade against each other from one
+    temperature's fit to the next; interpolating B alone would not keep the drive current smooth.)
+  - a temperature outside the fitted range is refused (fit it instead; get_model does so).
+"""
+import functools
+import json
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from .. import kit
+from ..errors import HushwireError
+from ..fsio import atomic_write_json, run_root
+from .fit import PARAMS, anchor_b, fit_sweep
+from .nthpower import NthPower
+
+STANDARD_TEMPS = (-40.0, 25.0, 125.0, 150.0)
+SCHEMA = "hushwire.device.modelset/1"
+INTERPOLATION = {
+    "Vt": "piecewise-linear in T", "n": "piecewise-linear in T", "K": "piecewise-linear in T",
+    "m": "piecewise-linear in T", "lam": "piecewise-linear in T",
+    "B": "set so Id(VDD,VDD) follows PCHIP-in-T interpolation of ln Id(VDD,VDD) of the fitted temperatures",
+}
+
+
+def default_l(device):
+    kit.check_device(device)
+    return min(b[0] for b in kit.device_bins(device))
+
+
+@dataclass
+class ModelSet:
+    """Nth-power models of one device, corner and size at several temperatures."""
+    device: str
+    corner: str
+    W: float
+    L: float
+    vdd: float
+    type: str
+    temps: list                       # fitted temperatures, ascending
+    params: dict                      # temp -> {B, n, K, m, Vt, lam}
+    quality: dict = field(default_factory=dict)    # temp -> fit-quality figures
+    procedure: dict = field(default_factory=dict)  # temp -> parameters after steps 1-3 only
+
+    def model_at_fit(self, temp):
+        t = float(temp)
+        if t not in self.params:
+            raise HushwireError(f"{self.device} {self.corner}: {t:g} C is not a fitted temperature")
+        m = NthPower(W=self.W, L=self.L, type=self.type, **self.params[t])
+        m.extrapolated = kit.extrapolated(t)
+        return m
+
+    def idsat_at_fit(self, temp):
+        return float(self.model_at_fit(temp).ids(self.vdd, self.vdd))
+
+    def at(self, temp):
+        """NthPower at any temperature within the fitted range (see module doc for how)."""
+        t = kit.check_temp(temp)
+        ts = sorted(self.temps)
+        if t in self.params:
+            return self.model_at_fit(t)
+        if not (ts[0] <= t <= ts[-1]):
+            raise HushwireError(f"{self.device} {self.corner}: {t:g} C is outside the fitted "
+                                f"temperatures {ts[0]:g} … {ts[-1]:g} C; fit it instead")
+        d = {p: float(np.interp(t, ts, [self.params[x][p] for x in ts])) for p in PARAMS}
+        ln_i = [np.log(self.idsat_at_fit(x)) for x in ts]
+        if len(ts) >= 3:
+            idsat = float(np.exp(PchipInterpolator(ts, ln_i)(t)))
+        else:
+            idsat = float(np.exp(np.interp(t, ts, ln_i)))
+        m = anchor_b(NthPower(W=self.W, L=self.L, type=self.type, **d), self.vdd, idsat)
+        m.extrapolated = kit.extrapolated(t)
+        return m
+
+    # ---- JSON -------------------------------------------------------------------------------
+    def to_json(self):
+        rows = []
+        for t in sorted(self.temps):
+            rows.append({"temp": t, **{p: self.params[t][p] for p in PARAMS},
+                         "extrapolates_kit_models": kit.extrapolated(t),
+                         "note": kit.extrapolation_note(t),
+                         "quality": self.quality.get(t, {}),
+                         "procedure_params": self.procedure.get(t, {})})
+        return {"schema": SCHEMA, "device": self.device, "corner": self.corner, "type": self.type,
+                "W": self.W, "L": self.L, "vdd": self.vdd, "units": {
+                    "W": "um", "L": "um", "B": "A/V^n per W/L", "K": "V/V^m", "Vt": "V (magnitude)",
+                    "lam": "1/V"},
+                "kit_temp_max": kit.KIT_TEMP_MAX,
+                "extrapolates_kit_models": any(kit.extrapolated(t) for t in self.temps),
+                "interpolation": INTERPOLATION, "temperatures": rows}
+
+    def save(self, path):
+        return atomic_write_json(path, self.to_json())
+
+    @classmethod
+    def from_json(cls, d):
+        if d.get("schema") != SCHEMA:
+            raise HushwireError(f"model file: schema {d.get('schema')!r}, expected {SCHEMA!r}")
+        params, quality, proc = {}, {}, {}
+        for r in d["temperatures"]:
+            t = float(r["temp"])
+            params[t] = {p: float(r[p]) for p in PARAMS}
+            quality[t] = r.get("quality", {})
+            proc[t] = r.get("procedure_params", {})
+        return cls(d["device"], d["corner"], float(d["W"]), float(d["L"]), float(d["vdd"]),
+                   d["type"], sorted(params), params, quality, proc)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            d = json.loads(path.read_text())
+        except (OSError, ValueError) as e:
+            raise HushwireError(f"model file {path}: {e}") from None
+        try:
+            return cls.from_json(d)
+        except KeyError as e:
+            raise HushwireError(f"model file {path}: missing field {e.args[0]!r}") from None
+
+
+def modelset_from_sweeps(device, corner, w, l, sweeps, temps, refine_global=True):
+    """Fit a ModelSet from measured sweeps {temp: Sweep}. Returns (ModelSet, {temp: errors})."""
+    info = kit.DEVICES[device]
+    params, quality, proc, errs = {}, {}, {}, {}
+    for t in sorted(float(x) for x in temps):
+        model, fi, err = fit_sweep(sweeps[t], refine_global)
+        params[t] = {p: float(getattr(model, p)) for p in PARAMS}
+        quality[t] = {**fi["quality"], "procedure_quality": fi["procedure_quality"],
+                      "refined": fi["refined"]}
+        proc[t] = fi["procedure"]
+        errs[t] = err
+    ms = ModelSet(device, corner, float(w), float(l), info["vdd"], info["type"],
+                  sorted(params), params, quality, proc)
+    return ms, errs
+
+
+def fit_corners(device, corners, temps, w=1.0, l=None, out_dir=None, extra_temps=(),
+                progress=True, refine_global=True):
+    """Sweep (one ngspice session per corner, corners in parallel) and fit.
+    extra_temps are swept too (for held-out checks) but not fitted.
+    Returns {corner: (ModelSet, {temp: Sweep}, {temp: rel. errors})}."""
+    from .sweep import check_request, sweep
+    l = default_l(device) if l is None else float(l)
+    w = float(w)
+    temps = [kit.check_temp(t) for t in temps]
+    all_temps = sorted(set(temps) | {kit.check_temp(t) for t in extra_temps})
+    for c in corners:
+        check_request(device, c, all_temps, w, l)
+    sw = sweep({c: [(device, w, l)] for c in corners}, all_temps, run_dir=out_dir,
+               progress=progress)
+    out = {}
+    for c in corners:
+        sweeps = {t: sw[(device, c, w, l, t)] for t in all_temps}
+        ms, errs = modelset_from_sweeps(device, c, w, l, sweeps, temps, refine_global)
+        out[c] = (ms, sweeps, errs)
+    return out
+
+
+def fit(device, corner, temps, w=1.0, l=0.15, out_dir=None):
+    """Sweep one device at one corner over temps (one ngspice session) and fit a ModelSet."""
+    return fit_corners(device, [corner], temps, w, l, out_dir, progress=False)[corner][0]
+
+
+def _cache_path(device, corner, w, l, temps):
+    tt = "_".join(f"{t:g}" for t in temps)
+    return run_root() / "device-models" / f"{device}__{corner}__w{w:g}_l{l:g}__t{tt}.json"
+
+
+@functools.lru_cache(maxsize=256)
+def _cached_set(device, corner, w, l, temps):
+    path = _cache_path(device, corner, w, l, temps)
+    if path.is_file():
+        try:
+            return ModelSet.load(path)
+        except HushwireError:
+            pass   # unreadable cache: refit and overwrite
+    ms = fit(device, corner, list(temps), w, l, out_dir=None)
+    ms.save(path)
+    return ms
+
+
+def get_model(device, corner, temp, w=1.0, l=0.15):
+    """NthPower of a device at (corner, temp, W, L). Fits at -40, 25, 125, 150 C (plus temp when
+    it lies outside them) once per (device, corner, W, L), caches the JSON under the run root,
+    and interpolates in temperature (see ModelSet.at)."""
+    kit.check_device(device)
+    kit.check_corner(corner)
+    t = kit.check_temp(temp)
+    l = default_l(device) if l is None else float(l)
+    kit.check_size(device, float(w), l)
+    temps = set(STANDARD_TEMPS)
+    if not (min(temps) <= t <= max(temps)):
+        temps.add(t)
+    ms = _cached_set(device, corner, float(w), l, tuple(sorted(temps)))
+    return ms.at(t)
