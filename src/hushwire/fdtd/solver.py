@@ -1,0 +1,301 @@
+"""Multiconductor FDTD with nth-power CMOS driver terminals (active-shielding paper, section 3).
+
+Telegrapher equations (1)-(2) for an n-line system with full per-length R (diagonal), L, C
+(Maxwell: positive diagonal, negative off-diagonals) and G, discretised by leap-frog (3)-(6):
+voltages V_k (k = 0..NX, n x (NX+1)) at integer time steps, currents I_k (n x NX) at half space
+and time steps,
+
+    (L/dt + R/2) I^{n+3/2} = (L/dt - R/2) I^{n+1/2} - (V_{k+1}^{n+1} - V_k^{n+1}) / dX      (4)
+    (C/dt + G/2) V^{n+1}   = (C/dt - G/2) V^n      - (I_k^{n+1/2} - I_{k-1}^{n+1/2}) / dX   (6)
+
+Near end (eqs (14)-(17)): a half cell (dX/2) C plus each line's own driver. The driver current
+into the line is I0 = Ip - In + Cm d(Vs - V1)/dt - Cd dV1/dt (eq. (16)); Ip and In come from
+hushwire.device.nthpower.NthPower (eqs (8)-(13)), evaluated trapezoidally (mean of steps n and
+n+1, i.e. I0^{n+1/2} of eq. (14)). The resulting node equation is nonlinear in V1^{n+1} and
+coupled over the lines by C, and is solved by **Newton's method on the node equation at every
+step** (n x n Jacobian). The driver I(V) at the step's gate voltage is NthPower.ids sampled on
+a 1 mV grid (rebuilt whenever a gate voltage changes) and interpolated linearly, so dI/dV is
+the local slope; converged when the update is below 1e-9 V.
+
+Far end (eqs (18)-(21)): half cell (dX/2) C plus a capacitive load Cl per line (linear, solved
+with a precomputed matrix).
+
+Courant limit: dt <= dX / v_max, v_max = 1 / sqrt(lambda_min(L C)), the fastest mode of the
+line (equivalently the largest eigenvalue of (LC)^-1). A requested dt above it is refused.
+"""
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..device.nthpower import NthPower
+from ..errors import HushwireError
+
+MAX_LINES = 8
+NEWTON_TOL = 1e-9
+NEWTON_MAX = 50
+TABLE_STEP = 1e-3   # V, driver I(V) table grid
+
+
+# --------------------------------------------------------------------------- inputs
+@dataclass
+class Line:
+    """Per-length matrices of an n-line system (what wire.rlc.LineParams holds)."""
+    R: np.ndarray          # (n,) ohm/m
+    L: np.ndarray          # (n,n) H/m
+    C: np.ndarray          # (n,n) F/m Maxwell
+    G: np.ndarray = None   # (n,n) S/m
+
+    @classmethod
+    def of(cls, p):
+        """Accept a LineParams-like object (attributes R, L, C, optionally G)."""
+        R = np.asarray(p.R, float)
+        R = np.diag(R) if R.ndim == 2 else R
+        G = getattr(p, "G", None)
+        return cls(R, np.asarray(p.L, float), np.asarray(p.C, float),
+                   None if G is None else np.asarray(G, float))
+
+    @property
+    def n(self):
+        return len(self.R)
+
+
+@dataclass
+class Driver:
+    """CMOS output stage driving one line: nMOS/pMOS NthPower at their W, L; Cm gate-drain,
+    Cd drain to ground (F); vdd (V)."""
+    nmos: NthPower
+    pmos: NthPower
+    Cm: float = 0.0
+    Cd: float = 0.0
+    vdd: float = 1.8
+    name: str = ""
+
+
+@dataclass
+class PWL:
+    """Piecewise-linear gate voltage Vs(t) of the output stage (same as ngspice PWL)."""
+    t: np.ndarray
+    v: np.ndarray
+
+    def __call__(self, t):
+        return np.interp(t, self.t, self.v)
+
+    @classmethod
+    def hold(cls, v):
+        return cls(np.array([0.0, 1.0]), np.array([v, v]))
+
+    @classmethod
+    def ramp(cls, v0, v1, t0, tr):
+        """Linear 0-100% ramp from v0 to v1 starting at t0 lasting tr."""
+        return cls(np.array([0.0, t0, t0 + tr]), np.array([v0, v0, v1]))
+
+
+@dataclass
+class Result:
+    t: np.ndarray               # (T,)
+    v_near: np.ndarray          # (n,T)
+    v_far: np.ndarray           # (n,T)
+    vs: np.ndarray              # (n,T) driver gate voltages
+    i_supply: np.ndarray        # (n,T) pMOS current drawn from vdd by each driver
+    dt: float
+    dx: float
+    nseg: int
+    courant_dt: float
+    newton_iters_max: int
+    v_all: np.ndarray = None    # (n, NX+1, T) if asked
+    info: dict = field(default_factory=dict)
+
+
+# --------------------------------------------------------------------------- helpers
+def _stack(models):
+    """One NthPower whose fields are (n,1) arrays over lines (the same equations, vectorised
+    over lines x voltage grid)."""
+    d = {k: np.array([getattr(m, k) for m in models], float)[:, None]
+         for k in ("B", "n", "K", "m", "Vt", "lam", "W", "L")}
+    return NthPower(type=models[0].type, **d)
+
+
+def courant_dt(line, dx):
+    """Largest stable dt = dX / v_max with v_max from the fastest mode of L C."""
+    lam = np.linalg.eigvals(line.L @ line.C).real
+    if np.any(lam <= 0):
+        raise HushwireError("L C has a non-positive eigenvalue: L or C is not a physical matrix")
+    v_max = 1.0 / np.sqrt(lam.min())
+    return dx / v_max, v_max
+
+
+def check_line(line):
+    n = line.n
+    if not (2 <= n <= MAX_LINES):
+        raise HushwireError(f"line system has {n} lines: 2..{MAX_LINES} supported")
+    for name, M in (("L", line.L), ("C", line.C)):
+        if M.shape != (n, n):
+            raise HushwireError(f"{name} is {M.shape}, expected ({n}, {n})")
+        if not np.allclose(M, M.T, rtol=1e-9, atol=0):
+            raise HushwireError(f"{name} matrix is not symmetric")
+    if np.any(line.R < 0):
+        raise HushwireError("R has a negative entry")
+
+
+# --------------------------------------------------------------------------- solver
+def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
+             courant_frac=0.95, record_all=False):
+    """Run the FDTD. line: LineParams-like; drivers: list of Driver (one per line);
+    inputs: list of PWL gate voltages; loads: far-end capacitances (F) per line.
+    dt=None picks courant_frac x the Courant limit; a dt above the limit is refused."""
+    line = line if isinstance(line, Line) else Line.of(line)
+    check_line(line)
+    n = line.n
+    if length_m <= 0:
+        raise HushwireError(f"line length {length_m} m must be positive")
+    nseg = int(nseg)
+    if nseg < 1:
+        raise HushwireError(f"segments {nseg}: at least 1")
+    if len(drivers) != n or len(inputs) != n:
+        raise HushwireError(f"need {n} drivers and {n} inputs, got {len(drivers)} and {len(inputs)}")
+    loads = np.broadcast_to(np.asarray(loads, float), (n,)).copy()
+    if np.any(loads < 0):
+        raise HushwireError("load capacitance must not be negative")
+    if t_stop is None or t_stop <= 0:
+        raise HushwireError("t_stop must be positive")
+
+    dx = length_m / nseg
+    dtc, v_max = courant_dt(line, dx)
+    if dt is None:
+        dt = courant_frac * dtc
+    elif dt > dtc:
+        raise HushwireError(
+            f"dt {dt:.4g} s exceeds the Courant limit {dtc:.4g} s (dX {dx:.4g} m / v {v_max:.4g} m/s)")
+    nsteps = int(np.ceil(t_stop / dt))
+
+    R = np.diag(line.R)
+    L, C = line.L, line.C
+    G = line.G if line.G is not None else np.zeros((n, n))
+    inv = np.linalg.inv
+    # current update, eq. (4)
+    Bm = inv(L / dt + R / 2)
+    P = Bm @ (L / dt - R / 2)
+    Q = Bm / dx
+    # interior voltage update, eq. (6)
+    Ai = inv(C / dt + G / 2)
+    Vi_a = Ai @ (C / dt - G / 2)
+    Vi_b = Ai / dx
+    # far end with load, eqs. (18)-(21)
+    Cl = np.diag(loads)
+    Mf = dx / 2 * (C / dt + G / 2) + Cl / dt
+    Af = inv(Mf)
+    Vf_a = Af @ (dx / 2 * (C / dt - G / 2) + Cl / dt)
+    # near end with driver, eqs. (14)-(17)
+    Cm = np.array([d.Cm for d in drivers], float)
+    Cd = np.array([d.Cd for d in drivers], float)
+    vdd = np.array([d.vdd for d in drivers], float)
+    Mn = dx / 2 * (C / dt + G / 2) + np.diag(Cm + Cd) / dt
+    Mn_b = dx / 2 * (C / dt - G / 2) + np.diag(Cm + Cd) / dt
+    nm = _stack([d.nmos for d in drivers])
+    pm = _stack([d.pmos for d in drivers])
+
+    def idrv(vs, v):
+        """Driver current into the line node: Ip - In (vs, v broadcast over lines)."""
+        with np.errstate(invalid="ignore", divide="ignore"):
+            ip = pm.ids(vdd[:, None] - vs, vdd[:, None] - v)
+            inn = nm.ids(vs, v)
+        return ip - inn, ip
+
+    # Driver I(V) tables: NthPower.ids on a fine uniform V grid at the present gate voltages,
+    # rebuilt whenever a gate voltage changes (only during input ramps). Between grid points
+    # the current is linear (Newton then converges in a few steps); with a 1 mV grid the
+    # interpolation error is ~1e-7 of the current (checked in tests against direct calls).
+    vlo, vhi = -0.75 * vdd.max(), 1.75 * vdd.max()
+    hgrid = TABLE_STEP
+    ngrid = int(np.ceil((vhi - vlo) / hgrid)) + 1
+    vgrid = vlo + hgrid * np.arange(ngrid)
+    rows = np.arange(n)
+    table = {"vs": None}
+
+    def tab(vs):
+        if table["vs"] is None or np.any(vs != table["vs"]):
+            i, ip = idrv(vs[:, None], vgrid[None, :])
+            table.update(vs=vs.copy(), i=i, ip=ip)
+        return table
+
+    def lookup(tb, v):
+        x = (v - vlo) / hgrid
+        if np.any(x < 0) or np.any(x >= ngrid - 1):
+            raise HushwireError(f"driver node voltage {v.min():.3g}..{v.max():.3g} V outside "
+                                f"the driver table {vlo:.3g}..{vhi:.3g} V: unstable run?")
+        k = x.astype(int)
+        f = x - k
+        i0 = tb["i"][rows, k]
+        i1 = tb["i"][rows, k + 1]
+        ip = tb["ip"][rows, k] * (1 - f) + tb["ip"][rows, k + 1] * f
+        return i0 + (i1 - i0) * f, (i1 - i0) / hgrid, ip
+
+    # gate waveforms on the time grid
+    t = np.arange(nsteps + 1) * dt
+    VS = np.vstack([np.asarray(f(t), float) for f in inputs])        # (n, T)
+
+    # initial state: DC with each output at the value its gate implies
+    V = np.empty((n, nseg + 1))
+    v0 = np.where(VS[:, 0] > vdd / 2, 0.0, vdd)
+    V[:] = v0[:, None]
+    I = np.zeros((n, nseg))
+
+    v_near = np.empty((n, nsteps + 1))
+    v_far = np.empty((n, nsteps + 1))
+    i_sup = np.empty((n, nsteps + 1))
+    v_all = np.empty((n, nseg + 1, nsteps + 1)) if record_all else None
+    v_near[:, 0] = V[:, 0]
+    v_far[:, 0] = V[:, -1]
+    i_drv_old, _, ip_old = lookup(tab(VS[:, 0]), V[:, 0])
+    i_sup[:, 0] = ip_old
+    if record_all:
+        v_all[:, :, 0] = V
+    it_max = 0
+    solve = np.linalg.solve
+    lossless_c = not np.any(G)
+    Mn_diag = np.diag_indices(n)
+
+    for s in range(1, nsteps + 1):
+        Vold0 = V[:, 0].copy()
+        # interior nodes, eq. (6)
+        if nseg > 1:
+            dI = I[:, 1:] - I[:, :-1]
+            if lossless_c:
+                V[:, 1:-1] -= Vi_b @ dI
+            else:
+                V[:, 1:-1] = Vi_a @ V[:, 1:-1] - Vi_b @ dI
+        # far end, eq. (21)
+        V[:, -1] = Vf_a @ V[:, -1] + Af @ I[:, -1]
+        # near end, eq. (17): Newton on  Mn v - 1/2 Idrv(vs, v) - rhs = 0
+        vs_new = VS[:, s]
+        rhs = (Mn_b @ Vold0 + Cm * (vs_new - VS[:, s - 1]) / dt
+               + 0.5 * i_drv_old - I[:, 0])
+        tb = tab(vs_new)
+        v = Vold0
+        for it in range(NEWTON_MAX):
+            i_v, g, ip_v = lookup(tb, v)
+            f = Mn @ v - 0.5 * i_v - rhs
+            J = Mn.copy()
+            J[Mn_diag] -= 0.5 * g
+            dv = solve(J, f)
+            v = v - dv
+            if np.max(np.abs(dv)) < NEWTON_TOL:
+                break
+        else:
+            raise HushwireError(f"driver node Newton did not converge at t={t[s]:.4g} s")
+        it_max = max(it_max, it + 1)
+        V[:, 0] = v
+        i_drv_old, _, ip_old = lookup(tb, v)
+        # currents, eq. (4)
+        I = P @ I - Q @ (V[:, 1:] - V[:, :-1])
+        v_near[:, s] = v
+        v_far[:, s] = V[:, -1]
+        i_sup[:, s] = ip_old
+        if record_all:
+            v_all[:, :, s] = V
+        if not np.isfinite(V[0, -1]):
+            raise HushwireError(f"FDTD diverged at t={t[s]:.4g} s (dt {dt:.4g} s)")
+
+    return Result(t=t, v_near=v_near, v_far=v_far, vs=VS, i_supply=i_sup, dt=dt, dx=dx,
+                  nseg=nseg, courant_dt=dtc, newton_iters_max=it_max, v_all=v_all,
+                  info={"v_max": v_max, "length_m": length_m})
