@@ -262,7 +262,12 @@ def extract(layer, lines, pitch="min", width=None, space=None, shields=0,
     # cross-check the .ext reading against ext2spice's own netlist (total capacitance)
     sp = Path(run_dir) / "wires_b.spice"
     ext_tot = (sum(x["C"] for x in exts["b"].nodes.values()) + sum(exts["b"].caps.values())) * 1e-18
-    sp_tot = _spice_total_cap(sp) if sp.is_file() else float("nan")
+    if not sp.is_file():
+        raise HushwireError(f"magic wrote no {sp} (ext2spice failed; log {Path(run_dir) / 'magic.log'})")
+    sp_tot = _spice_total_cap(sp)
+    if abs(sp_tot / ext_tot - 1) > 1e-4:
+        raise HushwireError(f"{sp}: ext2spice total C {sp_tot:.6e} F disagrees with the .ext reading "
+                            f"{ext_tot:.6e} F")
     d = lb - la
     Ra, _, Cga, Cca = meas["a"]
     Rb, Rmb, Cgb, Ccb = meas["b"]

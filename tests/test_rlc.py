@@ -1,0 +1,184 @@
+"""wire/rlc: Magic extraction of per-length R, C, Cc; inductance; ladders; checks; bad input.
+
+Independent references (each test states its bound):
+* the kit's tech LEF sheet resistance (RESISTANCE RPERSQ) / width for R;
+* the tech file's own sidewall coefficient, closed form Cc/len = c/(s+offset);
+* OpenROAD's sky130hd rcx_patterns.rules (OpenRCX pattern tables) for middle-line total C;
+* a held-out third length extracted on its own;
+* closed forms for inductance (2-D image limit, Neumann integral) and for ladders (R*len, C*len
+  measured by ngspice).
+"""
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from hushwire.cli import main
+from hushwire.errors import HushwireError
+from hushwire.wire import inductance, ladder, refs, rlc
+
+LAYERS = ("met1", "met2", "met3", "met4", "met5")
+
+
+@pytest.fixture(scope="module")
+def ext(tmp_path_factory):
+    d = tmp_path_factory.mktemp("rlc")
+    return {lay: rlc.extract(lay, 3, "min", holdout_um=200.0, run_dir=d / lay) for lay in LAYERS}
+
+
+@pytest.mark.parametrize("lay", LAYERS)
+def test_R_vs_lef_sheet_resistance(ext, lay, record_property):
+    lp = ext[lay]
+    ref = refs.lef_layers()[lay]["rpersq"] / (lp.geometry["width_um"] * 1e-6)   # ohm/m
+    err = float(np.max(np.abs(lp.R / ref - 1)))
+    record_property(f"R_err_vs_LEF_{lay}", f"{err:.2e} vs bound 5e-3")
+    if lay == "met5":
+        pytest.xfail("measured: +1.8% because the Magic tech file's met5 resist is 29 mohm/sq while the "
+                     "tech LEF says RPERSQ 0.0285 (two kit files disagree); see reports/rlc.md")
+    assert err < 5e-3
+
+
+@pytest.mark.parametrize("lay", LAYERS)
+def test_sidewall_matches_tech_coefficient(ext, lay, record_property):
+    s = ext[lay].meta["sidewall_check"]
+    record_property(f"sidewall_ratio_{lay}", s["ratio"])
+    assert abs(s["ratio"] - 1) < 1e-3
+
+
+@pytest.mark.parametrize("lay", LAYERS)
+def test_total_C_vs_openrcx(ext, lay, record_property):
+    lp = ext[lay]
+    x = refs.rcx_at(lay, lp.geometry["space_um"])
+    assert x is not None and abs(x["width_um"] - lp.geometry["width_um"]) < 1e-9
+    ref = x["fringe_F_per_m"] + 2 * x["Cc_F_per_m"]   # middle wire of the rcx 3-wire pattern
+    err = lp.C[1, 1] / ref - 1
+    record_property(f"C11_err_vs_rcx_{lay}", f"{err:+.3f} vs bound 0.25")
+    if lay in ("met3", "met4"):
+        pytest.xfail(f"measured: {err:+.1%} because Magic's sidewall fit (tech defaultsidewall) gives "
+                     "~106-108 aF/um coupling at 0.3 um where OpenRCX's pattern table has ~147; see reports/rlc.md")
+    assert abs(err) < 0.25
+
+
+@pytest.mark.parametrize("lay", LAYERS)
+def test_holdout_length(ext, lay, record_property):
+    h = ext[lay].meta["holdout"]
+    record_property(f"holdout_err_C_{lay}", h["worst_err_C"])
+    assert h["worst_err_R"] < 1e-9
+    assert h["worst_err_C"] < 1e-2          # per-length only (end effects not included)
+    assert h["worst_err_C_with_end"] < 1e-4  # with the two-length fit's intercept
+
+
+def test_maxwell_and_planted_sign_flip(ext):
+    C = ext["met2"].C
+    assert rlc.check_maxwell(C) == []
+    # charge-sum test against the extracted ground caps: row sums of C are Cg
+    np.testing.assert_allclose(C.sum(axis=1), ext["met2"].Cg, rtol=1e-9)
+    bad = C.copy()
+    off = ~np.eye(3, dtype=bool)
+    bad[off] = -bad[off]
+    probs = rlc.check_maxwell(bad)
+    assert any("C[0,1]" in p and "off-diagonal" in p for p in probs)
+    # and the charge-sum value test catches it on the same net: row sum no longer equals Cg
+    assert not np.allclose(bad.sum(axis=1), ext["met2"].Cg, rtol=1e-3, atol=0)
+    with pytest.raises(HushwireError, match="Maxwell"):
+        rlc.assert_maxwell(bad)
+
+
+def test_shield_and_2x_pitch(tmp_path, record_property):
+    sh = rlc.extract("met2", 2, "min", shields=1, run_dir=tmp_path / "sh")
+    plain = rlc.extract("met2", 3, "min", run_dir=tmp_path / "pl")
+    # an edge line with a grounded shield sees the same field as the middle line of a 3-line bus
+    ref = plain.Cg[1] + plain.Cc[1, 0]
+    err = abs(sh.Cg[0] / ref - 1)
+    record_property("shielded_edge_Cg_err", float(err))
+    assert err < 0.02
+    x2 = rlc.extract("met2", 2, "2x", run_dir=tmp_path / "x2")
+    s = x2.geometry["space_um"]
+    assert s == pytest.approx(2 * 0.28 - 0.14)
+    assert abs(x2.meta["sidewall_check"]["ratio"] - 1) < 1e-3
+
+
+def test_save_load_roundtrip(ext, tmp_path):
+    p = ext["met1"].save(tmp_path / "l.json")
+    lp = rlc.LineParams.load(p)
+    np.testing.assert_array_equal(lp.C, ext["met1"].C)
+    assert lp.geometry["thickness_um"] == pytest.approx(0.36)   # Magic tech height line for met1
+
+
+# ---------------------------------------------------------------- inductance
+
+def _neumann_mutual(l, d):
+    """Neumann double integral for two parallel filaments of length l at distance d."""
+    f = lambda x, y: 1.0 / math.hypot(x - y, d)
+    v, _ = integrate.dblquad(f, 0, l, 0, l, epsabs=1e-14, epsrel=1e-10)
+    return inductance.MU0 / (4 * math.pi) * v
+
+
+def test_grover_mutual_vs_neumann_integral():
+    for l, d in ((1e-4, 0.28e-6), (1e-4, 3e-6), (1e-5, 5e-6)):
+        assert inductance.mutual_partial(l, d) == pytest.approx(_neumann_mutual(l, d), rel=1e-6)
+
+
+def test_loop_L_long_line_limit_and_spd(ext):
+    lp = ext["met3"]
+    g = lp.geometry
+    w, t = g["width_um"] * 1e-6, g["thickness_um"] * 1e-6
+    h = lp.meta["inductance"]["center_height_um"] * 1e-6
+    x = np.array(g["center_x_um"]) * 1e-6
+    L, _ = inductance.line_inductance(x, w, t, h, 1.0)    # 1 m: 2-D limit
+    k = inductance.MU0 / (2 * math.pi)
+    d = x[1] - x[0]
+    assert L[0, 1] == pytest.approx(k * math.log(math.hypot(d, 2 * h) / d), rel=1e-4)
+    gmd = math.exp(-1.5) * (w + t)       # geometric mean distance of a thin rectangle (Grover)
+    assert L[0, 0] == pytest.approx(k * math.log(2 * h / gmd), rel=2e-3)
+    assert inductance.check_spd(lp.L) == []
+    assert inductance.check_spd(np.array([[1.0, 2.0], [2.0, 1.0]])) != []
+
+
+# ---------------------------------------------------------------- ladders
+
+@pytest.mark.parametrize("model", ladder.MODELS)
+def test_ladder_R_and_C_in_ngspice(ext, tmp_path, model, record_property):
+    lp = ext["met2"]
+    length = 500e-6
+    R, Crow = ladder.check_ladder(lp, length, 7, model, tmp_path, k=1)
+    assert R == pytest.approx(lp.R[1] * length, rel=1e-5)
+    np.testing.assert_allclose(Crow, lp.C[:, 1] * length, rtol=1e-4)
+
+
+def test_ladder_bad_model():
+    lp = rlc.LineParams(R=np.ones(2), L=np.eye(2), C=np.eye(2), Cg=np.ones(2), Cc=np.zeros((2, 2)))
+    with pytest.raises(HushwireError, match="--model"):
+        ladder.ladder_text(lp, 1e-3, 3, "X")
+    with pytest.raises(HushwireError, match="--segments"):
+        ladder.ladder_text(lp, 1e-3, 0, "pi")
+
+
+# ---------------------------------------------------------------- CLI and bad input
+
+@pytest.mark.parametrize("args,msg", [
+    (["--layer", "met9"], "unknown layer"),
+    (["--layer", "met3", "--width", "0.2"], "met3.1"),
+    (["--layer", "met1", "--space", "0.1"], "met1.2"),
+    (["--layer", "met2", "--lines", "1"], "2..8"),
+    (["--layer", "met2", "--lines", "9"], "2..8"),
+    (["--layer", "li1", "--width", "0.15"], "li.1"),
+])
+def test_bad_input_one_line(args, msg, tmp_path, capsys):
+    out = tmp_path / "o.json"
+    rc = main(["rlc", *args, "-o", str(out)])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2 and msg in err and len(err.splitlines()) == 1
+    assert not out.exists()
+
+
+def test_cli_writes_json_and_ladder(tmp_path, capsys):
+    out, sp = tmp_path / "o.json", tmp_path / "l.sp"
+    rc = main(["rlc", "--layer", "met4", "--lines", "2", "-o", str(out), "--spice", str(sp),
+               "--length", "300", "--segments", "4", "--model", "T"])
+    assert rc == 0
+    lp = rlc.LineParams.load(out)
+    assert lp.C.shape == (2, 2) and rlc.check_maxwell(lp.C) == []
+    assert ".subckt hw_line" in sp.read_text()
+    assert "met4" in capsys.readouterr().out
