@@ -196,3 +196,27 @@ def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=N
             res["decks"][edge] = str(deck)
     atomic_write_json(run_dir / "sta.json", res)
     return res
+
+
+def make_spef(bus, layer, length_um, run_dir, nseg=20, pitch="min"):
+    """Extract the bus's line parameters (hushwire.wire.rlc, Magic) and write its SPEF.
+    Uses hushwire.fdtd.spef.write_spef when that module exists, else this package's minimal writer."""
+    from ..wire.rlc import extract
+    if length_um <= 0:
+        raise HushwireError(f"--length-um {length_um}: must be positive")
+    run_dir = Path(run_dir)
+    line = extract(layer, bus.lines, pitch=pitch, run_dir=run_dir / "rlc")
+    line.save(run_dir / "line.json")
+    path = run_dir / f"{bus.design}.spef"
+    try:
+        from ..fdtd.spef import write_spef as fdtd_write_spef   # noqa: F401
+        writer = "hushwire.fdtd.spef"
+    except ImportError:
+        writer = None
+    if writer:
+        fdtd_write_spef(path, bus.nets(), line, length_um * 1e-6, nseg)
+    else:
+        from .spefmini import write_spef
+        write_spef(path, bus, line, length_um * 1e-6, nseg)
+        writer = "hushwire.sta.spefmini"
+    return path, line, writer
