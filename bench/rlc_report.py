@@ -121,6 +121,24 @@ def main(out="reports/rlc.md"):
           "`rlc.check_maxwell(C)` on the flipped matrix returns:", ""]
     L += [f"- {p}" for p in rlc.check_maxwell(bad)]
     L += ["", f"(the unflipped matrix returns {rlc.check_maxwell(res['met2'].C) or 'no violations'})", ""]
+    secs = ", ".join(f"{lay} {lp.meta['magic_seconds']:.2f} s" for lay, lp in res.items())
+    L += ["## Notes", "",
+          "- Magic couples each wire only to its nearest neighbours (the nearer wire shields the field), so "
+          "C13 = 0 in every matrix; a field solver would give a small negative C13. The Maxwell matrix is "
+          "C_ii = Cg_i + sum_j Cc_ij, C_ij = -Cc_ij (eq. (2) of the active-shielding paper; its printed "
+          "C13/C31 entries lack the minus sign, we keep the physical sign).",
+          "- Wire R is exact in the difference (end residue 0): Magic's node area/perimeter describe the "
+          "drawn rectangle exactly. The C end residue is the two wire ends' fringe; the per-length value "
+          "alone predicts the 200 um extraction within the 'worst total-C err' column.",
+          "- OpenRCX reference: `/opt/orfs/flow/platforms/sky130hd/rcx_patterns.rules` is a symlink to the "
+          "sky130hs file (same metal stack). Its coupling is 17-29% above Magic's on met1..met4 at minimum "
+          "space; total C of the middle wire is 17% low on met1/met2, within 0.4% on met5, and 26-28% "
+          "low on met3/met4 (tests keep a 25% bound and xfail those two with this measured figure).",
+          "- met5 R: the Magic tech file's met5 sheet resistance (29 mohm/sq) is 1.8% above the tech "
+          "LEF's RPERSQ 0.0285; hushwire uses the Magic value (it is what the extraction reads).",
+          f"- Magic time per call (3 lengths incl. the held-out one): {secs}. "
+          "`python bench/rlc_time.py` times the full CLI (two lengths): ~0.7 s vs the 5 s target.",
+          ""]
     atomic_write_text(out, "\n".join(L) + "\n")
     print(f"wrote {out}", file=sys.stderr)
 

@@ -182,3 +182,14 @@ def test_cli_writes_json_and_ladder(tmp_path, capsys):
     assert lp.C.shape == (2, 2) and rlc.check_maxwell(lp.C) == []
     assert ".subckt hw_line" in sp.read_text()
     assert "met4" in capsys.readouterr().out
+
+
+def test_li1_eight_lines_with_shields(tmp_path, record_property):
+    lp = rlc.extract("li1", 8, "min", shields=1, run_dir=tmp_path / "li")
+    ref = refs.lef_layers()["li1"]["rpersq"] / (lp.geometry["width_um"] * 1e-6)
+    err = float(np.max(np.abs(lp.R / ref - 1)))
+    record_property("R_err_vs_LEF_li1", err)
+    assert err < 5e-3
+    assert abs(lp.meta["sidewall_check"]["ratio"] - 1) < 1e-3
+    assert lp.C.shape == (8, 8) and rlc.check_maxwell(lp.C) == []
+    assert inductance.check_spd(lp.L) == []
