@@ -131,7 +131,7 @@ def main(out="reports/rlc.md"):
           "drawn rectangle exactly. The C end residue is the two wire ends' fringe; the per-length value "
           "alone predicts the 200 um extraction within the 'worst total-C err' column.",
           "- OpenRCX reference: `/opt/orfs/flow/platforms/sky130hd/rcx_patterns.rules` is a symlink to the "
-          "sky130hs file (same metal stack). Its coupling is 17-29% above Magic's on met1..met4 at minimum "
+          "sky130hs file (same metal stack). Magic's coupling is 17-29% below OpenRCX's on met1..met4 (4% on met5) at minimum "
           "space; total C of the middle wire is 17% low on met1/met2, within 0.4% on met5, and 26-28% "
           "low on met3/met4 (tests keep a 25% bound and xfail those two with this measured figure).",
           "- met5 R: the Magic tech file's met5 sheet resistance (29 mohm/sq) is 1.8% above the tech "

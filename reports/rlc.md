@@ -78,7 +78,7 @@ Thickness and height from the Magic tech `height` lines (LEF THICKNESS shown for
 
 - Magic couples each wire only to its nearest neighbours (the nearer wire shields the field), so C13 = 0 in every matrix; a field solver would give a small negative C13. The Maxwell matrix is C_ii = Cg_i + sum_j Cc_ij, C_ij = -Cc_ij (eq. (2) of the active-shielding paper; its printed C13/C31 entries lack the minus sign, we keep the physical sign).
 - Wire R is exact in the difference (end residue 0): Magic's node area/perimeter describe the drawn rectangle exactly. The C end residue is the two wire ends' fringe; the per-length value alone predicts the 200 um extraction within the 'worst total-C err' column.
-- OpenRCX reference: `/opt/orfs/flow/platforms/sky130hd/rcx_patterns.rules` is a symlink to the sky130hs file (same metal stack). Its coupling is 17-29% above Magic's on met1..met4 at minimum space; total C of the middle wire is 17% low on met1/met2, within 0.4% on met5, and 26-28% low on met3/met4 (tests keep a 25% bound and xfail those two with this measured figure).
+- OpenRCX reference: `/opt/orfs/flow/platforms/sky130hd/rcx_patterns.rules` is a symlink to the sky130hs file (same metal stack). Magic's coupling is 17-29% below OpenRCX's on met1..met4 (4% on met5) at minimum space; total C of the middle wire is 17% low on met1/met2, within 0.4% on met5, and 26-28% low on met3/met4 (tests keep a 25% bound and xfail those two with this measured figure).
 - met5 R: the Magic tech file's met5 sheet resistance (29 mohm/sq) is 1.8% above the tech LEF's RPERSQ 0.0285; hushwire uses the Magic value (it is what the extraction reads).
-- Magic time per call (3 lengths incl. the held-out one): met1 0.49 s, met2 0.48 s, met3 0.50 s, met4 0.44 s, met5 0.49 s. `python bench/rlc_time.py` times the full CLI (two lengths): ~0.7 s vs the 5 s target.
+- Magic time per call (3 lengths incl. the held-out one): met1 0.49 s, met2 0.50 s, met3 0.50 s, met4 0.45 s, met5 0.43 s. `python bench/rlc_time.py` times the full CLI (two lengths): ~0.7 s vs the 5 s target.
 
