@@ -219,16 +219,20 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
         return table
 
     def lookup(tb, v):
+        """(I, dI/dV, Ip, segment index) of each line's driver at node voltages v."""
         x = (v - vlo) / hgrid
-        if np.any(x < 0) or np.any(x >= ngrid - 1):
+        k = x.astype(np.intp)
+        if k.min() < 0 or k.max() >= ngrid - 1:
             raise HushwireError(f"driver node voltage {v.min():.3g}..{v.max():.3g} V outside "
                                 f"the driver table {vlo:.3g}..{vhi:.3g} V: unstable run?")
-        k = x.astype(int)
         f = x - k
-        i0 = tb["i"][rows, k]
-        i1 = tb["i"][rows, k + 1]
-        ip = tb["ip"][rows, k] * (1 - f) + tb["ip"][rows, k + 1] * f
-        return i0 + (i1 - i0) * f, (i1 - i0) / hgrid, ip
+        ti, tp = tb["i"], tb["ip"]
+        i0 = ti[rows, k]
+        gi = (ti[rows, k + 1] - i0) / hgrid
+        p0 = tp[rows, k]
+        gp = (tp[rows, k + 1] - p0) / hgrid
+        dv = f * hgrid
+        return i0 + gi * dv, gi, p0 + gp * dv, gp, k
 
     # gate waveforms on the time grid
     t = np.arange(nsteps + 1) * dt
@@ -246,14 +250,19 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
     v_all = np.empty((n, nseg + 1, nsteps + 1)) if record_all else None
     v_near[:, 0] = V[:, 0]
     v_far[:, 0] = V[:, -1]
-    i_drv_old, _, ip_old = lookup(tab(VS[:, 0]), V[:, 0])
+    i_drv_old, _, ip_old, _, _ = lookup(tab(VS[:, 0]), V[:, 0])
     i_sup[:, 0] = ip_old
     if record_all:
         v_all[:, :, 0] = V
     it_max = 0
     solve = np.linalg.solve
     lossless_c = not np.any(G)
-    Mn_diag = np.diag_indices(n)
+    diag = np.diag_indices(n)
+    gate_moves = np.r_[False, np.any(VS[:, 1:] != VS[:, :-1], axis=0)]
+    dVS = np.zeros_like(VS)
+    dVS[:, 1:] = (Cm[:, None] / dt) * (VS[:, 1:] - VS[:, :-1])
+    tb = table
+    mid = slice(1, -1)
 
     for s in range(1, nsteps + 1):
         Vold0 = V[:, 0].copy()
@@ -261,40 +270,43 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
         if nseg > 1:
             dI = I[:, 1:] - I[:, :-1]
             if lossless_c:
-                V[:, 1:-1] -= Vi_b @ dI
+                V[:, mid] -= Vi_b @ dI
             else:
-                V[:, 1:-1] = Vi_a @ V[:, 1:-1] - Vi_b @ dI
+                V[:, mid] = Vi_a @ V[:, mid] - Vi_b @ dI
         # far end, eq. (21)
         V[:, -1] = Vf_a @ V[:, -1] + Af @ I[:, -1]
         # near end, eq. (17): Newton on  Mn v - 1/2 Idrv(vs, v) - rhs = 0
-        vs_new = VS[:, s]
-        rhs = (Mn_b @ Vold0 + Cm * (vs_new - VS[:, s - 1]) / dt
-               + 0.5 * i_drv_old - I[:, 0])
-        tb = tab(vs_new)
+        if gate_moves[s]:
+            tb = tab(VS[:, s])
+        rhs = Mn_b @ Vold0 + dVS[:, s] + 0.5 * i_drv_old - I[:, 0]
         v = Vold0
+        i_v, g, ip_v, gp, k = lookup(tb, v)
         for it in range(NEWTON_MAX):
-            i_v, g, ip_v = lookup(tb, v)
-            f = Mn @ v - 0.5 * i_v - rhs
             J = Mn.copy()
-            J[Mn_diag] -= 0.5 * g
-            dv = solve(J, f)
+            J[diag] -= 0.5 * g
+            dv = solve(J, Mn @ v - 0.5 * i_v - rhs)
             v = v - dv
-            if np.max(np.abs(dv)) < NEWTON_TOL:
+            i_n, g_n, ip_n, gp_n, k_n = lookup(tb, v)
+            # the table is linear between grid points: same segment for every line = exact
+            if np.array_equal(k_n, k) or np.abs(dv).max() < NEWTON_TOL:
+                i_v, ip_v = i_n, ip_n
                 break
+            i_v, g, ip_v, gp, k = i_n, g_n, ip_n, gp_n, k_n
         else:
             raise HushwireError(f"driver node Newton did not converge at t={t[s]:.4g} s")
-        it_max = max(it_max, it + 1)
+        if it + 1 > it_max:
+            it_max = it + 1
         V[:, 0] = v
-        i_drv_old, _, ip_old = lookup(tb, v)
+        i_drv_old = i_v
         # currents, eq. (4)
         I = P @ I - Q @ (V[:, 1:] - V[:, :-1])
         v_near[:, s] = v
         v_far[:, s] = V[:, -1]
-        i_sup[:, s] = ip_old
+        i_sup[:, s] = ip_v
         if record_all:
             v_all[:, :, s] = V
-        if not np.isfinite(V[0, -1]):
-            raise HushwireError(f"FDTD diverged at t={t[s]:.4g} s (dt {dt:.4g} s)")
+    if not np.all(np.isfinite(v_far)):
+        raise HushwireError(f"FDTD diverged (dt {dt:.4g} s, Courant limit {dtc:.4g} s)")
 
     return Result(t=t, v_near=v_near, v_far=v_far, vs=VS, i_supply=i_sup, dt=dt, dx=dx,
                   nseg=nseg, courant_dt=dtc, newton_iters_max=it_max, v_all=v_all,

@@ -1,0 +1,108 @@
+"""Driver terminals for the FDTD: a cell's output stage as nth-power nMOS/pMOS + Cm + Cd, and
+the gate waveform of that stage for an input-pin transition.
+
+Source of the output stage, in order:
+1. hushwire.cell.driver.driver_model(cell, corner, temp) (folded effective widths, Cd, Cm, Cin,
+   internal-stage timing) - the normal path;
+2. if the cell package does not provide it: hushwire.cell.fold.fold(cell) widths with
+   hushwire.device.api.get_model models and Cm = Cd = 0, flagged in the output ("approximate").
+"""
+import json
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import kit
+from ..device.nthpower import NthPower
+from ..errors import HushwireError
+from .solver import PWL, Driver
+
+
+@dataclass
+class CellDriver:
+    """A driver terminal plus how its output-stage gate moves for an input-pin edge."""
+    driver: Driver
+    inverting: bool = True          # output falls when the input pin rises
+    stage_delay: float = 0.0        # input-pin 50% -> stage-gate 50% (s), multi-stage cells
+    stage_slew: float = None        # stage-gate 0-100% ramp time (s); None: the input's ramp
+    Cin: float = 0.0
+    source: str = ""
+    notes: list = field(default_factory=list)
+
+    def gate(self, out_rises, t_in50, ramp):
+        """PWL of the output-stage gate for an output edge (rising/falling) whose input pin
+        crosses 50% at t_in50 with a 0-100% ramp time `ramp`. None: output held (quiet)."""
+        vdd = self.driver.vdd
+        tr = self.stage_slew if self.stage_slew else ramp
+        t50 = t_in50 + self.stage_delay
+        # the output stage inverts: gate falls when the output rises
+        v0, v1 = (vdd, 0.0) if out_rises else (0.0, vdd)
+        return PWL.ramp(v0, v1, t50 - tr / 2, tr)
+
+    def hold(self, out_high):
+        return PWL.hold(0.0 if out_high else self.driver.vdd)
+
+
+def hand_driver(path_or_dict):
+    """A CellDriver from a hand-made JSON (tests): nmos/pmos NthPower dicts, Cm, Cd, vdd."""
+    d = path_or_dict
+    if not isinstance(d, dict):
+        d = json.loads(open(d).read())
+    drv = Driver(NthPower.from_dict(d["nmos"]), NthPower.from_dict(d["pmos"]),
+                 float(d.get("Cm", 0)), float(d.get("Cd", 0)), float(d.get("vdd", 1.8)),
+                 name=d.get("cell", "hand"))
+    return CellDriver(drv, inverting=bool(d.get("inverting", True)),
+                      stage_delay=float(d.get("stage_delay", 0.0)),
+                      stage_slew=d.get("stage_slew"), Cin=float(d.get("Cin", 0.0)),
+                      source="hand-made JSON")
+
+
+def full_cell_name(cell):
+    return cell if cell.startswith("sky130_") else f"sky130_fd_sc_hd__{cell}"
+
+
+def cell_driver(cell, corner, temp):
+    """The output stage of a kit cell at (corner, temp)."""
+    name = full_cell_name(cell)
+    try:
+        from ..cell.driver import driver_model
+    except ImportError:
+        driver_model = None
+    if driver_model is not None:
+        dm = driver_model(name, corner, temp)
+        nm, pm = dm.nmos_model(), dm.pmos_model()
+        vdd = kit.DEVICES[dm.nmos["device"]]["vdd"]
+        g = lambda k, dflt=None: getattr(dm, k, dflt)
+        d = Driver(nm, pm, float(dm.Cm), float(dm.Cd), vdd, name=name)
+        return CellDriver(d, inverting=bool(g("inverting", True)),
+                          stage_delay=float(g("stage_delay", 0.0) or 0.0),
+                          stage_slew=g("stage_slew"), Cin=float(g("Cin", 0.0) or 0.0),
+                          source="hushwire.cell.driver.driver_model")
+    # fallback: fold + fitted device models, no caps, no internal stage timing
+    from ..cell.fold import fold
+    from ..device.api import get_model
+    f = fold(name)
+    models = {}
+    for typ in ("nmos", "pmos"):
+        s = getattr(f, typ)
+        wf = float(s.get("w_finger") or 1.0)
+        m = get_model(s["device"], corner, temp, w=wf, l=float(s["L"]))
+        models[typ] = m.scaled(W=float(s["W_eff"]), L=float(s["L"]))
+    vdd = kit.DEVICES[f.nmos["device"]]["vdd"]
+    d = Driver(models["nmos"], models["pmos"], 0.0, 0.0, vdd, name=name)
+    notes = ["approximate driver: hushwire.cell.driver not available; folded widths with Cm = Cd = 0"]
+    if f.multi_stage:
+        notes.append("multi-stage cell: internal stage delay not modelled (gate ramp = input ramp)")
+    return CellDriver(d, inverting=f.inverting, source="cell.fold + device.api (fallback)",
+                      notes=notes)
+
+
+def ramp_from_slew(slew, thr, rising):
+    """0-100% ramp time of a linear input whose lower-upper threshold slew is `slew`."""
+    lo = thr["slew_lower_threshold_pct_rise" if rising else "slew_lower_threshold_pct_fall"]
+    hi = thr["slew_upper_threshold_pct_rise" if rising else "slew_upper_threshold_pct_fall"]
+    der = thr.get("slew_derate_from_library", 1.0)
+    frac = (hi - lo) / 100.0
+    if frac <= 0:
+        raise HushwireError("Liberty slew thresholds: upper <= lower")
+    return slew * der / frac
