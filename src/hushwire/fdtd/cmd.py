@@ -1,0 +1,46 @@
+"""`hushwire fdtd` (coupled-bus crosstalk by FDTD) and `hushwire fdtd-check` (proof against
+ngspice on the identical ladder / CPL). Parses and dispatches only."""
+
+
+def register(sub):
+    p = sub.add_parser("fdtd", help="crosstalk and delay of a CMOS-driven coupled bus (FDTD)")
+    _common(p)
+    p.add_argument("--plot", help="write the far-end waveforms as a PNG")
+    p.add_argument("--spef", help="write the bus as IEEE 1481 SPEF (same segmentation)")
+    p.add_argument("-o", "--output", help="write the figures as JSON")
+    p.set_defaults(func=_run)
+
+    q = sub.add_parser("fdtd-check", help="FDTD vs ngspice .tran on the identical ladder (and CPL)")
+    _common(q)
+    q.add_argument("--cpl", action="store_true", help="also run ngspice's CPL coupled line")
+    q.add_argument("-o", "--output", help="write the comparison as JSON")
+    q.set_defaults(func=_check)
+
+
+def _common(p):
+    p.add_argument("--lines", type=int, default=3, help="signal lines, 2..8")
+    p.add_argument("--victim", type=int, default=2, help="victim line, 1..lines")
+    p.add_argument("--case", default="quiet", help="quiet | in-phase | out-of-phase")
+    p.add_argument("--shield", default="none", help="none | active (shields switched with the victim)")
+    p.add_argument("--driver", default="buf_4", help="sky130_fd_sc_hd cell driving every track")
+    p.add_argument("--driver-json", help="hand-made driver JSON instead of --driver (tests)")
+    p.add_argument("--line-json", help="LineParams JSON instead of extracting --layer/--pitch")
+    p.add_argument("--layer", default="met2")
+    p.add_argument("--pitch", default="min", help="min | 2x")
+    p.add_argument("--length", default="2mm", help="line length, e.g. 2mm, 500um")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", default="25", help="junction temperature, C")
+    p.add_argument("--load", default="10f", help="far-end load per line, e.g. 10f")
+    p.add_argument("--slew", default="50p", help="input slew (Liberty slew thresholds), e.g. 50p")
+    p.add_argument("--dt", help="time step (default 0.95 x Courant limit)")
+    p.add_argument("--segments", type=int, help="segments per line (default: 50 um each, >= 20)")
+
+
+def _run(args):
+    from .flow import run_cli
+    return run_cli(args)
+
+
+def _check(args):
+    from .flow import check_cli
+    return check_cli(args)
