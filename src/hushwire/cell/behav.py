@@ -1,0 +1,148 @@
+"""The folded driver as ngspice behavioural sources, and its check against the transistor-level cell.
+
+`simulate` renders templates/cell_behav.sp: the nth-power equations (8)-(13) of the folded
+nMOS/pMOS as B-sources (functions in templates/cell_nth_funcs.sp), Cm from the gate to the
+output and Cd from the output to ground (eq (15)), the gate driven by the modelled stage-input
+ramp (DriverModel.stage_ramp), and the same loads and .meas lines as the transistor-level
+characterisation (caps.py). No kit model is loaded in that deck.
+
+`compare` runs both and gives the 50% delay and 20-80% slew errors per case.
+"""
+import re
+from dataclasses import replace
+
+import numpy as np
+
+from .. import kit
+from ..errors import HushwireError, SpiceError
+from ..spice.runner import read_wrdata, render_file, run_template, template_path
+from .caps import HI, LO, T0, VDD, _edge_levels, characterize, ramp_time, window
+from .driver import C_REF, SLEWS, build_model
+from .fold import fold
+from .netlist import read_cell
+
+# Fixed load set of the check (F). C_REF (the internal-ramp table's load) is one of them and is
+# reported, but left out of the "untuned" worst figure.
+LOADS = (1e-15, 3e-15, 10e-15, 30e-15, 100e-15, 250e-15)
+BOUND = 0.05
+
+
+def nth_funcs(nm, pm):
+    """The .func block of the nth-power equations for an nMOS and a pMOS NthPower."""
+    return render_file(template_path("cell", "cell_nth_funcs.sp"),
+                       bn=f"{nm.B:.9g}", nn=f"{nm.n:.9g}", kn=f"{nm.K:.9g}", mn=f"{nm.m:.9g}",
+                       vtn=f"{nm.Vt:.9g}", lamn=f"{nm.lam:.9g}", wln=f"{nm.W / nm.L:.9g}",
+                       bp=f"{pm.B:.9g}", np=f"{pm.n:.9g}", kp=f"{pm.K:.9g}", mp=f"{pm.m:.9g}",
+                       vtp=f"{pm.Vt:.9g}", lamp=f"{pm.lam:.9g}", wlp=f"{pm.W / pm.L:.9g}")
+
+
+def iv_sweep(nm, pm, run_dir, vgs=(0.6, 0.9, 1.2, 1.5, 1.8), vd_lo=-0.3, vd_hi=1.8, step=0.01):
+    """DC sweep of the B-source functions in ngspice: {vg: (vd, In, Ip)} (magnitude convention)."""
+    sweeps = "\n".join(render_file(template_path("cell", "cell_iv_sweep.sp"), k=k, vg=f"{v:g}",
+                                   vd_lo=vd_lo, vd_hi=vd_hi, vd_step=step)
+                       for k, v in enumerate(vgs))
+    deck, _ = run_template(template_path("cell", "cell_iv.sp"), run_dir,
+                           funcs=nth_funcs(nm, pm), sweeps=sweeps)
+    out = {}
+    for k, v in enumerate(vgs):
+        d = read_wrdata(deck.parent / f"iv_{k}.txt", ["n", "p"])
+        out[v] = (d["x"], d["n"], d["p"])
+    return out
+
+
+_BEH_RE = re.compile(r"^BEH\s+(.*)$", re.M)
+
+
+def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav"):
+    """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
+    Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
+    nm = nmodel or dm.nmos_model()
+    pm = pmodel or dm.pmos_model()
+    out_rises_first = not dm.inverting
+    gate_rises_first = not out_rises_first            # the output stage inverts
+    e1 = "rise" if out_rises_first else "fall"
+    e2 = "fall" if out_rises_first else "rise"
+    o1, o2 = _edge_levels(out_rises_first), _edge_levels(not out_rises_first)
+    blocks = []
+    for k, (s, c) in enumerate(cases):
+        th = windows[k] if windows else 2e-9
+        tr = ramp_time(s)
+        d1, gs1 = dm.stage_ramp(s, e1)
+        d2, gs2 = dm.stage_ramp(s, e2)
+        blocks.append(render_file(
+            template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
+            tg1=T0 + tr / 2 + d1, rg1=ramp_time(gs1), tg2=T0 + th + tr / 2 + d2,
+            rg2=ramp_time(gs2), tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=VDD / 2,
+            o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
+    deck, log = run_template(
+        template_path("cell", "cell_behav.sp"), run_dir,
+        deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}.sp",
+        cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=VDD,
+        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), g0=0 if gate_rises_first else VDD,
+        g1=VDD if gate_rises_first else 0, cm=dm.Cm, cd=dm.Cd, cases="\n".join(blocks))
+    got = {}
+    for m in _BEH_RE.finditer(log):
+        v = [float(x) for x in m.group(1).split()]
+        got[int(v[0])] = v[1:]
+    if len(got) != len(cases):
+        raise SpiceError(deck, f"behavioural deck returned {len(got)} of {len(cases)} cases")
+    rows = []
+    for k, (s, c) in enumerate(cases):
+        d1, d2, s1, s2 = got[k]
+        rows.append({"slew_in": s, "load": c, e1: {"delay": d1, "slew": s1},
+                     e2: {"delay": d2, "slew": s2}})
+    return rows
+
+
+def errors(ref_rows, beh_rows):
+    """Per-case relative errors (model - transistor level) / transistor level."""
+    out = []
+    for r, b in zip(ref_rows, beh_rows):
+        row = {"slew_in": r["slew_in"], "load": r["load"]}
+        for e in ("rise", "fall"):
+            for q in ("delay", "slew"):
+                row[f"{q}_{e}_ref"] = r[e][q]
+                row[f"{q}_{e}_model"] = b[e][q]
+                row[f"err_{q}_{e}"] = (b[e][q] - r[e][q]) / r[e][q]
+        out.append(row)
+    return out
+
+
+def worst(err_rows, skip_ref=True):
+    """Largest |error| over delay and slew, both edges, leaving out the reference load."""
+    vals = [abs(r[k]) for r in err_rows if not (skip_ref and abs(r["load"] - C_REF) < 1e-21)
+            for k in r if k.startswith("err_")]
+    return max(vals) if vals else float("nan")
+
+
+def worst_of(err_rows, quantity, skip_ref=True):
+    vals = [abs(r[f"err_{quantity}_{e}"]) for r in err_rows for e in ("rise", "fall")
+            if not (skip_ref and abs(r["load"] - C_REF) < 1e-21)]
+    return max(vals)
+
+
+def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None):
+    """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
+    the fitted B of that device (planted fault). Returns a dict with the model and error rows."""
+    kit.check_corner(corner)
+    temp = kit.check_temp(temp)
+    c = read_cell(cell)
+    f = fold(c)
+    loads = sorted(set(loads) | {C_REF})
+    char = characterize(c, f, corner, temp, slews, loads, run_dir)
+    dm = build_model(c, f, corner, temp, char)
+    nm, pm = dm.nmos_model(), dm.pmos_model()
+    for key, scale in (b_scale or {}).items():
+        if key == "n":
+            nm = replace(nm, B=nm.B * scale)
+        elif key == "p":
+            pm = replace(pm, B=pm.B * scale)
+        else:
+            raise HushwireError(f"b_scale key {key!r}: use 'n' or 'p'")
+    cases = [(r["slew_in"], r["load"]) for r in char["rows"]]
+    wins = [window(f, c, s, cl, corner, temp) for s, cl in cases]
+    beh = simulate(dm, cases, run_dir, nm, pm, wins)
+    err = errors(char["rows"], beh)
+    return {"model": dm, "rows": err, "worst": worst(err),
+            "worst_delay": worst_of(err, "delay"), "worst_slew": worst_of(err, "slew"),
+            "worst_incl_ref": worst(err, skip_ref=False)}

@@ -1,0 +1,175 @@
+"""ngspice characterisation of one cell arc at one corner/temperature (one ngspice session).
+
+Measured here, all from the project's own runs of the kit's transistor netlist:
+  * Cm, Cd of the output stage (eqs (15)-(16)) by AC small-signal measurement at FREQ on the
+    output stage alone (gate net and output net held by voltage sources, side nets static):
+        Cdg(Vg, Vo) =  Im(I(Vo)) / w   with the AC drive on the gate   (Miller, gate->drain)
+        Cdd(Vg, Vo) = -Im(I(Vo)) / w   with the AC drive on the output (all caps at the output)
+    and turned into charge-equivalent constants by averaging over the swing that matters:
+        output falling: Cm_fall = mean over Vg of Cdg(Vg, Vo=VDD),  Cd_fall = mean over Vo of (Cdd-Cdg)(Vg=VDD, Vo)
+        output rising:  Cm_rise = mean over Vg of Cdg(Vg, Vo=0),    Cd_rise = mean over Vo of (Cdd-Cdg)(Vg=0, Vo)
+        Cm = (Cm_rise+Cm_fall)/2,  Cd = (Cd_rise+Cd_fall)/2
+  * Cin by charge: Cin = |integral of the input source current| / VDD over each input edge.
+  * the transistor-level reference: 50% delay input->output and 20-80% output slew for every
+    (input slew, load) case, and for multi-stage cells the internal stage-input node's 50% delay
+    and 20-80% slew (the internal input ramp of the output stage).
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..errors import HushwireError, SpiceError
+from ..spice.runner import render_file, run_template, template_path
+from .netlist import RAIL_HI, RAIL_LO
+
+VDD = 1.8
+FREQ = 1e8
+GRID = 7                       # Vg x Vo grid points for the AC caps
+T0 = 100e-12                   # input edge start (s)
+LO, HI = 0.2, 0.8              # slew thresholds (fraction of VDD)
+
+
+def ramp_time(slew_2080):
+    """Full 0-100% time of a linear ramp with the given 20-80% slew."""
+    return slew_2080 / (HI - LO)
+
+
+def _edge_levels(rising):
+    """(first, second, 'rise'|'fall') thresholds for a 20-80% slew measurement."""
+    if rising:
+        return LO * VDD, HI * VDD, "rise"
+    return HI * VDD, LO * VDD, "fall"
+
+
+def stage_lines(cell, folded):
+    """Instance lines of the output stage alone, renamed for the characterisation deck."""
+    names = set(folded.stage_fets)
+    ren = {folded.output_pin: "so", folded.stage_input: "sg", RAIL_HI: "vpwr", "VPB": "vpwr",
+           RAIL_LO: "0", "VNB": "0"}
+    for net, v in folded.static_nets.items():
+        ren[net] = "shi" if v else "slo"
+    lines = []
+    for f in cell.fets:
+        if f.name not in names:
+            continue
+        for net in (f.d, f.s):
+            ren.setdefault(net, "s_" + net.replace("#", "h"))
+        lines.append(f.line(ren).replace(f"X{f.name} ", f"XS{f.name} ", 1))
+    return "\n".join(lines)
+
+
+def cell_pins(cell, folded):
+    """The cell's pins mapped to deck nodes, in subckt order."""
+    out = []
+    for p in cell.pins:
+        if p == folded.input_pin:
+            out.append("a")
+        elif p == folded.output_pin:
+            out.append("y")
+        elif p in folded.side_pins:
+            out.append("shi" if folded.side_pins[p] else "slo")
+        elif p in (RAIL_HI, "VPB"):
+            out.append("vpwr")
+        elif p in (RAIL_LO, "VNB"):
+            out.append("0")
+        else:
+            out.append("n_" + p)
+    return " ".join(out)
+
+
+def window(folded, cell, slew, load, corner, temp):
+    """Half-period of the input pulse: long enough for the output to settle (a simulation window,
+    not a result: if it is too short a .meas fails and the run raises)."""
+    r_est = max(6e3 / folded.nmos["W_eff"], 12e3 / folded.pmos["W_eff"])
+    if corner != "tt" or temp > 85:
+        r_est *= 1.8
+    cself = 2e-15 * (folded.nmos["W_eff"] + folded.pmos["W_eff"])
+    pre = 0.0
+    if folded.multi_stage:
+        pre = 1.0e-9 + (4e-9 if max(f.l for f in cell.fets) > 0.2 else 0.0)
+    return 0.6e-9 + 3 * ramp_time(slew) + pre + 10 * r_est * (load + cself)
+
+
+_LINE_RE = re.compile(r"^(CM|CT|TRAN|INT)\s+(.*)$", re.M)
+
+
+def _floats(text):
+    return [float(x) for x in text.split()]
+
+
+def characterize(cell, folded, corner, temp, slews, loads, run_dir):
+    """Run the characterisation deck. slews: 20-80% input slews (s); loads: F.
+    Returns a dict of caps (F), Cin and the per-case transistor-level table."""
+    kit.check_corner(corner)
+    temp = kit.check_temp(temp)
+    cases = [(s, c) for s in slews for c in loads]
+    out_rises_first = not folded.inverting          # output edge for the rising input edge
+    o1 = _edge_levels(out_rises_first)
+    o2 = _edge_levels(not out_rises_first)
+    internal = ""
+    if folded.multi_stage:
+        g1 = _edge_levels(folded.stage_input_rises)
+        g2 = _edge_levels(not folded.stage_input_rises)
+        internal = render_file(template_path("cell", "cell_char_internal.sp"), k="{k}",
+                               vmid=VDD / 2, gnet=folded.stage_input,
+                               g1_a=g1[0], g1_b=g1[1], g1_e=g1[2],
+                               g2_a=g2[0], g2_b=g2[1], g2_e=g2[2])
+    blocks = []
+    for k, (s, c) in enumerate(cases):
+        th = window(folded, cell, s, c, corner, temp)
+        blocks.append(render_file(template_path("cell", "cell_char_case.sp"), k=k,
+                                  tr=ramp_time(s), cl=c, th=th, tstop=2 * th + 2 * T0,
+                                  tmid=T0 + th, tmax=th / 2000, t0=T0, vmid=VDD / 2,
+                                  o1_a=o1[0], o1_b=o1[1], o1_e=o1[2],
+                                  o2_a=o2[0], o2_b=o2[1], o2_e=o2[2],
+                                  internal_meas=internal.replace("{k}", str(k))))
+    grid = " ".join(f"{v:g}" for v in np.linspace(0, VDD, GRID))
+    deck, log = run_template(
+        template_path("cell", "cell_char.sp"), run_dir,
+        deck_name=f"char_{cell.name.split('__')[-1]}_{corner}_{temp:g}.sp",
+        cell=cell.name, cellname=cell.name, inpin=folded.input_pin, outpin=folded.output_pin,
+        corner=corner, temp=f"{temp:g}", lib_line=kit.lib_line(corner), cell_spice=cell.source,
+        vdd=VDD, cell_pins=cell_pins(cell, folded), stage_lines=stage_lines(cell, folded),
+        freq=FREQ, vg_grid=grid, vo_grid=grid, t0=f"{T0:g}",
+        cases="\n".join(blocks))
+    cm, ct, tran, intl = {}, {}, {}, {}
+    for m in _LINE_RE.finditer(log):
+        kind, vals = m.group(1), _floats(m.group(2))
+        if kind == "CM":
+            cm[(round(vals[0], 6), round(vals[1], 6))] = vals[2]
+        elif kind == "CT":
+            ct[(round(vals[0], 6), round(vals[1], 6))] = vals[2]
+        elif kind == "TRAN":
+            tran[int(vals[0])] = vals[1:]
+        else:
+            intl[int(vals[0])] = vals[1:]
+    if len(cm) != GRID * GRID or len(ct) != GRID * GRID or len(tran) != len(cases) or \
+            (folded.multi_stage and len(intl) != len(cases)):
+        raise SpiceError(deck, "characterisation deck returned incomplete results")
+    v = [round(x, 6) for x in np.linspace(0, VDD, GRID)]
+    cdg = np.array([[cm[(g, o)] for o in v] for g in v])     # [vg, vo]
+    cdd = np.array([[ct[(g, o)] for o in v] for g in v])
+    cm_fall = float(np.trapezoid(cdg[:, -1], v) / VDD)
+    cm_rise = float(np.trapezoid(cdg[:, 0], v) / VDD)
+    cd_fall = float(np.trapezoid(cdd[-1, :] - cdg[-1, :], v) / VDD)
+    cd_rise = float(np.trapezoid(cdd[0, :] - cdg[0, :], v) / VDD)
+    rows = []
+    for k, (s, c) in enumerate(cases):
+        d1, d2, s1, s2, q1, q2 = tran[k]
+        row = {"slew_in": s, "load": c,
+               # edge names are the OUTPUT edge
+               "rise" if out_rises_first else "fall": {"delay": d1, "slew": s1},
+               "fall" if out_rises_first else "rise": {"delay": d2, "slew": s2},
+               "cin_rise_in": abs(q1) / VDD, "cin_fall_in": abs(q2) / VDD}
+        if folded.multi_stage:
+            g1, g2, gs1, gs2 = intl[k]
+            row["stage"] = {("rise" if out_rises_first else "fall"): {"delay": g1, "slew": gs1},
+                            ("fall" if out_rises_first else "rise"): {"delay": g2, "slew": gs2}}
+        rows.append(row)
+    return {"deck": str(deck), "freq": FREQ,
+            "Cm": 0.5 * (cm_rise + cm_fall), "Cd": 0.5 * (cd_rise + cd_fall),
+            "Cm_rise": cm_rise, "Cm_fall": cm_fall, "Cd_rise": cd_rise, "Cd_fall": cd_fall,
+            "Cdg_grid": cdg.tolist(), "Cdd_grid": cdd.tolist(), "grid_V": v,
+            "rows": rows}

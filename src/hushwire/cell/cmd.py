@@ -1,0 +1,60 @@
+"""`hushwire fit-cell`: fold a cell's output stage into a driver model (JSON)."""
+import json
+import sys
+
+from .. import kit
+from ..errors import HushwireError
+from ..fsio import atomic_write_json, new_run_dir
+
+
+def register(sub):
+    p = sub.add_parser("fit-cell", help="fold a standard cell's output stage into an nth-power driver",
+                       description="Read the cell's transistor netlist from the kit, fold the output "
+                                   "stage into effective nMOS/pMOS widths, measure Cin, Cd, Cm and the "
+                                   "internal input ramp in ngspice, write the driver model JSON.")
+    p.add_argument("cell", help="cell name, e.g. sky130_fd_sc_hd__buf_8 or buf_8")
+    p.add_argument("--from-netlist", action="store_true", required=True,
+                   help="read the kit's transistor netlist (the only source supported)")
+    p.add_argument("--corner", default="tt", help="model corner (tt ss ff sf fs), default tt")
+    p.add_argument("--temp", default="25", help="temperature in C, default 25")
+    p.add_argument("--input-pin", default=None, help="switching input pin (default: first input)")
+    p.add_argument("--output-pin", default=None, help="output pin (default: the only output)")
+    p.add_argument("--check", action="store_true",
+                   help="also run the behavioural driver against the transistor-level cell "
+                        "over the fixed load set and print the error table")
+    p.add_argument("-o", "--out", default=None, help="output JSON (default: print to stdout)")
+    p.set_defaults(func=_fit_cell)
+
+
+def _fit_cell(args):
+    from .driver import driver_model
+    from .fold import fold
+    from .netlist import read_cell
+    kit.check_corner(args.corner)
+    temp = kit.check_temp(args.temp)
+    fold(read_cell(args.cell), args.input_pin, args.output_pin)   # bad pins fail before ngspice
+    dm = driver_model(args.cell, args.corner, temp, args.input_pin, args.output_pin)
+    d = dm.as_dict()
+    nm, pm = dm.nmos_model(), dm.pmos_model()
+    d["models"] = {"nmos": nm.as_dict(), "pmos": pm.as_dict()}
+    if args.check:
+        if args.input_pin or args.output_pin:
+            raise HushwireError("--check runs the default arc only (omit --input-pin/--output-pin)")
+        from .behav import BOUND, compare
+        r = compare(args.cell, args.corner, temp, new_run_dir("cell-check"))
+        d["check"] = {"worst_untuned": r["worst"], "worst_delay": r["worst_delay"],
+                      "worst_slew": r["worst_slew"], "bound": BOUND, "rows": r["rows"]}
+        for row in r["rows"]:
+            print(f"slew_in {row['slew_in']*1e12:6.0f} ps load {row['load']*1e15:6.1f} fF  "
+                  + "  ".join(f"{k[4:]} {row[k]*100:+6.1f}%" for k in row if k.startswith("err_")),
+                  file=sys.stderr)
+        print(f"worst |error| (loads other than the table's reference): {r['worst']*100:.1f}% "
+              f"(bound {BOUND*100:.0f}%)", file=sys.stderr)
+    if dm.note:
+        print(f"note: {dm.note}", file=sys.stderr)
+    if args.out:
+        atomic_write_json(args.out, d)
+        print(f"wrote {args.out}", file=sys.stderr)
+    else:
+        print(json.dumps(d, indent=2))
+    return 0
