@@ -28,6 +28,7 @@ from .nthpower import NthPower
 
 IDSAT_FRAC = 0.10    # Idsat(Vgs) points used for Vt, n, B: >= 10 % of Idsat(VDD)
 FLOOR_FRAC = 0.01    # error statistics ignore currents below 1 % of Id(VDD, VDD)
+M_MIN = 0.05         # lower bound of m (Vdsat = K (Vgs-Vt)^m)
 PARAMS = ("B", "n", "K", "m", "Vt", "lam")
 
 
@@ -127,7 +128,7 @@ def refine(sw, model):
     p = lmfit.Parameters()
     p.add("n", value=model.n, min=0.5, max=2.5)
     p.add("K", value=model.K, min=1e-4, max=10)
-    p.add("m", value=max(model.m, 0.2), min=0.05, max=2.0)
+    p.add("m", value=max(model.m, 0.2), min=M_MIN, max=2.0)
     p.add("Vt", value=model.Vt, min=model.Vt - 0.5, max=model.Vt + 0.3)
     p.add("lam", value=model.lam, min=-0.5, max=2.0)
     r = lmfit.minimize(resid, p, method="least_squares")
@@ -155,6 +156,12 @@ def quality(sw, model):
 
 def fit_sweep(sw, refine_global=True):
     """Fit one temperature's grid. Returns (NthPower, info dict with stages and quality)."""
+    # nthpower.ids evaluates inf*0 on the masked-off (Vgs <= Vt) branch; the result is discarded
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return _fit_sweep(sw, refine_global)
+
+
+def _fit_sweep(sw, refine_global):
     wl = sw.w / sw.l
     lam = _lam(sw)
     vt, n, b, sel = _vt_n_b(sw, lam, wl)
