@@ -28,13 +28,18 @@ class CellDriver:
     Cin: float = 0.0
     source: str = ""
     notes: list = field(default_factory=list)
+    stage_fn: object = None         # (slew_in_2080, out_edge) -> (delay, slew_2080) of the gate
 
-    def gate(self, out_rises, t_in50, ramp):
+    def gate(self, out_rises, t_in50, ramp, slew_in=None):
         """PWL of the output-stage gate for an output edge (rising/falling) whose input pin
-        crosses 50% at t_in50 with a 0-100% ramp time `ramp`. None: output held (quiet)."""
+        crosses 50% at t_in50 with a 0-100% ramp time `ramp` (20-80% slew slew_in)."""
         vdd = self.driver.vdd
+        delay = self.stage_delay
         tr = self.stage_slew if self.stage_slew else ramp
-        t50 = t_in50 + self.stage_delay
+        if self.stage_fn is not None and slew_in is not None:
+            delay, s2080 = self.stage_fn(slew_in, "rise" if out_rises else "fall")
+            tr = s2080 / 0.6          # the cell table is 20-80%, linear ramp 0-100%
+        t50 = t_in50 + delay
         # the output stage inverts: gate falls when the output rises
         v0, v1 = (vdd, 0.0) if out_rises else (0.0, vdd)
         return PWL.ramp(v0, v1, t50 - tr / 2, tr)
@@ -74,10 +79,12 @@ def cell_driver(cell, corner, temp):
         vdd = kit.DEVICES[dm.nmos["device"]]["vdd"]
         g = lambda k, dflt=None: getattr(dm, k, dflt)
         d = Driver(nm, pm, float(dm.Cm), float(dm.Cd), vdd, name=name)
-        return CellDriver(d, inverting=bool(g("inverting", True)),
-                          stage_delay=float(g("stage_delay", 0.0) or 0.0),
-                          stage_slew=g("stage_slew"), Cin=float(g("Cin", 0.0) or 0.0),
-                          source="hushwire.cell.driver.driver_model")
+        cdr = CellDriver(d, inverting=bool(g("inverting", True)), Cin=float(g("Cin", 0.0) or 0.0),
+                         source="hushwire.cell.driver.driver_model",
+                         stage_fn=dm.stage_ramp if getattr(dm, "multi_stage", False) else None)
+        if getattr(dm, "note", ""):
+            cdr.notes.append(dm.note)
+        return cdr
     # fallback: fold + fitted device models, no caps, no internal stage timing
     from ..cell.fold import fold
     from ..device.api import get_model

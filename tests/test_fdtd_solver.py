@@ -1,0 +1,124 @@
+"""FDTD solver checks that need no ngspice: closed forms, convergence, conservation, bad input.
+
+References: the closed-form wave speed 1/sqrt(LC) of a homogeneous line; NthPower.ids itself
+for the driver table; the DC steady state (every output at its rail); second-order convergence
+of leap-frog in dt (Richardson, against the run at the smallest step).
+"""
+import json
+
+import numpy as np
+import pytest
+
+from hushwire.cli import main
+from hushwire.device.nthpower import NthPower
+from hushwire.errors import HushwireError
+from hushwire.fdtd import bus as B
+from hushwire.fdtd.drivers import hand_driver
+from hushwire.fdtd.solver import PWL, Driver, Line, courant_dt, simulate
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "fdtd"
+
+
+def hand_line():
+    p = json.loads((CASES / "line_met2_3.json").read_text())
+    Cg, Cc = np.array(p["Cg"]), np.array(p["Cc"])
+    C = np.diag(Cg + Cc.sum(1)) - Cc
+    return Line(np.array(p["R"]), np.array(p["L"]), C)
+
+
+def hand_cd():
+    return hand_driver(CASES / "driver_buf4_hand.json")
+
+
+def run_hand(line, dt=None, nseg=20, t_stop=1.5e-9, drivers=None):
+    cd = hand_cd()
+    drv = drivers or [cd.driver] * 3
+    ins = [PWL.ramp(1.8, 0, 30e-12, 60e-12), PWL.hold(1.8), PWL.ramp(1.8, 0, 30e-12, 60e-12)]
+    return simulate(line, 2e-3, nseg, drv, ins, 10e-15, dt=dt, t_stop=t_stop)
+
+
+def test_courant_closed_form():
+    # homogeneous uncoupled line: v = 1/sqrt(L C) exactly
+    L, C = 1e-6, 2e-10
+    line = Line(np.array([1e5, 1e5]), np.diag([L, L]), np.diag([C, C]))
+    dtc, v = courant_dt(line, 50e-6)
+    assert v == pytest.approx(1 / np.sqrt(L * C), rel=1e-12)
+    assert dtc == pytest.approx(50e-6 * np.sqrt(L * C), rel=1e-12)
+
+
+def test_dt_above_courant_refused_with_both_numbers():
+    line = hand_line()
+    dtc, _ = courant_dt(line, 2e-3 / 20)
+    with pytest.raises(HushwireError) as e:
+        run_hand(line, dt=1.01 * dtc)
+    msg = str(e.value)
+    assert "Courant" in msg and f"{1.01 * dtc:.4g}" in msg and f"{dtc:.4g}" in msg
+
+
+def test_driver_table_matches_nthpower():
+    # the solver samples NthPower.ids on a 1 mV grid; the solved near-end current must equal a
+    # direct NthPower.ids evaluation at the solved node voltages (bound 1e-5 of Idsat)
+    line = hand_line()
+    r = run_hand(line, t_stop=0.6e-9)
+    d = hand_cd().driver
+    ip = d.pmos.ids(d.vdd - r.vs, d.vdd - r.v_near)
+    scale = float(d.pmos.ids(d.vdd, d.vdd))
+    assert np.max(np.abs(ip - r.i_supply)) < 1e-5 * scale
+
+
+def test_dc_final_state_and_charge():
+    # closed form: after the edge every output sits at its rail; the aggressors' supply charge
+    # equals at least their grounded capacitance times vdd (short-circuit charge only adds)
+    line = hand_line()
+    r = run_hand(line, t_stop=6e-9)
+    assert r.v_far[0, -1] == pytest.approx(1.8, abs=2e-3)
+    assert r.v_far[2, -1] == pytest.approx(1.8, abs=2e-3)
+    assert abs(r.v_far[1, -1]) < 2e-3
+    q = np.sum(0.5 * (r.i_supply[0, 1:] + r.i_supply[0, :-1]) * np.diff(r.t))
+    cg0 = line.C[0].sum() * 2e-3 + 10e-15 + hand_cd().driver.Cd
+    assert q > 0.98 * cg0 * 1.8
+
+
+def test_leapfrog_second_order_in_dt():
+    line = hand_line()
+    dtc, _ = courant_dt(line, 2e-3 / 20)
+    peaks = {}
+    for k in (1, 2, 4):
+        r = run_hand(line, dt=dtc * 0.9 / k, t_stop=0.8e-9)
+        peaks[k] = r.v_far[1].max()
+    e1, e2 = abs(peaks[1] - peaks[4]), abs(peaks[2] - peaks[4])
+    # second order: halving dt cuts the error ~4x (>= 2.5x allowed for the kink of the table)
+    assert e1 < 2e-3 * peaks[4]
+    assert e2 < e1 / 2.5 or e1 < 1e-6
+
+
+BAD = [
+    (["--lines", "1"], "--lines 1"),
+    (["--lines", "9"], "--lines 9"),
+    (["--lines", "3", "--victim", "4"], "--victim 4"),
+    (["--lines", "3", "--victim", "0"], "--victim 0"),
+    (["--lines", "8", "--shield", "active"], "--shield active"),
+    (["--lines", "7", "--victim", "3", "--shield", "active"], "needs 9 tracks"),
+    (["--length=-2mm"], "--length"),
+    (["--length", "0mm"], "--length"),
+    (["--load", "0"], "--load"),
+    (["--load=-1f"], "--load"),
+    (["--case", "sideways"], "--case"),
+    (["--length", "2 furlongs"], "--length"),
+]
+
+
+@pytest.mark.parametrize("argv,word", BAD)
+def test_bad_input_one_line_error(argv, word, capsys, tmp_path):
+    out = tmp_path / "x.json"
+    rc = main(["fdtd", *argv, "-o", str(out)])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2
+    assert len(err.splitlines()) == 1 and word in err and "error" in err
+    assert not out.exists()
+
+
+def test_active_shield_layout():
+    assert B.layout(3, 2, "active") == ["aggressor", "shield", "victim", "shield", "aggressor"]
+    assert B.layout(3, 1, "active") == ["victim", "shield", "aggressor", "aggressor"]
+    assert B.layout(2, 2, "none") == ["aggressor", "victim"]
