@@ -210,3 +210,35 @@ def get_model(device, corner, temp, w=1.0, l=0.15):
         temps.add(t)
     ms = _cached_set(device, corner, float(w), l, tuple(sorted(temps)))
     return ms.at(t)
+
+
+def _fit_job(args):
+    device, corner, w, l, sweeps, temps, refine_global = args
+    ms, errs = modelset_from_sweeps(device, corner, w, l, sweeps, temps, refine_global)
+    return device, corner, ms, errs
+
+
+def fit_all(devices, corners, temps, extra_temps=(), w=1.0, out_dir=None, jobs=None,
+            progress=True, refine_global=True):
+    """Every device x corner: one ngspice session per corner (all devices of the corner in it, the
+    corners in parallel), then the fits in parallel. Each device at W=w and its minimum L.
+    Returns {(device, corner): (ModelSet, {temp: Sweep}, {temp: rel. errors})}."""
+    import sys
+    from concurrent.futures import ProcessPoolExecutor
+    from .sweep import sweep
+    temps = [kit.check_temp(t) for t in temps]
+    all_temps = sorted(set(temps) | {kit.check_temp(t) for t in extra_temps})
+    specs = [(d, float(w), default_l(d)) for d in devices]
+    sw = sweep({c: specs for c in corners}, all_temps, run_dir=out_dir, progress=progress)
+    jobs_in = []
+    for c in corners:
+        for d, ww, l in specs:
+            jobs_in.append((d, c, ww, l, {t: sw[(d, c, ww, l, t)] for t in all_temps}, temps,
+                            refine_global))
+    out = {}
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as ex:
+        for d, c, ms, errs in ex.map(_fit_job, jobs_in):
+            out[(d, c)] = (ms, {t: sw[(d, c, ms.W, ms.L, t)] for t in all_temps}, errs)
+            if progress:
+                print(f"hushwire device: fitted {d} {c}", file=sys.stderr)
+    return out
