@@ -33,13 +33,17 @@ def main():
         td = Path(td)
         t_load = bare_load(td / "probe")
         t0 = time.time()
+        timing = {}
         res = fit_all(list(kit.DEVICES), list(kit.CORNERS), TEMPS, out_dir=td / "sweep",
-                      progress=False)
+                      progress=False, timing=timing)
         t_all = time.time() - t0
     n = sum(len(ms.temps) for ms, _, _ in res.values())
     print(f"cores: {os.cpu_count()}")
     print(f"one bare model load (probe_op.sp): {t_load:.2f} s")
     print(f"6 devices x 5 corners x 4 temperatures ({n} fitted models), sweep + fit: {t_all:.2f} s")
+    print(f"  of which ngspice sweeps (5 corner sessions in parallel): {timing['sweep']:.2f} s, "
+          f"fits (parallel): {timing['fit']:.2f} s")
+    print(f"machine load average (1 min) at the end: {os.getloadavg()[0]:.1f}")
     print(f"ratio: {t_all / t_load:.2f}x one model load (target <= 3x on 8 cores)")
     return t_load, t_all
 

@@ -219,17 +219,21 @@ def _fit_job(args):
 
 
 def fit_all(devices, corners, temps, extra_temps=(), w=1.0, out_dir=None, jobs=None,
-            progress=True, refine_global=True):
+            progress=True, refine_global=True, timing=None):
     """Every device x corner: one ngspice session per corner (all devices of the corner in it, the
     corners in parallel), then the fits in parallel. Each device at W=w and its minimum L.
-    Returns {(device, corner): (ModelSet, {temp: Sweep}, {temp: rel. errors})}."""
+    Returns {(device, corner): (ModelSet, {temp: Sweep}, {temp: rel. errors})}.
+    timing: optional dict that receives the wall times of the "sweep" and "fit" stages (s)."""
     import sys
+    import time
     from concurrent.futures import ProcessPoolExecutor
     from .sweep import sweep
     temps = [kit.check_temp(t) for t in temps]
     all_temps = sorted(set(temps) | {kit.check_temp(t) for t in extra_temps})
     specs = [(d, float(w), default_l(d)) for d in devices]
+    t0 = time.time()
     sw = sweep({c: specs for c in corners}, all_temps, run_dir=out_dir, progress=progress)
+    t1 = time.time()
     jobs_in = []
     for c in corners:
         for d, ww, l in specs:
@@ -241,4 +245,6 @@ def fit_all(devices, corners, temps, extra_temps=(), w=1.0, out_dir=None, jobs=N
             out[(d, c)] = (ms, {t: sw[(d, c, ms.W, ms.L, t)] for t in all_temps}, errs)
             if progress:
                 print(f"hushwire device: fitted {d} {c}", file=sys.stderr)
+    if timing is not None:
+        timing.update(sweep=t1 - t0, fit=time.time() - t1)
     return out

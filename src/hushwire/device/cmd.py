@@ -16,6 +16,8 @@ def register(sub):
     p.add_argument("-o", "--out", help="output folder (default: a new run folder under runs/)")
     p.add_argument("--no-refine", action="store_true",
                    help="stop after the paper's step-wise extraction (no global refinement)")
+    p.add_argument("--playback", action="store_true",
+                   help="also run the level-6 cards beside the BSIM device in ngspice and print the error")
     p._negative_number_matcher = _NEG_LIST
     p.set_defaults(func=_fit_device)
 
@@ -25,4 +27,4 @@ def _fit_device(args):
     from .flow import fit_device
     l = args.l if args.l is not None else default_l(args.device)
     return fit_device(args.device, args.w, l, args.corner, args.temp, args.out,
-                      refine_global=not args.no_refine)
+                      refine_global=not args.no_refine, playback=args.playback)

@@ -56,7 +56,7 @@ def residual_png(ms, errs, path):
 
 
 def fit_device(device, w, l, corners, temps, out=None, refine_global=True, level6=True,
-               stream=sys.stdout):
+               playback=False, stream=sys.stdout):
     """Everything after argument parsing. All input checks run before ngspice or any folder."""
     from .api import fit_corners
     from .level6 import write_cards
@@ -103,6 +103,17 @@ def fit_device(device, w, l, corners, temps, out=None, refine_global=True, level
     for t in temps:
         if kit.extrapolated(t):
             print(f"WARNING: {kit.extrapolation_note(t)}", file=stream)
+    if playback:
+        from .level6 import playback as run_playback
+        print("level-6 playback (ngspice MOS6 cards vs the kit's BSIM device, 1 % floor):", file=stream)
+        for c in corners:
+            ms = res[c][0]
+            pb = run_playback(ms, ms.temps, run_dir=work / f"playback_{c}")
+            for t, r in pb.items():
+                b = r["l6_vs_bsim"]
+                print(f"  {c:4} {t:6g} C: Idsat {100 * b['idsat_err']:+.2f}%  RMS {100 * b['rms']:.1f}%  "
+                      f"worst {100 * b['worst']:.0f}%  (MOS6 vs equations {100 * r['l6_vs_python']:.3f}%)"
+                      f"  {kit.extrapolation_note(t)}", file=stream)
     for p in written:
         print(f"wrote {p}", file=stream)
     return 0
