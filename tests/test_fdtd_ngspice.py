@@ -90,13 +90,13 @@ def test_active_shield_reduces_noise(refs):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "measured: ngspice CPL far end off by ~1 V (victim noise peak 0.54 V vs 0.72 V ladder; "
-    "aggressor settles at 2.03 V for a 1.8 V swing) because ngspice-45 CPL does not reach the "
-    "DC solution on these on-chip lines (R*len = 1.8 kohm >> Z0 ~ 100 ohm): a 1 V step through "
-    "500 ohm into a 2-line CPL settles at 1.12-1.32 V, see reports/fdtd.md"))
+    "measured: CPL victim delay +129% vs FDTD/ladder and the victim far end settles at 2.18 V "
+    "for a 1.8 V swing (quiet case: aggressors settle at 2.08 V) because ngspice-45 CPL does not "
+    "reproduce the DC solution of these lossy on-chip lines (R*len = 1.8 kohm >> Z0); with the "
+    "default step it stops with 'Timestep too small' at 0.435 ns. See reports/fdtd.md"))
 def test_fdtd_matches_ngspice_cpl(refs, runs):
     b, r, _ = refs[("none", "in-phase")]
-    cpl = B.run_ngspice(b, runs, mode="cpl", tag="_cpl")
+    cpl = B.run_ngspice(b, runs, mode="cpl", tmax=1e-12, tag="_cpl")
     # CPL is the continuous line: the 40-segment ladder's own spatial error is < 0.1%
     c = compare(b, r, cpl)
     assert abs(c["rel_err"]["delay_s"]) < BOUND_DELAY

@@ -122,3 +122,19 @@ def test_active_shield_layout():
     assert B.layout(3, 2, "active") == ["aggressor", "shield", "victim", "shield", "aggressor"]
     assert B.layout(3, 1, "active") == ["victim", "shield", "aggressor", "aggressor"]
     assert B.layout(2, 2, "none") == ["aggressor", "victim"]
+
+
+def test_compiled_loop_equals_numpy_loop():
+    # the compiled stretch loop (templates/fdtd_kernel.c) against the numpy reference loop
+    from hushwire.fdtd.solver import _kernel
+    if _kernel() is None:
+        pytest.skip("no C compiler: the numpy loop is the only one")
+    line = hand_line()
+    cd = hand_cd()
+    ins = [PWL.ramp(1.8, 0, 30e-12, 60e-12), PWL.hold(1.8), PWL.ramp(0, 1.8, 30e-12, 60e-12)]
+    a = simulate(line, 2e-3, 20, [cd.driver] * 3, ins, 10e-15, t_stop=1e-9, kernel="numpy")
+    b = simulate(line, 2e-3, 20, [cd.driver] * 3, ins, 10e-15, t_stop=1e-9, kernel="c")
+    assert b.info["kernel"] == "c+numpy"
+    assert np.max(np.abs(a.v_far - b.v_far)) < 1e-9
+    assert np.max(np.abs(a.v_near - b.v_near)) < 1e-9
+    assert np.max(np.abs(a.i_supply - b.i_supply)) < 1e-12

@@ -34,6 +34,10 @@ MAX_LINES = 8
 NEWTON_TOL = 1e-9
 NEWTON_MAX = 50
 TABLE_STEP = 1e-3   # V, driver I(V) table grid
+TABLE_WINDOW = 0.15  # V, half width of the table window rebuilt at every step of an input ramp
+C_BATCH = 32         # compiled loop: steps per batch of per-step tables during input ramps
+C_WINDOW = 0.15      # V, half width of those tables' window
+C_MARGIN = 0.05      # V, a step starts only this far inside its window
 
 
 # --------------------------------------------------------------------------- inputs
@@ -106,6 +110,58 @@ class Result:
     info: dict = field(default_factory=dict)
 
 
+# --------------------------------------------------------------------------- compiled loop
+_KERNEL_STATE = {"fn": None, "tried": False, "error": ""}
+
+
+def _kernel():
+    """The compiled loop of templates/fdtd_kernel.c (cc -O2 -shared -fPIC, no -march=native),
+    built once into the run root; None (numpy loop only) if no C compiler works or
+    HUSHWIRE_FDTD_KERNEL=numpy."""
+    import ctypes
+    import hashlib
+    import os
+    import subprocess
+    import tempfile
+    from ..fsio import run_root
+    from ..spice.runner import template_path
+    st = _KERNEL_STATE
+    if os.environ.get("HUSHWIRE_FDTD_KERNEL", "") == "numpy":
+        return None
+    if st["tried"]:
+        return st["fn"]
+    st["tried"] = True
+    try:
+        src = template_path("fdtd", "fdtd_kernel.c")
+        tag = hashlib.sha1(src.read_bytes()).hexdigest()[:12]
+        d = run_root() / "fdtd-kernel"
+        d.mkdir(parents=True, exist_ok=True)
+        so = d / f"fdtd_kernel_{tag}.so"
+        if not so.is_file():
+            fd, tmp = tempfile.mkstemp(suffix=".so", dir=d)
+            os.close(fd)
+            cc = os.environ.get("CC", "cc")
+            p = subprocess.run([cc, "-O2", "-shared", "-fPIC", "-o", tmp, str(src), "-lm"],
+                               capture_output=True, text=True, timeout=120)
+            if p.returncode != 0:
+                os.unlink(tmp)
+                raise OSError(p.stderr.strip().splitlines()[-1] if p.stderr.strip() else "cc failed")
+            os.replace(tmp, so)
+        lib = ctypes.CDLL(str(so))
+        f = lib.fdtd_run
+        dp = np.ctypeslib.ndpointer(np.float64, flags="C_CONTIGUOUS")
+        ip = np.ctypeslib.ndpointer(np.int32, flags="C_CONTIGUOUS")
+        ci, cd, cl = ctypes.c_int, ctypes.c_double, ctypes.c_long
+        f.argtypes = [ci, ci, ci, dp, dp, dp, dp, dp, dp, ci, dp, dp, dp, dp, dp, dp, dp,
+                      cl, cl, cl, cd, cd, cd, dp, cd, ci, dp, dp, dp, cl, cl, ip, ip]
+        f.restype = ci
+        st["fn"] = f
+    except (OSError, subprocess.SubprocessError, AttributeError) as e:
+        st["error"] = str(e)
+        st["fn"] = None
+    return st["fn"]
+
+
 # --------------------------------------------------------------------------- helpers
 def _stack(models):
     """One NthPower whose fields are (n,1) arrays over lines (the same equations, vectorised
@@ -139,7 +195,7 @@ def check_line(line):
 
 # --------------------------------------------------------------------------- solver
 def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
-             courant_frac=0.95, record_all=False):
+             courant_frac=0.95, record_all=False, kernel="auto"):
     """Run the FDTD. line: LineParams-like; drivers: list of Driver (one per line);
     inputs: list of PWL gate voltages; loads: far-end capacitances (F) per line.
     dt=None picks courant_frac x the Courant limit; a dt above the limit is refused."""
@@ -210,27 +266,42 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
     ngrid = int(np.ceil((vhi - vlo) / hgrid)) + 1
     vgrid = vlo + hgrid * np.arange(ngrid)
     rows = np.arange(n)
-    table = {"vs": None}
+    table = {"vs": None, "k0": 0}
 
-    def tab(vs):
-        if table["vs"] is None or np.any(vs != table["vs"]):
-            i, ip = idrv(vs[:, None], vgrid[None, :])
-            table.update(vs=vs.copy(), i=i, ip=ip)
+    def tab(vs, around=None):
+        """Table at gate voltages vs: the full grid, or (during input ramps, where it is rebuilt
+        every step) only a window of +-TABLE_WINDOW around the node voltages `around`."""
+        if around is None:
+            if table.get("vs") is not None and table["k0"] == 0 and np.array_equal(vs, table["vs"]):
+                return table
+            lo, hi = 0, ngrid
+        else:
+            x = (np.asarray(around) - vlo) / hgrid
+            w = int(TABLE_WINDOW / hgrid)
+            lo = max(0, int(x.min()) - w)
+            hi = min(ngrid, int(x.max()) + w + 2)
+        i, ip = idrv(vs[:, None], vgrid[None, lo:hi])
+        table.update(vs=vs.copy(), i=np.ascontiguousarray(i), ip=np.ascontiguousarray(ip),
+                     k0=lo, width=hi - lo)
         return table
 
     def lookup(tb, v):
-        """(I, dI/dV, Ip, segment index) of each line's driver at node voltages v."""
+        """(I, dI/dV, Ip, dIp/dV, grid index) of each line's driver at node voltages v."""
         x = (v - vlo) / hgrid
         k = x.astype(np.intp)
-        if k.min() < 0 or k.max() >= ngrid - 1:
-            raise HushwireError(f"driver node voltage {v.min():.3g}..{v.max():.3g} V outside "
-                                f"the driver table {vlo:.3g}..{vhi:.3g} V: unstable run?")
+        kk = k - tb["k0"]
+        if kk.min() < 0 or kk.max() >= tb["width"] - 1:
+            if k.min() < 0 or k.max() >= ngrid - 1:
+                raise HushwireError(f"driver node voltage {v.min():.3g}..{v.max():.3g} V outside "
+                                    f"the driver table {vlo:.3g}..{vhi:.3g} V: unstable run?")
+            tb = tab(tb["vs"], around=v)          # window moved: rebuild around v
+            kk = k - tb["k0"]
         f = x - k
         ti, tp = tb["i"], tb["ip"]
-        i0 = ti[rows, k]
-        gi = (ti[rows, k + 1] - i0) / hgrid
-        p0 = tp[rows, k]
-        gp = (tp[rows, k + 1] - p0) / hgrid
+        i0 = ti[rows, kk]
+        gi = (ti[rows, kk + 1] - i0) / hgrid
+        p0 = tp[rows, kk]
+        gp = (tp[rows, kk + 1] - p0) / hgrid
         dv = f * hgrid
         return i0 + gi * dv, gi, p0 + gp * dv, gp, k
 
@@ -263,8 +334,63 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
     dVS[:, 1:] = (Cm[:, None] / dt) * (VS[:, 1:] - VS[:, :-1])
     tb = table
     mid = slice(1, -1)
+    # index of the next step where a gate moves (for the compiled stretches)
+    moves_idx = np.nonzero(gate_moves)[0]
+    next_move = np.full(nsteps + 2, nsteps + 1)
+    for a, b in zip(np.r_[0, moves_idx + 1], np.r_[moves_idx, nsteps + 1]):
+        next_move[a:b] = b
+    still_idx = np.nonzero(~gate_moves)[0]
+    next_still = np.full(nsteps + 2, nsteps + 1)
+    for a, b in zip(np.r_[0, still_idx + 1], np.r_[still_idx, nsteps + 1]):
+        next_still[a:b] = b
+    kern = _kernel() if kernel in ("auto", "c") else None
+    if kernel == "c" and kern is None:
+        raise HushwireError(f"compiled FDTD kernel not available: {_KERNEL_STATE['error']}")
+    P, Q, Vi_b, Vi_a, Vf_a, Af, Mn, Mn_b = (np.ascontiguousarray(x, float) for x in
+                                            (P, Q, Vi_b, Vi_a, Vf_a, Af, Mn, Mn_b))
+    i_drv_old = np.ascontiguousarray(i_drv_old, float)
 
-    for s in range(1, nsteps + 1):
+    s = 0
+    use_c = kern is not None and not record_all
+    while s < nsteps:
+        s += 1
+        if use_c:
+            if not gate_moves[s]:
+                # constant gates until the next move: one full table for the whole stretch
+                e = int(next_move[s])
+                tb = tab(VS[:, s])
+                ti, tp, tstride, k0, width = tb["i"], tb["ip"], 0, 0, ngrid
+            else:
+                # gates moving: a table per step, on a window around the present node voltages
+                e = int(min(next_still[s], s + C_BATCH))
+                x = (V[:, 0] - vlo) / hgrid
+                w = int(C_WINDOW / hgrid)
+                k0 = max(0, int(x.min()) - w)
+                width = min(ngrid, int(x.max()) + w + 2) - k0
+                vs_b = VS[:, s:e].T[:, :, None]
+                ib, ipb = idrv(vs_b, vgrid[None, None, k0:k0 + width])
+                ti, tp, tstride = np.ascontiguousarray(ib), np.ascontiguousarray(ipb), n * width
+            m = e - s
+            it_c = np.zeros(1, np.int32)
+            fail = np.zeros(1, np.int32)
+            rc = kern(n, nseg, m, V, I, P, Q, Vi_b, Vi_a, int(lossless_c), Vf_a, Af, Mn, Mn_b,
+                      i_drv_old, ti, tp, tstride, width, k0, vlo, hgrid, C_MARGIN / hgrid, dVS,
+                      NEWTON_TOL, NEWTON_MAX, v_near, v_far, i_sup, nsteps + 1, s, it_c, fail)
+            it_max = max(it_max, int(it_c[0]))
+            fs = int(fail[0])
+            if rc == 1 and tstride and fs > 0:
+                s = s + fs - 1            # window left: steps before fs are done; rebuild
+                continue
+            if rc:
+                ts = t[s + fs]
+                raise HushwireError({
+                    1: f"driver node voltage outside the driver table at t={ts:.4g} s: unstable run?",
+                    2: f"driver node Newton did not converge at t={ts:.4g} s",
+                    3: f"singular driver Jacobian at t={ts:.4g} s",
+                    4: f"FDTD diverged at t={ts:.4g} s (dt {dt:.4g} s, Courant limit {dtc:.4g} s)",
+                    5: f"driver node left its table window within one step at t={ts:.4g} s"}[rc])
+            s = e - 1
+            continue
         Vold0 = V[:, 0].copy()
         # interior nodes, eq. (6)
         if nseg > 1:
@@ -277,7 +403,7 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
         V[:, -1] = Vf_a @ V[:, -1] + Af @ I[:, -1]
         # near end, eq. (17): Newton on  Mn v - 1/2 Idrv(vs, v) - rhs = 0
         if gate_moves[s]:
-            tb = tab(VS[:, s])
+            tb = tab(VS[:, s], around=Vold0)
         rhs = Mn_b @ Vold0 + dVS[:, s] + 0.5 * i_drv_old - I[:, 0]
         v = Vold0
         i_v, g, ip_v, gp, k = lookup(tb, v)
@@ -310,4 +436,5 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
 
     return Result(t=t, v_near=v_near, v_far=v_far, vs=VS, i_supply=i_sup, dt=dt, dx=dx,
                   nseg=nseg, courant_dt=dtc, newton_iters_max=it_max, v_all=v_all,
-                  info={"v_max": v_max, "length_m": length_m})
+                  info={"v_max": v_max, "length_m": length_m,
+                        "kernel": "c+numpy" if (kern is not None and not record_all) else "numpy"})
