@@ -14,7 +14,7 @@ import pytest
 
 from hushwire import kit
 from hushwire.errors import HushwireError
-from hushwire.device.api import ModelSet, get_model, modelset_from_sweeps
+from hushwire.device.api import ModelSet, get_model, modelset_from_sweeps, prefetch
 from hushwire.device.checks import IDSAT_BOUND, idsat_check, plant_vt_at_25
 from hushwire.device.level6 import playback
 from hushwire.device.sweep import sweep
@@ -130,12 +130,16 @@ def test_level6_playback(sets, tmp_path):
 
 
 def test_get_model_cached(sweeps):
-    """get_model fits at the standard temperatures, caches, interpolates: 85 C Idsat within 5 %."""
-    m = get_model(NF, "tt", 85.0, w=1.0, l=0.15)
-    r = idsat_check(m, sweeps[(NF, "tt", 1.0, 0.15, 85.0)])
-    assert r["passed"], r
-    m2 = get_model(NF, "tt", 85.0, w=1.0, l=0.15)
-    assert m2 == m and m2.type == "n" and m2.W == 1.0
+    """prefetch fits both devices in one ngspice session; get_model then reads the cache and
+    interpolates: 85 C Idsat within 5 % of the independent sweep."""
+    n = prefetch([(NF, 1.0, 0.15), (PF, 1.0, 0.15)], ["tt"])
+    assert n in (0, 2)
+    for dev in (NF, PF):
+        m = get_model(dev, "tt", 85.0, w=1.0, l=0.15)
+        r = idsat_check(m, sweeps[(dev, "tt", 1.0, 0.15, 85.0)])
+        assert r["passed"], r
+        assert get_model(dev, "tt", 85.0, w=1.0, l=0.15) == m and m.W == 1.0
+    assert prefetch([(NF, 1.0, 0.15)], ["tt"]) == 0
 
 
 def _cli(*args, env=None):

@@ -4,6 +4,7 @@
     ModelSet.at(temp) -> NthPower     (interpolated; `.extrapolated` True above 125 C)
     ModelSet.save(path) / ModelSet.load(path)
     get_model(device, corner, temp, w=1.0, l=0.15) -> NthPower     (cached under the run root)
+    prefetch([(device, w, l), ...], corners)   fills that cache with one ngspice session per corner
 
 Sizes in um. `l=None` means the device's minimum bin length (0.15 um for the 1.8 V devices,
 0.5 um for g5v0d10v5).
@@ -248,3 +249,31 @@ def fit_all(devices, corners, temps, extra_temps=(), w=1.0, out_dir=None, jobs=N
     if timing is not None:
         timing.update(sweep=t1 - t0, fit=time.time() - t1)
     return out
+
+
+def prefetch(specs, corners, extra_temps=()):
+    """Fill get_model's cache for several (device, w, l) at several corners with ONE ngspice session
+    per corner (corners in parallel) instead of one session per device. extra_temps: temperatures
+    outside -40…150's standard set that get_model will be asked for (fitted too)."""
+    from .sweep import sweep
+    temps = set(STANDARD_TEMPS) | {kit.check_temp(t) for t in extra_temps}
+    temps = tuple(sorted(temps))
+    todo = {}
+    for c in corners:
+        kit.check_corner(c)
+        for device, w, l in specs:
+            kit.check_device(device)
+            l = default_l(device) if l is None else float(l)
+            kit.check_size(device, float(w), l)
+            if not _cache_path(device, c, float(w), l, temps).is_file():
+                todo.setdefault(c, []).append((device, float(w), l))
+    if not todo:
+        return 0
+    sw = sweep(todo, list(temps), progress=False)
+    for c, lst in todo.items():
+        for device, w, l in lst:
+            ms, _ = modelset_from_sweeps(device, c, w, l,
+                                         {t: sw[(device, c, w, l, t)] for t in temps}, temps)
+            ms.save(_cache_path(device, c, w, l, temps))
+    _cached_set.cache_clear()
+    return sum(len(v) for v in todo.values())

@@ -101,12 +101,31 @@ def build(out_md="reports/device_fit.md", png_dir="reports"):
       + (", ".join(f"{short(d)} {c} {t:g} C ({100 * q['sat']['rms']:.1f}% sat / "
                    f"{100 * q['grid']['rms']:.1f}% grid)" for d, c, t, q in over) or "none") + ".")
     w("")
-    w("Measured reason for the large worst-point errors: they sit at the lowest currents just "
-      "above the 1 % floor, |Vgs| within ~0.1–0.2 V of the fitted Vt, where the kit device conducts "
-      "by a sub-threshold tail and the nth-power form predicts (close to) zero current; at high "
-      "|Vgs| the residual is a smooth -10…-20 % bow in the knee and a few % in saturation, because "
-      "one lam cannot follow the Vds (DIBL) slope at every Vgs (pMOS fit lam up to ~1/V). See the "
-      "residual histograms (`hushwire fit-device` writes one per device and corner).")
+    loc, hi_w, hi_r = [], [], []
+    for d in devices:
+        for c in kit.CORNERS:
+            ms, sw, _ = res[(d, c)]
+            for t in FIT_T:
+                m, g = ms.at(t), sw[t]
+                VG, VD = np.meshgrid(g.vgs, g.vds, indexing="ij")
+                sel = g.id >= FLOOR_FRAC * g.id[-1, -1]
+                with np.errstate(invalid="ignore"):
+                    E = np.where(sel, np.abs(m.ids(VG, VD) - g.id) / g.id, 0.0)
+                k = np.unravel_index(np.argmax(E), E.shape)
+                loc.append((VG[k] - m.Vt) / g.vdd)
+                hi = sel & (VG >= m.Vt + 0.3 * g.vdd)
+                hi_w.append(E[hi].max())
+                hi_r.append(np.sqrt(np.mean(E[hi] ** 2)))
+    w(f"Measured reason for the large worst-point errors: in every fit the worst point lies at "
+      f"|Vgs| - Vt ≤ {max(loc):.2f}·VDD (median {np.median(loc):.3f}·VDD), i.e. just above the "
+      "fitted Vt, where the kit device conducts by a sub-threshold tail that the nth-power form "
+      "(zero current below Vt, power law above) cannot follow. Restricted to |Vgs| ≥ Vt + 0.3·VDD "
+      f"(the drive region of a switching gate) the relative error is RMS median "
+      f"{100 * np.median(hi_r):.1f}%, max {100 * max(hi_r):.1f}%, worst point {100 * max(hi_w):.0f}%; "
+      "what remains there is a bow in the knee and the Vds slope: one lam per temperature cannot "
+      "follow the DIBL-driven slope at every Vgs (pMOS 0.15 um fits lam up to ~1/V). "
+      "`reports/device_fit_residuals_pfet_01v8_tt.png` shows the residual histograms of the "
+      "weakest device (`hushwire fit-device` writes one per device and corner).")
     w("")
     # ---- held-out ---------------------------------------------------------------------------
     w("## Held-out temperatures: fit at -40, 25, 125, 150; predict 85 and 140 by interpolation")
