@@ -133,7 +133,7 @@ Fit (`hushwire/device/fit.py`): lam from the Id(Vds) slope at Vgs=VDD (Vds ≥ V
 
 Over all 120 fits: sat RMS median 10.8%, max 25.8%; grid RMS max 26.0%; worst single point 147%. Fits above 20% RMS: pfet_01v8 tt -40 C (20.7% sat / 20.3% grid), pfet_01v8 ff -40 C (25.8% sat / 26.0% grid), pfet_01v8 ff 25 C (22.0% sat / 22.1% grid), pfet_01v8 sf -40 C (22.7% sat / 22.7% grid).
 
-Measured reason for the large worst-point errors: they sit at the lowest currents just above the 1 % floor, |Vgs| within ~0.1–0.2 V of the fitted Vt, where the kit device conducts by a sub-threshold tail and the nth-power form predicts (close to) zero current; at high |Vgs| the residual is a smooth -10…-20 % bow in the knee and a few % in saturation, because one lam cannot follow the Vds (DIBL) slope at every Vgs (pMOS fit lam up to ~1/V). See the residual histograms (`hushwire fit-device` writes one per device and corner).
+Measured reason for the large worst-point errors: in every fit the worst point lies at |Vgs| - Vt ≤ 0.15·VDD (median 0.035·VDD), i.e. just above the fitted Vt, where the kit device conducts by a sub-threshold tail that the nth-power form (zero current below Vt, power law above) cannot follow. Restricted to |Vgs| ≥ Vt + 0.3·VDD (the drive region of a switching gate) the relative error is RMS median 7.8%, max 17.8%, worst point 26%; what remains there is a bow in the knee and the Vds slope: one lam per temperature cannot follow the DIBL-driven slope at every Vgs (pMOS 0.15 um fits lam up to ~1/V). `reports/device_fit_residuals_pfet_01v8_tt.png` shows the residual histograms of the weakest device (`hushwire fit-device` writes one per device and corner).
 
 ## Held-out temperatures: fit at -40, 25, 125, 150; predict 85 and 140 by interpolation
 
@@ -243,5 +243,5 @@ Cards from `hushwire/device/level6.py` (VTO=±Vt, KC=B, NC=n, KV=K, NV=m, LAMBDA
 
 ## Sweep time (this run)
 
-One bare model load (`spice/templates/probe_op.sp`): 4.7 s. All 6 devices x 5 corners x 6 temperatures (4 fitted + 2 held out), sweep + 120 fits: 41.1 s = **8.8x** one load on 8 cores (machine load average at the end: 44.8). `python bench/device_sweep.py` measures the 4-temperature job alone.
+One bare model load (`spice/templates/probe_op.sp`): 4.9 s. All 6 devices x 5 corners x 6 temperatures (4 fitted + 2 held out), sweep + 120 fits: 65.8 s = **13.3x** one load on 8 cores (machine load average at the end: 55.8). `python bench/device_sweep.py` measures the 4-temperature job alone.
 
