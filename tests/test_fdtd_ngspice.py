@@ -55,7 +55,7 @@ def refs(lines, cd, thr, runs):
         roles = B.layout(3, 2, shield)
         b = B.build(lines[len(roles)], LENGTH, roles, case, cd, 10e-15, 50e-12, thr)
         r = B.run_fdtd(b)
-        ref = B.run_ngspice(b, runs, tmax=r.dt, tag=f"_{shield}_{case}")
+        ref = B.run_ngspice(b, runs, tag=f"_{shield}_{case}")
         out[(shield, case)] = (b, r, ref)
     return out
 
@@ -136,17 +136,22 @@ def test_fault_vt_25c_in_150c_run(lines, thr, runs):
     """Real buf_4 driver at tt 150 C (cell.driver + device.api); the fault puts the 25 C Vt of
     both devices into the 150 C driver. The correct FDTD meets 1% on delay against the ngspice
     ladder with the 150 C driver; the faulty one fails it."""
+    from hushwire.cell.driver import driver_model
+    from hushwire.device.api import get_model
     from hushwire.device.nthpower import NthPower
     hot = cell_driver("buf_4", "tt", 150)
-    cold = cell_driver("buf_4", "tt", 25)
+    dm = driver_model("sky130_fd_sc_hd__buf_4", "tt", 150)
+    vt25 = {k: get_model(getattr(dm, k)["device"], "tt", 25, w=getattr(dm, k)["w_finger"],
+                         l=getattr(dm, k)["L"]).Vt for k in ("nmos", "pmos")}
     roles = B.layout(3, 2, "none")
     b = B.build(lines[3], LENGTH, roles, "out-of-phase", hot, 10e-15, 50e-12, thr)
     r = B.run_fdtd(b)
-    ref = B.run_ngspice(b, runs, tmax=r.dt, tag="_vt150")
+    ref = B.run_ngspice(b, runs, tag="_vt150")
     assert abs(compare(b, r, ref)["rel_err"]["delay_s"]) < BOUND_DELAY
     d = hot.driver
-    bad_n = NthPower(**{**d.nmos.as_dict(), "Vt": cold.driver.nmos.Vt})
-    bad_p = NthPower(**{**d.pmos.as_dict(), "Vt": cold.driver.pmos.Vt})
+    assert vt25["nmos"] != d.nmos.Vt
+    bad_n = NthPower(**{**d.nmos.as_dict(), "Vt": vt25["nmos"]})
+    bad_p = NthPower(**{**d.pmos.as_dict(), "Vt": vt25["pmos"]})
     bad = CellDriver(Driver(bad_n, bad_p, d.Cm, d.Cd, d.vdd), inverting=hot.inverting,
                      stage_fn=hot.stage_fn)
     bf = B.build(lines[3], LENGTH, roles, "out-of-phase", bad, 10e-15, 50e-12, thr)

@@ -56,7 +56,7 @@ def test_dt_above_courant_refused_with_both_numbers():
 
 
 def test_driver_table_matches_nthpower():
-    # the solver samples NthPower.ids on a 1 mV grid; the solved near-end current must equal a
+    # the solver samples NthPower.ids on a 2 mV grid; the solved near-end current must equal a
     # direct NthPower.ids evaluation at the solved node voltages (bound 1e-5 of Idsat)
     line = hand_line()
     r = run_hand(line, t_stop=0.6e-9)
@@ -127,7 +127,7 @@ def test_active_shield_layout():
 def test_compiled_loop_equals_numpy_loop():
     # the compiled stretch loop (templates/fdtd_kernel.c) against the numpy reference loop
     from hushwire.fdtd.solver import _kernel
-    if _kernel() is None:
+    if _kernel(3) is None:
         pytest.skip("no C compiler: the numpy loop is the only one")
     line = hand_line()
     cd = hand_cd()

@@ -118,7 +118,7 @@ def build(line, length_m, roles, case, cell_driver, load, slew, thr, nseg=None,
         t50 = T_START + ramp_in / 2
         t_in50 = t50
         gates.append(d.gate(up, t50, ramp, slew_in=slew))
-    # time span: start + ramp + internal stage + 5 Elmore constants of the slowest track
+    # time span: start + ramp + internal stage + 3 Elmore constants of the slowest track
     # (run_fdtd extends it while the victim has not settled)
     dv = cell_driver.driver
     vdd = dv.vdd
@@ -132,7 +132,7 @@ def build(line, length_m, roles, case, cell_driver, load, slew, thr, nseg=None,
     rl = R.max() * length_m
     tau = rdrv * (ctot + load + dv.Cd) + rl * (ctot / 2 + load)
     st = cell_driver.stage_fn(slew, "rise")[0] if cell_driver.stage_fn else cell_driver.stage_delay
-    t_stop = T_START + _ramp(slew, thr, True) + st + 5 * tau
+    t_stop = T_START + _ramp(slew, thr, True) + st + 3 * tau
     loads = np.full(n, float(load))
     return Bus(line, length_m, int(nseg), roles, case, drivers, gates, loads, rises,
                t_in50 if t_in50 is not None else T_START, t_stop, thr,

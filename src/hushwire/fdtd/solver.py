@@ -14,7 +14,7 @@ hushwire.device.nthpower.NthPower (eqs (8)-(13)), evaluated trapezoidally (mean 
 n+1, i.e. I0^{n+1/2} of eq. (14)). The resulting node equation is nonlinear in V1^{n+1} and
 coupled over the lines by C, and is solved by **Newton's method on the node equation at every
 step** (n x n Jacobian). The driver I(V) at the step's gate voltage is NthPower.ids sampled on
-a 1 mV grid (rebuilt whenever a gate voltage changes) and interpolated linearly, so dI/dV is
+a 2 mV grid (rebuilt whenever a gate voltage changes) and interpolated linearly, so dI/dV is
 the local slope; converged when the update is below 1e-9 V.
 
 Far end (eqs (18)-(21)): half cell (dX/2) C plus a capacitive load Cl per line (linear, solved
@@ -33,11 +33,11 @@ from ..errors import HushwireError
 MAX_LINES = 8
 NEWTON_TOL = 1e-9
 NEWTON_MAX = 50
-TABLE_STEP = 1e-3   # V, driver I(V) table grid
+TABLE_STEP = 2e-3   # V, driver I(V) table grid
 TABLE_WINDOW = 0.15  # V, half width of the table window rebuilt at every step of an input ramp
 C_BATCH = 32         # compiled loop: steps per batch of per-step tables during input ramps
-C_WINDOW = 0.15      # V, half width of those tables' window
-C_MARGIN = 0.05      # V, a step starts only this far inside its window
+C_WINDOW = 0.08      # V, half width of those tables' window
+C_MARGIN = 0.02      # V, a step starts only this far inside its window
 
 
 # --------------------------------------------------------------------------- inputs
@@ -111,10 +111,10 @@ class Result:
 
 
 # --------------------------------------------------------------------------- compiled loop
-_KERNEL_STATE = {"fn": None, "tried": False, "error": ""}
+_KERNEL_STATE = {"fn": {}, "tried": {}, "error": ""}
 
 
-def _kernel():
+def _kernel(n=None):
     """The compiled loop of templates/fdtd_kernel.c (cc -O2 -shared -fPIC, no -march=native),
     built once into the run root; None (numpy loop only) if no C compiler works or
     HUSHWIRE_FDTD_KERNEL=numpy."""
@@ -128,20 +128,21 @@ def _kernel():
     st = _KERNEL_STATE
     if os.environ.get("HUSHWIRE_FDTD_KERNEL", "") == "numpy":
         return None
-    if st["tried"]:
-        return st["fn"]
-    st["tried"] = True
+    if n in st["tried"]:
+        return st["fn"].get(n)
+    st["tried"][n] = True
     try:
         src = template_path("fdtd", "fdtd_kernel.c")
         tag = hashlib.sha1(src.read_bytes()).hexdigest()[:12]
         d = run_root() / "fdtd-kernel"
         d.mkdir(parents=True, exist_ok=True)
-        so = d / f"fdtd_kernel_{tag}.so"
+        so = d / f"fdtd_kernel_{tag}_n{n or 'any'}.so"
         if not so.is_file():
             fd, tmp = tempfile.mkstemp(suffix=".so", dir=d)
             os.close(fd)
             cc = os.environ.get("CC", "cc")
-            p = subprocess.run([cc, "-O2", "-shared", "-fPIC", "-o", tmp, str(src), "-lm"],
+            nfix = [f"-DNFIX={int(n)}"] if n else []
+            p = subprocess.run([cc, "-O3", *nfix, "-shared", "-fPIC", "-o", tmp, str(src), "-lm"],
                                capture_output=True, text=True, timeout=120)
             if p.returncode != 0:
                 os.unlink(tmp)
@@ -152,14 +153,15 @@ def _kernel():
         dp = np.ctypeslib.ndpointer(np.float64, flags="C_CONTIGUOUS")
         ip = np.ctypeslib.ndpointer(np.int32, flags="C_CONTIGUOUS")
         ci, cd, cl = ctypes.c_int, ctypes.c_double, ctypes.c_long
+        lp = np.ctypeslib.ndpointer(np.int64, flags="C_CONTIGUOUS")
         f.argtypes = [ci, ci, ci, dp, dp, dp, dp, dp, dp, ci, dp, dp, dp, dp, dp, dp, dp,
-                      cl, cl, cl, cd, cd, cd, dp, cd, ci, dp, dp, dp, cl, cl, ip, ip]
+                      cl, cl, lp, cd, cd, cd, dp, cd, ci, dp, dp, dp, cl, cl, ip, ip]
         f.restype = ci
-        st["fn"] = f
+        st["fn"][n] = f
     except (OSError, subprocess.SubprocessError, AttributeError) as e:
         st["error"] = str(e)
-        st["fn"] = None
-    return st["fn"]
+        st["fn"][n] = None
+    return st["fn"][n]
 
 
 # --------------------------------------------------------------------------- helpers
@@ -259,7 +261,7 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
 
     # Driver I(V) tables: NthPower.ids on a fine uniform V grid at the present gate voltages,
     # rebuilt whenever a gate voltage changes (only during input ramps). Between grid points
-    # the current is linear (Newton then converges in a few steps); with a 1 mV grid the
+    # the current is linear (Newton then converges in a few steps); with a 2 mV grid the
     # interpolation error is ~1e-7 of the current (checked in tests against direct calls).
     vlo, vhi = -0.75 * vdd.max(), 1.75 * vdd.max()
     hgrid = TABLE_STEP
@@ -335,15 +337,14 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
     tb = table
     mid = slice(1, -1)
     # index of the next step where a gate moves (for the compiled stretches)
-    moves_idx = np.nonzero(gate_moves)[0]
-    next_move = np.full(nsteps + 2, nsteps + 1)
-    for a, b in zip(np.r_[0, moves_idx + 1], np.r_[moves_idx, nsteps + 1]):
-        next_move[a:b] = b
-    still_idx = np.nonzero(~gate_moves)[0]
-    next_still = np.full(nsteps + 2, nsteps + 1)
-    for a, b in zip(np.r_[0, still_idx + 1], np.r_[still_idx, nsteps + 1]):
-        next_still[a:b] = b
-    kern = _kernel() if kernel in ("auto", "c") else None
+    def first_at_or_after(mask):
+        """For every step i, the first step >= i where mask holds (nsteps + 1 if none)."""
+        idx = np.where(np.r_[mask, False, True][: nsteps + 2], np.arange(nsteps + 2), nsteps + 1)
+        idx[-1] = nsteps + 1
+        return np.minimum.accumulate(idx[::-1])[::-1]
+    next_move = first_at_or_after(gate_moves)
+    next_still = first_at_or_after(~gate_moves)
+    kern = _kernel(n) if kernel in ("auto", "c") else None
     if kernel == "c" and kern is None:
         raise HushwireError(f"compiled FDTD kernel not available: {_KERNEL_STATE['error']}")
     P, Q, Vi_b, Vi_a, Vf_a, Af, Mn, Mn_b = (np.ascontiguousarray(x, float) for x in
@@ -359,23 +360,27 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
                 # constant gates until the next move: one full table for the whole stretch
                 e = int(next_move[s])
                 tb = tab(VS[:, s])
-                ti, tp, tstride, k0, width = tb["i"], tb["ip"], 0, 0, ngrid
+                ti, tp, tstride, width = tb["i"], tb["ip"], 0, ngrid
+                k0 = np.zeros(n, np.int64)
             else:
                 # gates moving: a table per step, on a window around the present node voltages
                 e = int(min(next_still[s], s + C_BATCH))
-                x = (V[:, 0] - vlo) / hgrid
+                # (per line: its own window of the global grid)
                 w = int(C_WINDOW / hgrid)
-                k0 = max(0, int(x.min()) - w)
-                width = min(ngrid, int(x.max()) + w + 2) - k0
+                width = min(2 * w + 2, ngrid)
+                k0 = np.clip(((V[:, 0] - vlo) / hgrid).astype(np.int64) - w, 0, ngrid - width)
                 vs_b = VS[:, s:e].T[:, :, None]
-                ib, ipb = idrv(vs_b, vgrid[None, None, k0:k0 + width])
+                ib, ipb = idrv(vs_b, vgrid[k0[:, None] + np.arange(width)][None])
                 ti, tp, tstride = np.ascontiguousarray(ib), np.ascontiguousarray(ipb), n * width
             m = e - s
             it_c = np.zeros(1, np.int32)
             fail = np.zeros(1, np.int32)
-            rc = kern(n, nseg, m, V, I, P, Q, Vi_b, Vi_a, int(lossless_c), Vf_a, Af, Mn, Mn_b,
+            VT, IT = np.ascontiguousarray(V.T), np.ascontiguousarray(I.T)
+            rc = kern(n, nseg, m, VT, IT, P, Q, Vi_b, Vi_a, int(lossless_c), Vf_a, Af, Mn, Mn_b,
                       i_drv_old, ti, tp, tstride, width, k0, vlo, hgrid, C_MARGIN / hgrid, dVS,
                       NEWTON_TOL, NEWTON_MAX, v_near, v_far, i_sup, nsteps + 1, s, it_c, fail)
+            V[:] = VT.T
+            I = np.ascontiguousarray(IT.T)
             it_max = max(it_max, int(it_c[0]))
             fs = int(fail[0])
             if rc == 1 and tstride and fs > 0:
