@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..errors import HushwireError
 from ..fsio import atomic_write_text, new_run_dir
-from .netlist import Bus
+from .netlist import Bus, check_spef, read_spef
 from .run import lib_info, make_spef, time_bus
 from . import replay as rp
 from . import sdf as sd
@@ -14,8 +14,11 @@ def _setup(args, tag):
     bus = Bus(lines=args.lines, victim=args.lines // 2 if args.victim is None else args.victim,
               driver=args.driver, receiver=args.receiver)
     info = lib_info(args.liberty, args.corner)          # missing Liberty: one-line error, nothing written
-    if args.spef and not Path(args.spef).is_file():
-        raise HushwireError(f"SPEF file not found: {args.spef}")
+    if args.spef:       # a SPEF that does not fit the netlist: one-line error, nothing written
+        check_spef(read_spef(args.spef), bus)
+    if getattr(args, "sdf", None):
+        if not Path(args.sdf).is_file():
+            raise HushwireError(f"SDF file not found: {args.sdf}")
     run_dir = Path(args.run_dir) if args.run_dir else new_run_dir(tag)
     run_dir.mkdir(parents=True, exist_ok=True)
     if args.spef:

@@ -153,12 +153,15 @@ def parse_path(path_json, bus):
 
 
 def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=None,
-             spice=True, corner=None, period_ns=10.0):
+             spice=True, corner=None, period_ns=10.0, precheck=True):
     """Time the bus; returns a dict (also written to sta.json in the run folder)."""
     bus = bus or Bus()
     info = lib_info(lib, corner)
     if spef is not None:
-        check_spef(read_spef(spef), bus)
+        if not Path(spef).is_file():
+            raise HushwireError(f"SPEF file not found: {spef}")
+        if precheck:        # precheck=False leaves the check to OpenSTA's own warnings
+            check_spef(read_spef(spef), bus)
     if sdf is not None and not Path(sdf).is_file():
         raise HushwireError(f"SDF file not found: {sdf}")
     if slew_ns <= 0 or load_pf < 0:
@@ -200,7 +203,7 @@ def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=N
 
 def make_spef(bus, layer, length_um, run_dir, nseg=20, pitch="min"):
     """Extract the bus's line parameters (hushwire.wire.rlc, Magic) and write its SPEF.
-    Uses hushwire.fdtd.spef.write_spef when that module exists, else this package's minimal writer."""
+    Written by hushwire.fdtd.spef.write_spef."""
     from ..wire.rlc import extract
     if length_um <= 0:
         raise HushwireError(f"--length-um {length_um}: must be positive")
@@ -208,15 +211,19 @@ def make_spef(bus, layer, length_um, run_dir, nseg=20, pitch="min"):
     line = extract(layer, bus.lines, pitch=pitch, run_dir=run_dir / "rlc")
     line.save(run_dir / "line.json")
     path = run_dir / f"{bus.design}.spef"
-    try:
-        from ..fdtd.spef import write_spef as fdtd_write_spef   # noqa: F401
-        writer = "hushwire.fdtd.spef"
-    except ImportError:
-        writer = None
-    if writer:
-        fdtd_write_spef(path, bus.nets(), line, length_um * 1e-6, nseg)
-    else:
-        from .spefmini import write_spef
-        write_spef(path, bus, line, length_um * 1e-6, nseg)
-        writer = "hushwire.sta.spefmini"
-    return path, line, writer
+    _spef_writer(path, bus, line, length_um * 1e-6, nseg)
+    return path, line, spef_writer_name()
+
+
+def _spef_writer(path, bus, line, length_m, nseg):
+    """Write the bus's SPEF with hushwire.fdtd.spef.write_spef (the FDTD's own segmentation),
+    naming the instances and design of this package's netlist. Returns the path."""
+    from ..fdtd.spef import write_spef
+    return write_spef(path, bus.nets(), line, length_m, nseg,
+                      drivers=[(bus.drv(i), bus.out_pin, bus.driver) for i in range(bus.lines)],
+                      receivers=[(bus.rcv(i), bus.in_pin, bus.receiver) for i in range(bus.lines)],
+                      design=bus.design)
+
+
+def spef_writer_name():
+    return "hushwire.fdtd.spef.write_spef"

@@ -50,11 +50,21 @@ def bus_circuit(spef, bus, load_pf):
         if bus.net(i) not in spef.nets:
             lines.append(f"Rshort_{bus.net(i)} {x} {a} 1m")
     k = 0
+    seen = {}
     for net in spef.nets.values():
         for n1, n2, r in net.res:
             k += 1
             lines.append(f"R{k} {n1} {n2} {r:.6g}")
         for n1, n2, c in net.caps:
+            if n2 is not None:
+                # a coupling capacitor is listed in the *CAP sections of both its nets: keep it once
+                key = frozenset((n1, n2))
+                if key in seen:
+                    if abs(seen[key] - c) > 1e-3 * max(c, 1e-30):
+                        raise HushwireError(f"SPEF {spef.path}: coupling {n1}-{n2} listed as "
+                                            f"{seen[key]:.4g} F and {c:.4g} F")
+                    continue
+                seen[key] = c
             k += 1
             lines.append(f"C{k} {n1} {n2 or 0} {c:.6g}")
     ports = [bus.a(i) for i in range(bus.lines)] + [bus.y(i) for i in range(bus.lines)] + ["vpwr", dx, ra]

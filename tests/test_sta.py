@@ -1,0 +1,186 @@
+"""sta: OpenSTA round trip on the victim net, ngspice replay, crosstalk SDF.
+
+References: the transistor-level ngspice run of OpenSTA's own write_path_spice deck with the kit's
+cell subcircuits (replay), the transistor-level coupled bus (all lines, coupling caps kept), and
+closed forms from the line parameters. Bounds are stated per test.
+"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hushwire.errors import HushwireError
+from hushwire.sta import replay as rp
+from hushwire.sta import sdf as sd
+from hushwire.sta.netlist import Bus
+from hushwire.sta.run import _spef_writer, lib_info, time_bus
+from hushwire.wire.rlc import extract
+
+CASES = Path(__file__).parent / "cases" / "sta"
+LENGTH_UM = 1000.0
+PATH_BOUND_PCT = 10.0      # the issue's bound on whole timed paths
+
+
+def cli(*args, cwd=None):
+    return subprocess.run([sys.executable, "-m", "hushwire.cli", *args], capture_output=True,
+                          text=True, cwd=cwd)
+
+
+@pytest.fixture(scope="module")
+def line(tmp_path_factory):
+    return extract("met2", 3, run_dir=tmp_path_factory.mktemp("rlc"))
+
+
+@pytest.fixture(scope="module")
+def spef(line, tmp_path_factory):
+    return _spef_writer(tmp_path_factory.mktemp("spef") / "bus.spef", Bus(), line, LENGTH_UM * 1e-6, 20)
+
+
+@pytest.fixture(scope="module")
+def tt(spef, tmp_path_factory):
+    """OpenSTA at the kit's tt_025C_1v80 and the ngspice replay of its write_path_spice decks."""
+    d = tmp_path_factory.mktemp("tt")
+    res = time_bus("tt_025C_1v80", spef, Bus(), 0.1, 0.01, d)
+    return res, rp.replay(res, d)
+
+
+# ----------------------------------------------------------------------------- bad input
+def test_missing_liberty_is_one_line_error(tmp_path):
+    rd = tmp_path / "run"
+    p = cli("sta", "--liberty", str(tmp_path / "nope.lib"), "--spef", str(CASES / "one_net.spef"),
+            "--run-dir", str(rd))
+    assert p.returncode == 2
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "Liberty file not found" in lines[0] and "nope.lib" in lines[0]
+    assert not rd.exists()          # nothing half-written
+
+
+@pytest.mark.parametrize("case,word", [("bad_net", "bus_w1"), ("bad_pin", "u_rcv9:A")])
+def test_spef_names_not_in_netlist(tmp_path, case, word):
+    p = cli("sta", "--liberty", "tt_025C_1v80", "--spef", str(CASES / f"{case}.spef"),
+            "--run-dir", str(tmp_path / "run"))
+    assert p.returncode == 2
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and word in lines[0] and "not in the netlist" in lines[0]
+
+
+@pytest.mark.parametrize("case,quote", [("bad_net", "net bus_w1 not found"),
+                                        ("bad_pin", "instance u_rcv9:A not found")])
+def test_opensta_warning_fails_the_run(tmp_path, case, quote):
+    """Without hushwire's own SPEF check, OpenSTA's Warning line itself fails the run, quoted."""
+    with pytest.raises(HushwireError, match=re.escape(quote)) as e:
+        time_bus("tt_025C_1v80", CASES / f"{case}.spef", Bus(), run_dir=tmp_path, spice=False,
+                 precheck=False)
+    assert "Warning" in str(e.value)
+
+
+# ----------------------------------------------------------------------------- OpenSTA reads
+def test_grounded_wire_cap_matches_line_params(tt, line, record_property):
+    """OpenSTA grounds coupling caps: its victim wire cap = (Cg + sum Cc) x length (closed form), 1 %."""
+    res, _ = tt
+    text = (Path(res["run_dir"]) / "net.txt").read_text()
+    got = float(re.search(r"Wire capacitance: ([0-9.]+)", text).group(1)) * 1e-12
+    v = Bus().v
+    want = (line.Cg[v] + sum(line.Cc[v, j] for j in range(3) if j != v)) * LENGTH_UM * 1e-6
+    err = abs(got - want) / want
+    record_property("wire_cap_err_pct", 100 * err)
+    assert err < 0.01
+
+
+# ----------------------------------------------------------------------------- replay
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_whole_path_vs_replay_tt(tt, edge, record_property):
+    """Whole timed path (report_checks) within 10 % of the transistor-level replay at tt."""
+    _, rows = tt
+    r = next(x for x in rows if x["arc"] == "path" and x["edge"] == edge)
+    record_property(f"path_{edge}_err_pct", r["delay_err_pct"])
+    assert abs(r["delay_err_pct"]) < PATH_BOUND_PCT
+
+
+@pytest.mark.parametrize("arc", ["driver", "wire", "receiver"])
+def test_arcs_vs_replay_tt(tt, arc, record_property):
+    """report_dcalc cell arcs and the wire arc within 15 % (delay) and 25 % (slew) of the replay."""
+    _, rows = tt
+    for r in rows:
+        if r["arc"] != arc:
+            continue
+        record_property(f"{arc}_{r['edge']}_delay_err_pct", r["delay_err_pct"])
+        record_property(f"{arc}_{r['edge']}_slew_err_pct", r["slew_err_pct"])
+        assert abs(r["delay_err_pct"]) < 15.0
+        assert abs(r["slew_err_pct"]) < 25.0
+
+
+def test_replay_uses_header_thresholds(tt):
+    """The replay's .meas thresholds are the Liberty header's (read back from the deck vs header)."""
+    res, rows = tt
+    th = lib_info("tt_025C_1v80")["thresholds"]
+    deck = (Path(res["run_dir"]) / "replay_rise.sp").read_text()
+    m = dict(re.findall(r"(th\w+)=([0-9.]+)", deck))
+    assert float(m["thi_in"]) == th["input_threshold_pct_rise"] / 100
+    assert float(m["ths_lo"]) == th["slew_lower_threshold_pct_rise"] / 100
+    assert float(m["ths_hi"]) == th["slew_upper_threshold_pct_rise"] / 100
+
+
+def test_planted_fault_missing_output_load(tt, tmp_path, record_property):
+    """Planted fault: replay without the set_load capacitor (the trap). The receiver arc must
+    then miss OpenSTA's delay by more than the 15 % arc bound."""
+    res, _ = tt
+    bad = dict(res, load_pf=0.0)
+    sp = rp.replay_edge(bad, "rise", tmp_path)
+    sta = res["dcalc"]["receiver"]["rise"]["delay"]
+    err = 100 * (sta - sp["receiver"]["delay"]) / sp["receiver"]["delay"]
+    record_property("planted_receiver_err_pct", err)
+    assert abs(err) > 15.0
+
+
+@pytest.mark.xfail(strict=True, reason="measured: kit ss_100C_1v60 Liberty is ~+40 % slower than the "
+                   "kit's ss models on the two cells with no wire at all (reports/sta.md)")
+def test_whole_path_vs_replay_ss(spef, tmp_path, record_property):
+    res = time_bus("ss_100C_1v60", spef, Bus(), 0.1, 0.01, tmp_path)
+    rows = rp.replay(res, tmp_path)
+    worst = max(abs(r["delay_err_pct"]) for r in rows if r["arc"] == "path")
+    record_property("ss_path_worst_err_pct", worst)
+    assert worst < PATH_BOUND_PCT
+
+
+# ----------------------------------------------------------------------------- SDF
+@pytest.fixture(scope="module")
+def xt(spef, tmp_path_factory):
+    from hushwire.sta.flow import sdf_compare
+    d = tmp_path_factory.mktemp("sdf")
+    return sdf_compare(lib_info("tt_025C_1v80"), spef, Bus(), 0.1, 0.01, d)
+
+
+def test_sdf_read_clean_and_applied(xt, record_property):
+    """OpenSTA reads the SDF with no warning (time_bus fails on any) and times the victim path
+    with crosstalk: within 2 % of the coupled-bus ngspice case (out-of-phase max, in-phase min)."""
+    for r in xt["rows"]:
+        record_property(f"sdf_{r['edge']}_{r['path_delay']}_err_pct", r["err_sdf_pct"])
+        assert abs(r["err_sdf_pct"]) < 2.0
+
+
+def test_grounded_coupling_misses_crosstalk(xt, record_property):
+    """Without the SDF OpenSTA (coupling grounded) is optimistic for out-of-phase (max) and
+    pessimistic for in-phase (min) switching, each by more than the 10 % path bound."""
+    for r in xt["rows"]:
+        record_property(f"nosdf_{r['edge']}_{r['path_delay']}_err_pct", r["err_plain_pct"])
+        if r["path_delay"] == "max":
+            assert r["err_plain_pct"] < -PATH_BOUND_PCT
+        else:
+            assert r["err_plain_pct"] > PATH_BOUND_PCT
+
+
+def test_coupled_reference_quiet_matches_replay(xt, tt, record_property):
+    """Two independently built transistor-level decks: the coupled bus with quiet aggressors vs
+    the replay of OpenSTA's deck (coupling grounded). Quiet aggressors are held by their drivers,
+    so the victim path agrees within 5 %."""
+    _, rows = tt
+    for edge in ("rise", "fall"):
+        rep = next(r for r in rows if r["arc"] == "path" and r["edge"] == edge)["spice_delay"]
+        q = xt["cases"]["quiet"][edge]["path"]
+        err = 100 * (q - rep) / rep
+        record_property(f"quiet_vs_replay_{edge}_pct", err)
+        assert abs(err) < 5.0
