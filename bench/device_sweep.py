@@ -15,7 +15,8 @@ from pathlib import Path
 os.environ.setdefault("OMP_NUM_THREADS", "1")   # one BLAS thread per worker process
 
 from hushwire import kit
-from hushwire.device.api import fit_all
+from hushwire.device.api import default_l, fit_all
+from hushwire.device.sweep import sweep
 from hushwire.spice.runner import run_template, template_path
 
 TEMPS = [-40.0, 25.0, 125.0, 150.0]
@@ -33,6 +34,10 @@ def main():
         td = Path(td)
         t_load = bare_load(td / "probe")
         t0 = time.time()
+        sweep({"tt": [(d, 1.0, default_l(d)) for d in kit.DEVICES]}, TEMPS, run_dir=td / "one",
+              progress=False)
+        t_one = time.time() - t0
+        t0 = time.time()
         timing = {}
         res = fit_all(list(kit.DEVICES), list(kit.CORNERS), TEMPS, out_dir=td / "sweep",
                       progress=False, timing=timing)
@@ -40,6 +45,8 @@ def main():
     n = sum(len(ms.temps) for ms, _, _ in res.values())
     print(f"cores: {os.cpu_count()}")
     print(f"one bare model load (probe_op.sp): {t_load:.2f} s")
+    print(f"one corner alone (6 devices x 4 temperatures, one session): {t_one:.2f} s "
+          f"= {t_one / t_load:.2f}x one load")
     print(f"6 devices x 5 corners x 4 temperatures ({n} fitted models), sweep + fit: {t_all:.2f} s")
     print(f"  of which ngspice sweeps (5 corner sessions in parallel): {timing['sweep']:.2f} s, "
           f"fits (parallel): {timing['fit']:.2f} s")
