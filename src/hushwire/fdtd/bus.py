@@ -65,6 +65,7 @@ class Bus:
     t_stop: float
     thr: dict
     notes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)   # input-pin PWL per track (transistor-level decks)
 
     @property
     def victim(self):
@@ -107,17 +108,22 @@ def build(line, length_m, roles, case, cell_driver, load, slew, thr, nseg=None,
             rises.append(True)
         else:
             rises.append(False if r == "aggressor" else True)
-    gates = []
+    gates, pins = [], []
     t_in50 = None
+    from .solver import PWL
     for d, up in zip(drivers, rises):
+        vdd_d = d.driver.vdd
         if up is None:
             gates.append(d.hold(out_high=False))
+            pins.append(PWL.hold(vdd_d if d.inverting else 0.0))   # output held low
             continue
         in_rises = up != d.inverting
         ramp = ramp_in = _ramp(slew, thr, in_rises)
         t50 = T_START + ramp_in / 2
         t_in50 = t50
         gates.append(d.gate(up, t50, ramp, slew_in=slew))
+        pins.append(PWL.ramp(0.0, vdd_d, t50 - ramp / 2, ramp) if in_rises
+                    else PWL.ramp(vdd_d, 0.0, t50 - ramp / 2, ramp))
     # time span: start + ramp + internal stage + 3 Elmore constants of the slowest track
     # (run_fdtd extends it while the victim has not settled)
     dv = cell_driver.driver
@@ -136,7 +142,7 @@ def build(line, length_m, roles, case, cell_driver, load, slew, thr, nseg=None,
     loads = np.full(n, float(load))
     return Bus(line, length_m, int(nseg), roles, case, drivers, gates, loads, rises,
                t_in50 if t_in50 is not None else T_START, t_stop, thr,
-               notes=list(cell_driver.notes))
+               notes=list(cell_driver.notes), pins=pins)
 
 
 def _ramp(slew, thr, rising):

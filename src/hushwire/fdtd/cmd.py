@@ -17,6 +17,23 @@ def register(sub):
     q.set_defaults(func=_check)
 
 
+    c = sub.add_parser("fdtd-cells", help="FDTD vs transistor-level kit cells on the same ladder "
+                                          "(held-out temperatures and lengths)")
+    c.add_argument("--driver", default="buf_4")
+    c.add_argument("--corner", default="tt")
+    c.add_argument("--temp", default="85,140", help="comma list, C")
+    c.add_argument("--length", default="1mm,3mm", help="comma list")
+    c.add_argument("--layer", default="met2")
+    c.add_argument("--pitch", default="min")
+    c.add_argument("-o", "--output", help="write the rows as JSON")
+    c.set_defaults(func=_cells)
+
+
+def _cells(args):
+    from .flow import proof2_cli
+    return proof2_cli(args)
+
+
 def _common(p):
     p.add_argument("--lines", type=int, default=3, help="signal lines, 2..8")
     p.add_argument("--victim", type=int, default=2, help="victim line, 1..lines")

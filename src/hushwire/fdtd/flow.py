@@ -175,3 +175,103 @@ def check_cli(args):
     if args.output:
         atomic_write_json(args.output, out)
     return 0
+
+
+# ------------------------------------------------------------------ proof 2
+def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
+           cases=B.CASES, layer="met2", pitch="min", lines=3, victim=2, load=10e-15,
+           slew=50e-12, run_dir=None, progress=True):
+    """FDTD with the fitted cell driver vs the transistor-level kit cell driving the same
+    ladder (BSIM), at temperatures and lengths not used in any fit, with the error split:
+    driver = (B-source ladder) / cells - 1, solver = FDTD / (B-source ladder) - 1."""
+    from ..wire.rlc import extract
+    from . import ngspice_ref
+    from .drivers import full_cell_name
+    run_dir = Path(run_dir) if run_dir else new_run_dir("fdtd-proof2")
+    roles = B.layout(lines, victim, "none")
+    line = extract(layer, len(roles), pitch)
+    per_temp = {}
+    for temp in temps:
+        thr, lib, note = metrics.thresholds_for(corner, temp)
+        cd = cell_driver(cell, corner, temp)
+        items = []
+        for L in lengths:
+            for case in cases:
+                b = B.build(line, L, roles, case, cd, load, slew, thr)
+                r = B.run_fdtd(b)
+                b.t_stop = float(r.t[-1])
+                ref = B.run_ngspice(b, run_dir, tag=f"_t{temp:g}_{L * 1e3:g}mm_{case}")
+                items.append((L, case, b, r, ref))
+                if progress:
+                    print(f"fdtd proof2: {temp:g} C {L * 1e3:g} mm {case}: FDTD + B-source ladder done",
+                          file=sys.stderr)
+        per_temp[temp] = items
+    # transistor level: one deck, every (length, case) bus, temperatures looped
+    deck_buses = [it[2] for it in per_temp[temps[0]]]
+    tmax_all = max(it[2].t_stop for items in per_temp.values() for it in items)
+    for b in deck_buses:
+        b.t_stop = tmax_all
+    cells = ngspice_ref.run_cells(deck_buses, temps, corner, run_dir, full_cell_name(cell))
+    if progress:
+        print(f"fdtd proof2: transistor-level deck done ({cells['wall']:.1f} s)", file=sys.stderr)
+    rows = []
+    for temp in temps:
+        for k, (L, case, b, r, ref) in enumerate(per_temp[temp]):
+            c = cells[temp][k]
+            f_c = B.figures(b, c["t"], c["v_far"], c["i_supply"])
+            f_b = B.figures(b, ref["t"], ref["v_far"], ref["i_supply"])
+            f_f = B.figures(b, r.t, r.v_far, r.i_supply)
+            key = "noise_peak_V" if case == "quiet" else "delay_s"
+            rows.append({"temp_C": temp, "length_m": L, "case": case, "metric": key,
+                         "cells": f_c[key], "bsource_ladder": f_b[key], "fdtd": f_f[key],
+                         "err_total": f_f[key] / f_c[key] - 1,
+                         "err_driver": f_b[key] / f_c[key] - 1,
+                         "err_solver": f_f[key] / f_b[key] - 1})
+    # the holding transistor of a quiet victim works in the linear region (Vds = noise):
+    # nth-power nMOS of the driver (per finger) vs the kit BSIM device, same session style
+    from ..cell.driver import driver_model
+    from ..device.api import get_model
+    dm = driver_model(full_cell_name(cell), corner, temps[0])
+    nd = dm.nmos
+    ivs = ngspice_ref.hold_iv(nd["device"], corner, temps, nd["w_finger"], nd["L"],
+                              dm.vdd, run_dir)
+    hold = {}
+    for temp in temps:
+        vds, ib = ivs[temp]
+        m = get_model(nd["device"], corner, temp, w=nd["w_finger"], l=nd["L"])
+        hold[f"{temp:g}"] = {f"{v:.2f}": float(m.ids(dm.vdd, v) / i - 1) for v, i in zip(vds, ib)}
+    return {"cell": full_cell_name(cell), "corner": corner, "temps": list(temps),
+            "lengths_m": list(lengths), "rows": rows, "run_dir": str(run_dir),
+            "hold_nmos_linear_region_err": hold,
+            "fits": "device models fitted at -40, 25, 125, 150 C only (device.api); line "
+                    "parameters from 50/100 um extractions (wire.rlc)"}
+
+
+def proof2_table(res):
+    out = ["| T (C) | length | case | metric | cells (BSIM) | B-source ladder | FDTD | total err "
+           "| driver err | solver err |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in res["rows"]:
+        sc, u = (1e12, "ps") if r["metric"] == "delay_s" else (1e3, "mV")
+        out.append(f"| {r['temp_C']:g} | {r['length_m'] * 1e3:g} mm | {r['case']} | "
+                   f"{r['metric'].split('_')[0]} | {r['cells'] * sc:.2f} {u} | "
+                   f"{r['bsource_ladder'] * sc:.2f} {u} | {r['fdtd'] * sc:.2f} {u} | "
+                   f"{r['err_total'] * 100:+.2f}% | {r['err_driver'] * 100:+.2f}% | "
+                   f"{r['err_solver'] * 100:+.2f}% |")
+    return "\n".join(out)
+
+
+def proof2_cli(args):
+    temps = kit.parse_temps(args.temp)
+    lengths = [B.parse_si(x, "m", "--length") for x in args.length.split(",")]
+    if any(L <= 0 for L in lengths):
+        raise HushwireError(f"--length {args.length}: lengths must be positive")
+    res = proof2(args.driver, args.corner, temps, lengths, layer=args.layer, pitch=args.pitch)
+    print(proof2_table(res))
+    for t, d in res["hold_nmos_linear_region_err"].items():
+        print(f"nth-power vs BSIM nMOS at Vgs = vdd, {t} C: " +
+              ", ".join(f"Vds {v} V {e * 100:+.1f}%" for v, e in d.items()))
+    w = max(abs(r["err_total"]) for r in res["rows"])
+    print(f"\nworst total error {w * 100:.2f}% (bound 5%); run folder {res['run_dir']}")
+    if args.output:
+        atomic_write_json(args.output, res)
+    return 0

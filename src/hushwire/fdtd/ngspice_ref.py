@@ -46,8 +46,8 @@ def driver_cards(drivers, inputs, t_stop):
     return out
 
 
-def ladder_cards(line, length_m, nseg, far_names):
-    """RLCG ladder exactly as the FDTD grid: node k of line i is n{i}_{k}."""
+def ladder_cards(line, length_m, nseg, far_names, prefix=""):
+    """RLCG ladder exactly as the FDTD grid: node k of line i is {prefix}n{i}_{k}."""
     n = line.n
     dx = length_m / nseg
     cg, cc = _cap_split(line.C)
@@ -57,28 +57,28 @@ def ladder_cards(line, length_m, nseg, far_names):
     for k in range(nseg + 1):
         w = 0.5 if k in (0, nseg) else 1.0
         for i in range(n):
-            node = f"n{i + 1}_{k}"
+            node = f"{prefix}n{i + 1}_{k}"
             if cg[i] != 0:
-                out.append(f"Cg{i + 1}_{k} {node} 0 {_f(cg[i] * dx * w)}")
+                out.append(f"Cg{prefix}{i + 1}_{k} {node} 0 {_f(cg[i] * dx * w)}")
             if gg[i] != 0:
-                out.append(f"Rg{i + 1}_{k} {node} 0 {_f(1 / (gg[i] * dx * w))}")
+                out.append(f"Rg{prefix}{i + 1}_{k} {node} 0 {_f(1 / (gg[i] * dx * w))}")
             for j in range(i + 1, n):
                 if cc[i, j] != 0:
-                    out.append(f"Cc{i + 1}_{j + 1}_{k} {node} n{j + 1}_{k} {_f(cc[i, j] * dx * w)}")
+                    out.append(f"Cc{prefix}{i + 1}_{j + 1}_{k} {node} {prefix}n{j + 1}_{k} {_f(cc[i, j] * dx * w)}")
                 if gc[i, j] != 0:
-                    out.append(f"Rc{i + 1}_{j + 1}_{k} {node} n{j + 1}_{k} {_f(1 / (gc[i, j] * dx * w))}")
+                    out.append(f"Rc{prefix}{i + 1}_{j + 1}_{k} {node} {prefix}n{j + 1}_{k} {_f(1 / (gc[i, j] * dx * w))}")
     for k in range(nseg):
         for i in range(n):
-            a, m, b = f"n{i + 1}_{k}", f"m{i + 1}_{k}", f"n{i + 1}_{k + 1}"
-            out.append(f"R{i + 1}_{k} {a} {m} {_f(line.R[i] * dx)}")
-            out.append(f"L{i + 1}_{k} {m} {b} {_f(line.L[i, i] * dx)}")
+            a, m, b = f"{prefix}n{i + 1}_{k}", f"{prefix}m{i + 1}_{k}", f"{prefix}n{i + 1}_{k + 1}"
+            out.append(f"R{prefix}{i + 1}_{k} {a} {m} {_f(line.R[i] * dx)}")
+            out.append(f"L{prefix}{i + 1}_{k} {m} {b} {_f(line.L[i, i] * dx)}")
         for i in range(n):
             for j in range(i + 1, n):
                 kk = line.L[i, j] / np.sqrt(line.L[i, i] * line.L[j, j])
                 if kk != 0:
-                    out.append(f"K{i + 1}_{j + 1}_{k} L{i + 1}_{k} L{j + 1}_{k} {_f(kk)}")
+                    out.append(f"K{prefix}{i + 1}_{j + 1}_{k} L{prefix}{i + 1}_{k} L{prefix}{j + 1}_{k} {_f(kk)}")
     for i in range(n):
-        far_names.append(f"n{i + 1}_{nseg}")
+        far_names.append(f"{prefix}n{i + 1}_{nseg}")
     return out
 
 
@@ -142,3 +142,96 @@ def run(line, length_m, nseg, drivers, inputs, loads, t_stop, run_dir, mode="lad
     keep = np.r_[np.diff(t) > 0, True]
     return {"t": t[keep], "v_far": cols[:n][:, keep], "v_near": cols[n:2 * n][:, keep],
             "i_supply": -cols[2 * n:][:, keep], "wall": wall, "deck": str(run_dir / f"{name}.sp")}
+
+
+# ------------------------------------------------------------------ proof 2: kit cells
+def subckt_pins(cell):
+    """Pin order of a kit standard cell's .subckt line."""
+    from .. import kit
+    path = kit.cell_spice()
+    with open(path) as f:
+        for line in f:
+            if line.lower().startswith(".subckt ") and line.split()[1] == cell:
+                return line.split()[2:]
+    raise HushwireError(f"cell {cell} not found in {path}")
+
+
+def cell_cards(cell, pins, in_node, out_node, sup_node, name):
+    """An X card of a single-input kit cell: supplies to sup/0, input and output by name."""
+    m = {"VGND": "0", "VNB": "0", "VPWR": sup_node, "VPB": sup_node}
+    nodes = []
+    for p in pins:
+        if p in m:
+            nodes.append(m[p])
+        elif p in ("X", "Y"):
+            nodes.append(out_node)
+        elif p == "A":
+            nodes.append(in_node)
+        else:
+            raise HushwireError(f"cell {cell}: pin {p}: only single-input cells (A -> X/Y)")
+    return f"X{name} {' '.join(nodes)} {cell}"
+
+
+def run_cells(buses, temps, corner, run_dir, cell, reltol=1e-4, points=4000, tag="cells"):
+    """Transistor-level reference: every bus (its own copy of the ladder) driven by the kit
+    cell `cell` on every track, input pins ramped as bus.pins; one ngspice session, all
+    temperatures looped. Returns {temp: [dict(t, v_far (n,T), i_supply (n,T)) per bus]}."""
+    from .. import kit
+    pins = subckt_pins(cell)
+    body, vecs, layout = [], [], []
+    t_stop = max(b.t_stop for b in buses)
+    for j, b in enumerate(buses):
+        p = f"b{j}_"
+        far = []
+        n = len(b.roles)
+        for i in range(n):
+            vdd = b.drivers[i].driver.vdd
+            pts = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(b.pins[i].t, b.pins[i].v) if t <= t_stop)
+            body.append(f"Vin{p}{i + 1} {p}in{i + 1} 0 PWL({pts})")
+            body.append(f"Vsup{p}{i + 1} {p}sup{i + 1} 0 {_f(vdd)}")
+            body.append(cell_cards(cell, pins, f"{p}in{i + 1}", f"{p}n{i + 1}_0",
+                                   f"{p}sup{i + 1}", f"{p}{i + 1}"))
+        body += ladder_cards(Line.of(b.line), b.length_m, b.nseg, far, prefix=p)
+        for i in range(n):
+            body.append(f"Cl{p}{i + 1} {far[i]} 0 {_f(b.loads[i])}")
+        layout.append((len(vecs), n))
+        vecs += [f"v({x})" for x in far] + [f"i(Vsup{p}{i + 1})" for i in range(n)]
+    run_dir = Path(run_dir)
+    tstep = t_stop / points
+    t0 = time.perf_counter()
+    run_template(template_path("fdtd", "bus_cells_tran.sp"), run_dir, deck_name=f"{tag}.sp",
+                 title=f"{cell} x {sum(len(b.roles) for b in buses)} tracks, {corner}",
+                 lib_line=kit.lib_line(corner), cell_spice=str(kit.cell_spice()),
+                 reltol=_f(reltol), netlist="\n".join(body), temps=" ".join(f"{t:g}" for t in temps),
+                 tstep=_f(tstep), tstop=_f(t_stop), tmax=_f(tstep), outfile=tag,
+                 vectors=" ".join(vecs))
+    wall = time.perf_counter() - t0
+    out = {}
+    for temp in temps:
+        d = read_wrdata(run_dir / f"{tag}_t{temp:g}", names=[f"c{i}" for i in range(len(vecs))])
+        cols = np.array([d[f"c{i}"] for i in range(len(vecs))])
+        t = d["x"]
+        keep = np.r_[np.diff(t) > 0, True]
+        res = []
+        for start, n in layout:
+            res.append({"t": t[keep], "v_far": cols[start:start + n][:, keep],
+                        "i_supply": -cols[start + n:start + 2 * n][:, keep]})
+        out[temp] = res
+    out["wall"] = wall
+    return out
+
+
+def hold_iv(device, corner, temps, w, l, vgs, run_dir, vds=(0.1, 0.9, 0.1), tag="hold_iv"):
+    """BSIM drain current of `device` (nMOS) at Vgs = vgs for Vds in vds (start, stop, step),
+    per temperature: {temp: (vds array, id array)}."""
+    from .. import kit
+    run_dir = Path(run_dir)
+    run_template(template_path("fdtd", "hold_iv.sp"), run_dir, deck_name=f"{tag}.sp",
+                 lib_line=kit.lib_line(corner), device=device, w=_f(w), l=_f(l), vgs=_f(vgs),
+                 temps=" ".join(f"{t:g}" for t in temps), vstart=_f(vds[0]), vstop=_f(vds[1]),
+                 vstep=_f(vds[2]), outfile=tag)
+    out = {}
+    for t in temps:
+        d = read_wrdata(run_dir / f"{tag}_t{t:g}", names=["id"])
+        out[t] = (d["x"], d["id"])
+    return out
