@@ -53,7 +53,33 @@ def iv_sweep(nm, pm, run_dir, vgs=(0.6, 0.9, 1.2, 1.5, 1.8), vd_lo=-0.3, vd_hi=1
 _BEH_RE = re.compile(r"^BEH\s+(.*)$", re.M)
 
 
-def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav"):
+def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
+    """PWL (time, volt) pairs of the output stage's gate over both edges of one case."""
+    tr = ramp_time(slew_in)
+    pts = []
+    for k, (tin, edge, up) in enumerate(((T0 + tr / 2, None, gate_rises_first),
+                                         (T0 + th + tr / 2, None, not gate_rises_first))):
+        out_edge = "fall" if up else "rise"          # the output stage inverts
+        if mode == "wave":
+            t, fr = dm.stage_wave(slew_in, out_edge)
+        elif mode == "linear":
+            d, s = dm.stage_ramp(slew_in, out_edge)
+            r = ramp_time(s)
+            t, fr = np.array([d - r / 2, d + r / 2]), np.array([0.0, 1.0])
+        else:
+            raise HushwireError(f"gate waveform mode {mode!r}: use 'wave' or 'linear'")
+        v = VDD * fr if up else VDD * (1 - fr)
+        if k == 0:
+            pts.append((0.0, v[0]))
+        pts.extend(zip(tin + t, v))
+    t_all = [p[0] for p in pts]
+    if any(b <= a for a, b in zip(t_all, t_all[1:])) or t_all[1] <= 0:
+        raise HushwireError(f"{dm.cell}: gate waveform times not increasing (slew {slew_in:g} s)")
+    return pts
+
+
+def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
+             mode="wave"):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
     nm = nmodel or dm.nmos_model()
@@ -67,12 +93,10 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     for k, (s, c) in enumerate(cases):
         th = windows[k] if windows else 2e-9
         tr = ramp_time(s)
-        d1, gs1 = dm.stage_ramp(s, e1)
-        d2, gs2 = dm.stage_ramp(s, e2)
+        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(dm, s, th, gate_rises_first, mode))
         blocks.append(render_file(
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
-            tg1=T0 + tr / 2 + d1, rg1=ramp_time(gs1), tg2=T0 + th + tr / 2 + d2,
-            rg2=ramp_time(gs2), tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=VDD / 2,
+            gate_pwl=pwl, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=VDD / 2,
             o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
     deck, log = run_template(
         template_path("cell", "cell_behav.sp"), run_dir,
@@ -121,9 +145,32 @@ def worst_of(err_rows, quantity, skip_ref=True):
     return max(vals)
 
 
-def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None):
+def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
+    """Measured reason for model error: the folded nth-power currents against the output stage's
+    own DC current in ngspice (char['Id_grid'], -I(Vo) on the Vg x Vo grid). At Vo = VDD only the
+    pull-down conducts (pull-up Vds = 0): Id_n(Vg, VDD); at Vo = 0 only the pull-up:
+    Id_p(VDD - Vg, VDD). Returns {'n': {vgs: rel err}, 'p': {...}} (model - ngspice)/ngspice."""
+    nm = nm or dm.nmos_model()
+    pm = pm or dm.pmos_model()
+    v = np.asarray(char["grid_V"])
+    ids = np.asarray(char["Id_grid"])
+    out = {"n": {}, "p": {}}
+    for g in vgs:
+        i = int(np.argmin(abs(v - g)))
+        ref_n = ids[i, -1]
+        out["n"][float(v[i])] = float((nm.ids(v[i], VDD) - ref_n) / ref_n)
+        j = int(np.argmin(abs(v - (VDD - g))))
+        ref_p = -ids[j, 0]
+        out["p"][float(VDD - v[j])] = float((pm.ids(VDD - v[j], VDD) - ref_p) / ref_p)
+    return out
+
+
+def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
+            modes=("wave",)):
     """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
-    the fitted B of that device (planted fault). Returns a dict with the model and error rows."""
+    the fitted B of that device (planted fault). modes: gate waveform models to run ('wave': the
+    measured internal-node shape, 'linear': a ramp with its delay and 20-80% slew); the first
+    one gives 'rows'/'worst'. Returns a dict with the model, char and error rows."""
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
@@ -141,8 +188,13 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None)
             raise HushwireError(f"b_scale key {key!r}: use 'n' or 'p'")
     cases = [(r["slew_in"], r["load"]) for r in char["rows"]]
     wins = [window(f, c, s, cl, corner, temp) for s, cl in cases]
-    beh = simulate(dm, cases, run_dir, nm, pm, wins)
-    err = errors(char["rows"], beh)
-    return {"model": dm, "rows": err, "worst": worst(err),
-            "worst_delay": worst_of(err, "delay"), "worst_slew": worst_of(err, "slew"),
-            "worst_incl_ref": worst(err, skip_ref=False)}
+    res = {"model": dm, "char": char, "id_errors": id_errors(dm, char, nm, pm), "by_mode": {}}
+    for mode in modes:
+        beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=f"behav_{mode}", mode=mode)
+        err = errors(char["rows"], beh)
+        res["by_mode"][mode] = {"rows": err, "worst": worst(err),
+                                "worst_delay": worst_of(err, "delay"),
+                                "worst_slew": worst_of(err, "slew"),
+                                "worst_incl_ref": worst(err, skip_ref=False)}
+    res.update(res["by_mode"][modes[0]])
+    return res

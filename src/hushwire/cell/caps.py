@@ -12,7 +12,10 @@ Measured here, all from the project's own runs of the kit's transistor netlist:
   * Cin by charge: Cin = |integral of the input source current| / VDD over each input edge.
   * the transistor-level reference: 50% delay input->output and 20-80% output slew for every
     (input slew, load) case, and for multi-stage cells the internal stage-input node's 50% delay
-    and 20-80% slew (the internal input ramp of the output stage).
+    and 20-80% slew (the internal input ramp of the output stage), plus the times at which that
+    node crosses WAVE_FRACS of its swing (its shape);
+  * the output stage's DC current (pull-down minus pull-up, -I(Vo)) on the same Vg x Vo grid, to
+    compare with the fitted nth-power models (a measured reason for model error).
 """
 import re
 from pathlib import Path
@@ -29,6 +32,8 @@ FREQ = 1e8
 GRID = 7                       # Vg x Vo grid points for the AC caps
 T0 = 100e-12                   # input edge start (s)
 LO, HI = 0.2, 0.8              # slew thresholds (fraction of VDD)
+# fractions of the swing at which the internal stage-input waveform is sampled (its shape)
+WAVE_FRACS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
 
 
 def ramp_time(slew_2080):
@@ -38,9 +43,10 @@ def ramp_time(slew_2080):
 
 def _edge_levels(rising):
     """(first, second, 'rise'|'fall') thresholds for a 20-80% slew measurement."""
+    lo, hi = round(LO * VDD, 6), round(HI * VDD, 6)
     if rising:
-        return LO * VDD, HI * VDD, "rise"
-    return HI * VDD, LO * VDD, "fall"
+        return lo, hi, "rise"
+    return hi, lo, "fall"
 
 
 def stage_lines(cell, folded):
@@ -83,16 +89,18 @@ def window(folded, cell, slew, load, corner, temp):
     """Half-period of the input pulse: long enough for the output to settle (a simulation window,
     not a result: if it is too short a .meas fails and the run raises)."""
     r_est = max(6e3 / folded.nmos["W_eff"], 12e3 / folded.pmos["W_eff"])
-    if corner != "tt" or temp > 85:
+    slow = corner != "tt" or temp > 85
+    if slow:
         r_est *= 1.8
     cself = 2e-15 * (folded.nmos["W_eff"] + folded.pmos["W_eff"])
     pre = 0.0
     if folded.multi_stage:
         pre = 1.0e-9 + (4e-9 if max(f.l for f in cell.fets) > 0.2 else 0.0)
+        pre *= 2.5 if slow else 1.0
     return 0.6e-9 + 3 * ramp_time(slew) + pre + 10 * r_est * (load + cself)
 
 
-_LINE_RE = re.compile(r"^(CM|CT|TRAN|INT)\s+(.*)$", re.M)
+_LINE_RE = re.compile(r"^(CM|CT|ID|TRAN|INT|WAV)\s+(.*)$", re.M)
 
 
 def _floats(text):
@@ -110,10 +118,16 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
     o2 = _edge_levels(not out_rises_first)
     internal = ""
     if folded.multi_stage:
-        g1 = _edge_levels(folded.stage_input_rises)
-        g2 = _edge_levels(not folded.stage_input_rises)
+        r1 = folded.stage_input_rises
+        g1 = _edge_levels(r1)
+        g2 = _edge_levels(not r1)
+        lv = "".join(render_file(template_path("cell", "cell_char_level.sp"), k="{k}", j=j,
+                                 gnet=folded.stage_input,
+                                 v1=f"{VDD * (fr if r1 else 1 - fr):.6g} {'rise' if r1 else 'fall'}=1",
+                                 v2=f"{VDD * (1 - fr if r1 else fr):.6g} {'fall' if r1 else 'rise'}=1")
+                     for j, fr in enumerate(WAVE_FRACS))
         internal = render_file(template_path("cell", "cell_char_internal.sp"), k="{k}",
-                               vmid=VDD / 2, gnet=folded.stage_input,
+                               vmid=VDD / 2, gnet=folded.stage_input, levels=lv,
                                g1_a=g1[0], g1_b=g1[1], g1_e=g1[2],
                                g2_a=g2[0], g2_b=g2[1], g2_e=g2[2])
     blocks = []
@@ -134,23 +148,29 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
         vdd=VDD, cell_pins=cell_pins(cell, folded), stage_lines=stage_lines(cell, folded),
         freq=FREQ, vg_grid=grid, vo_grid=grid, t0=f"{T0:g}",
         cases="\n".join(blocks))
-    cm, ct, tran, intl = {}, {}, {}, {}
+    cm, ct, idc, tran, intl, wav = {}, {}, {}, {}, {}, {}
     for m in _LINE_RE.finditer(log):
         kind, vals = m.group(1), _floats(m.group(2))
         if kind == "CM":
             cm[(round(vals[0], 6), round(vals[1], 6))] = vals[2]
         elif kind == "CT":
             ct[(round(vals[0], 6), round(vals[1], 6))] = vals[2]
+        elif kind == "ID":
+            idc[(round(vals[0], 6), round(vals[1], 6))] = vals[2]
+        elif kind == "WAV":
+            wav[(int(vals[0]), int(vals[1]))] = vals[2:]
         elif kind == "TRAN":
             tran[int(vals[0])] = vals[1:]
         else:
             intl[int(vals[0])] = vals[1:]
     if len(cm) != GRID * GRID or len(ct) != GRID * GRID or len(tran) != len(cases) or \
-            (folded.multi_stage and len(intl) != len(cases)):
+            len(idc) != GRID * GRID or (folded.multi_stage and (
+                len(intl) != len(cases) or len(wav) != len(cases) * len(WAVE_FRACS))):
         raise SpiceError(deck, "characterisation deck returned incomplete results")
     v = [round(x, 6) for x in np.linspace(0, VDD, GRID)]
     cdg = np.array([[cm[(g, o)] for o in v] for g in v])     # [vg, vo]
     cdd = np.array([[ct[(g, o)] for o in v] for g in v])
+    ids = np.array([[idc[(g, o)] for o in v] for g in v])
     cm_fall = float(np.trapezoid(cdg[:, -1], v) / VDD)
     cm_rise = float(np.trapezoid(cdg[:, 0], v) / VDD)
     cd_fall = float(np.trapezoid(cdd[-1, :] - cdg[-1, :], v) / VDD)
@@ -165,11 +185,18 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
                "cin_rise_in": abs(q1) / VDD, "cin_fall_in": abs(q2) / VDD}
         if folded.multi_stage:
             g1, g2, gs1, gs2 = intl[k]
-            row["stage"] = {("rise" if out_rises_first else "fall"): {"delay": g1, "slew": gs1},
-                            ("fall" if out_rises_first else "rise"): {"delay": g2, "slew": gs2}}
+            tin1 = T0 + ramp_time(s) / 2
+            tin2 = T0 + window(folded, cell, s, c, corner, temp) + ramp_time(s) / 2
+            w1 = [wav[(k, j)][0] - tin1 for j in range(len(WAVE_FRACS))]
+            w2 = [wav[(k, j)][1] - tin2 for j in range(len(WAVE_FRACS))]
+            row["stage"] = {("rise" if out_rises_first else "fall"):
+                            {"delay": g1, "slew": gs1, "wave_t": w1},
+                            ("fall" if out_rises_first else "rise"):
+                            {"delay": g2, "slew": gs2, "wave_t": w2}}
         rows.append(row)
     return {"deck": str(deck), "freq": FREQ,
             "Cm": 0.5 * (cm_rise + cm_fall), "Cd": 0.5 * (cd_rise + cd_fall),
             "Cm_rise": cm_rise, "Cm_fall": cm_fall, "Cd_rise": cd_rise, "Cd_fall": cd_fall,
             "Cdg_grid": cdg.tolist(), "Cdd_grid": cdd.tolist(), "grid_V": v,
+            "Id_grid": ids.tolist(), "wave_fracs": list(WAVE_FRACS),
             "rows": rows}

@@ -9,8 +9,10 @@ stages. It is modelled by a table measured in ngspice on the transistor-level ce
 reference load C_REF: for each input slew (20-80%), the 50% delay from the input pin to the
 stage-input net and that net's 20-80% slew, per output edge. The behavioural driver's gate then
 gets a linear ramp that crosses 50% `stage_delay` after the input's 50% point with 20-80% slew
-`stage_slew` (linear interpolation in ln(slew_in), clamped to the table's ends). Single-stage
-cells (inv_2, nand2_4) take the input ramp directly on the gate.
+`stage_slew` (linear interpolation in ln(slew_in), clamped to the table's ends): `stage_ramp`.
+The same runs also sample the node's shape (times at which it crosses 2%...98% of its swing);
+`stage_wave` gives that measured shape (the behavioural check uses it by default; the linear
+ramp is reported alongside). Single-stage cells (inv_2, nand2_4) take the input ramp directly.
 """
 import json
 from dataclasses import dataclass, field, asdict
@@ -88,6 +90,26 @@ class DriverModel:
         xi = np.clip(np.log(float(slew_in)), x[0], x[-1])
         return float(np.interp(xi, x, e["delay"])), float(np.interp(xi, x, e["slew"]))
 
+    def stage_wave(self, slew_in, out_edge):
+        """Shape of the output stage's gate waveform: (times relative to the input pin's 50%
+        point, fraction of the swing in the edge's direction), measured at the fractions
+        `input_ramp['wave_fracs']` and extended to 0 and 1 with the end slopes. Single-stage
+        cells: the input's own linear ramp."""
+        if out_edge not in ("rise", "fall"):
+            raise HushwireError(f"out_edge must be 'rise' or 'fall', not {out_edge!r}")
+        if not self.multi_stage:
+            r = float(slew_in) / 0.6
+            return np.array([-r / 2, r / 2]), np.array([0.0, 1.0])
+        tab = self.input_ramp
+        x = np.log(np.asarray(tab["slew_in"], float))
+        xi = np.clip(np.log(float(slew_in)), x[0], x[-1])
+        w = np.asarray(tab[out_edge]["wave_t"], float)          # [slew, frac]
+        t = np.array([np.interp(xi, x, w[:, j]) for j in range(w.shape[1])])
+        f = np.asarray(tab["wave_fracs"], float)
+        t0 = t[0] - (t[1] - t[0]) * f[0] / (f[1] - f[0])
+        t1 = t[-1] + (t[-1] - t[-2]) * (1 - f[-1]) / (f[-1] - f[-2])
+        return np.concatenate([[t0], t, [t1]]), np.concatenate([[0.0], f, [1.0]])
+
     # --- JSON ---------------------------------------------------------------------------------
     def as_dict(self):
         return asdict(self)
@@ -130,9 +152,11 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
                          "the reference load, interpolated in ln(slew_in)"),
             "ref_load": c_ref, "slew_in": slews}
     if folded.multi_stage:
+        ramp["wave_fracs"] = char["wave_fracs"]
         for e in ("rise", "fall"):
             ramp[e] = {"delay": [r["stage"][e]["delay"] for r in rows],
-                       "slew": [r["stage"][e]["slew"] for r in rows]}
+                       "slew": [r["stage"][e]["slew"] for r in rows],
+                       "wave_t": [r["stage"][e]["wave_t"] for r in rows]}
     cin_r = float(np.mean([r["cin_rise_in"] for r in rows]))
     cin_f = float(np.mean([r["cin_fall_in"] for r in rows]))
     ext = kit.extrapolated(temp)

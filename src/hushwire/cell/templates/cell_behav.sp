@@ -2,12 +2,13 @@
 * nth-power eqs (8)-(13) for the folded nMOS/pMOS (B-sources), Cm gate->output, Cd output->ground
 * (eq (15)); the gate net g is the output stage's input ramp, the pin ramp a is only the timing
 * reference. {note}
-.param vdd={vdd} tr=100p thalf=2n t0={t0} cl=10f tg1=200p rg1=100p tg2=2n rg2=100p
+.param vdd={vdd} tr=100p thalf=2n t0={t0} cl=10f
 {funcs}
 
 Vdd vpwr 0 {{vdd}}
 Va a 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {{vdd}} {{t0+thalf}} {{vdd}} {{t0+thalf+tr}} 0)
-Vg g 0 pwl(0 {g0} {{tg1-rg1/2}} {g0} {{tg1+rg1/2}} {g1} {{tg2-rg2/2}} {g1} {{tg2+rg2/2}} {g0})
+* gate: placeholder PWL, replaced per case (alter @vg[pwl]) by the modelled stage-input waveform
+Vg g 0 pwl(0 {g0} 1 {g0})
 * eq (9)/(13): pull-down current out of y; eq (8)/(12): pull-up current into y
 Bn y 0 I = idn(v(g), v(y))
 Bp vpwr y I = idp(v(vpwr) - v(g), v(vpwr) - v(y))

@@ -2,11 +2,8 @@
 alterparam tr = {tr:.6g}
 alterparam thalf = {th:.6g}
 alterparam cl = {cl:.6g}
-alterparam tg1 = {tg1:.6g}
-alterparam rg1 = {rg1:.6g}
-alterparam tg2 = {tg2:.6g}
-alterparam rg2 = {rg2:.6g}
 reset
+alter @vg[pwl] = [ {gate_pwl} ]
 tran 0.5p {tstop:.6g} 0 {tmax:.6g}
 meas tran d1 trig v(a) val={vmid} rise=1 targ v(y) val={vmid} cross=1
 meas tran d2 trig v(a) val={vmid} fall=1 targ v(y) val={vmid} cross=2

@@ -1,5 +1,6 @@
 * hushwire cell characterisation: {cell} arc {inpin}->{outpin}, corner {corner}, {temp} C
-* (1) AC small-signal caps of the output stage alone (Cm = Cdg, Ctot = Cdd) on a Vg x Vo grid
+* (1) AC small-signal caps of the output stage alone (Cm = Cdg, Ctot = Cdd) on a Vg x Vo grid,
+*     and its DC current (pull-down minus pull-up) at the same points
 * (2) transistor-level cell: input ramp x load sweep; 50% delays, 20-80% slews, internal-node
 *     ramp (multi-stage cells) and input charge (Cin)
 {lib_line}
@@ -28,6 +29,9 @@ foreach vgv {vg_grid}
 foreach vov {vo_grid}
 alter vg dc = $vgv
 alter vo dc = $vov
+op
+let idc = -i(vo)
+echo "ID $vgv $vov $&idc"
 alter @vg[acmag] = 1
 alter @vo[acmag] = 0
 ac lin 1 {freq:g} {freq:g}
