@@ -58,6 +58,10 @@ def setup(args):
         from ..wire.rlc import extract
         line = extract(args.layer, len(roles), args.pitch)
         line_src = f"hushwire.wire.rlc.extract({args.layer!r}, {len(roles)}, {args.pitch!r})"
+    from ..wire.rlc import check_maxwell
+    bad = check_maxwell(line.C)
+    if bad:
+        raise HushwireError(f"line parameters ({line_src}): C fails the Maxwell check: {bad[0]}")
     thr, lib, lib_note = metrics.thresholds_for(args.corner, v["temp"])
     cd = hand_driver(args.driver_json) if args.driver_json else cell_driver(args.driver, args.corner,
                                                                              v["temp"])
@@ -68,6 +72,7 @@ def setup(args):
         notes.append(lib_note)
     if kit.extrapolated(v["temp"]):
         notes.append(kit.extrapolation_note(v["temp"]))
+    notes = list(dict.fromkeys(notes))
     ctx = {"line_source": line_src, "liberty": lib, "driver_source": cd.source,
            "notes": notes, **v}
     return bus, ctx
@@ -161,13 +166,23 @@ def check_cli(args):
     out = {"tracks": bus.roles, "case": bus.case, "segments": r.nseg, "dt_s": r.dt,
            "fdtd_wall_s": wall, "notes": ctx["notes"], "run_dir": str(run_dir)}
     modes = ["ladder"] + (["cpl"] if args.cpl else [])
+    from ..errors import SpiceError
     for mode in modes:
-        ref = B.run_ngspice(bus, run_dir, mode=mode, tmax=r.dt if mode == "ladder" else None)
+        try:
+            ref = B.run_ngspice(bus, run_dir, mode=mode, tmax=r.dt if mode == "ladder" else 1e-12)
+        except SpiceError as e:
+            if mode != "cpl":
+                raise
+            out[mode] = {"failed": str(e)}
+            print(f"FDTD vs ngspice CPL: CPL run failed: {e}")
+            continue
         c = compare(bus, r, ref)
         c["ngspice_wall_s"] = ref["wall"]
         out[mode] = c
         print(f"FDTD vs ngspice {mode}: victim far-end max |dV| "
-              f"{c['victim_far_max_abs_diff_V'] * 1e3:.2f} mV")
+              f"{c['victim_far_max_abs_diff_V'] * 1e3:.2f} mV; far ends at the end "
+              f"{', '.join(f'{x:.3f}' for x in ref['v_far'][:, -1])} V (FDTD "
+              f"{', '.join(f'{x:.3f}' for x in r.v_far[:, -1])} V)")
         for k, e in c["rel_err"].items():
             print(f"  {k:<18} fdtd {c['fdtd'][k]:.5g}  ngspice {c['ref'][k]:.5g}  err {e * 100:+.3f}%")
     for n in ctx["notes"]:
