@@ -153,7 +153,7 @@ def test_fault_vt_25c_in_150c_run(lines, thr, runs):
     bad_n = NthPower(**{**d.nmos.as_dict(), "Vt": vt25["nmos"]})
     bad_p = NthPower(**{**d.pmos.as_dict(), "Vt": vt25["pmos"]})
     bad = CellDriver(Driver(bad_n, bad_p, d.Cm, d.Cd, d.vdd), inverting=hot.inverting,
-                     stage_fn=hot.stage_fn)
+                     stage_fn=hot.stage_fn, wave_fn=hot.wave_fn)
     bf = B.build(lines[3], LENGTH, roles, "out-of-phase", bad, 10e-15, 50e-12, thr)
     rf = B.run_fdtd(bf)
     assert abs(compare(bf, rf, ref)["rel_err"]["delay_s"]) > BOUND_DELAY

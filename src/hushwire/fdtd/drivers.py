@@ -29,11 +29,20 @@ class CellDriver:
     source: str = ""
     notes: list = field(default_factory=list)
     stage_fn: object = None         # (slew_in_2080, out_edge) -> (delay, slew_2080) of the gate
+    wave_fn: object = None          # (slew_in_2080, out_edge) -> (t rel. input 50%, fraction)
 
     def gate(self, out_rises, t_in50, ramp, slew_in=None):
         """PWL of the output-stage gate for an output edge (rising/falling) whose input pin
         crosses 50% at t_in50 with a 0-100% ramp time `ramp` (20-80% slew slew_in)."""
         vdd = self.driver.vdd
+        v0, v1 = (vdd, 0.0) if out_rises else (0.0, vdd)
+        if self.wave_fn is not None and slew_in is not None:
+            # measured shape of the internal node (cell.driver.stage_wave)
+            tr, fr = self.wave_fn(slew_in, "rise" if out_rises else "fall")
+            tt = t_in50 + np.asarray(tr, float)
+            if tt[0] < 0:
+                raise HushwireError("input edge too early for the internal-stage waveform")
+            return PWL(np.r_[0.0, tt], np.r_[v0, v0 + (v1 - v0) * np.asarray(fr, float)])
         delay = self.stage_delay
         tr = self.stage_slew if self.stage_slew else ramp
         if self.stage_fn is not None and slew_in is not None:
@@ -41,7 +50,6 @@ class CellDriver:
             tr = s2080 / 0.6          # the cell table is 20-80%, linear ramp 0-100%
         t50 = t_in50 + delay
         # the output stage inverts: gate falls when the output rises
-        v0, v1 = (vdd, 0.0) if out_rises else (0.0, vdd)
         return PWL.ramp(v0, v1, t50 - tr / 2, tr)
 
     def hold(self, out_high):
@@ -79,9 +87,14 @@ def cell_driver(cell, corner, temp):
         vdd = kit.DEVICES[dm.nmos["device"]]["vdd"]
         g = lambda k, dflt=None: getattr(dm, k, dflt)
         d = Driver(nm, pm, float(dm.Cm), float(dm.Cd), vdd, name=name)
+        multi = getattr(dm, "multi_stage", False)
+        has_wave = multi and hasattr(dm, "stage_wave") and all(
+            "wave_t" in (dm.input_ramp or {}).get(e, {}) for e in ("rise", "fall"))
         cdr = CellDriver(d, inverting=bool(g("inverting", True)), Cin=float(g("Cin", 0.0) or 0.0),
-                         source="hushwire.cell.driver.driver_model",
-                         stage_fn=dm.stage_ramp if getattr(dm, "multi_stage", False) else None)
+                         source="hushwire.cell.driver.driver_model" +
+                                (" (measured internal-node shape)" if has_wave else ""),
+                         stage_fn=dm.stage_ramp if multi else None,
+                         wave_fn=dm.stage_wave if has_wave else None)
         if getattr(dm, "note", ""):
             cdr.notes.append(dm.note)
         return cdr
