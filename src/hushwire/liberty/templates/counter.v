@@ -1,0 +1,7 @@
+// 4-bit counter with asynchronous active-low reset: the small design Yosys maps onto a
+// hushwire Liberty (dfflibmap needs a D flop with async clear in the library).
+module counter (input clk, input rst_n, input en, output reg [3:0] q);
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 4'd0;
+    else if (en) q <= q + 4'd1;
+endmodule

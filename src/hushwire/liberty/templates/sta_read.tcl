@@ -1,0 +1,3 @@
+# hushwire: OpenSTA reads a Liberty file; every Warning/Error line is a failure
+read_liberty {lib}
+puts "hushwire: read ok"

@@ -1,0 +1,207 @@
+"""Write hushwire's measured numbers as a Liberty (NLDM) library; atomic, never with a default.
+
+Units: time 1ns, capacitance 1pF, voltage 1V, current 1mA, resistance 1kohm, leakage 1nW;
+internal_power tables are energies per transition in pJ (= pF * V^2).
+"""
+import math
+import time
+
+import numpy as np
+
+from .. import kit
+from ..errors import HushwireError
+from ..fsio import atomic_write_text
+from .char import SLEW_HI, SLEW_LO, THR
+
+
+def _n(v):
+    v = float(v)
+    if not math.isfinite(v):
+        raise HushwireError(f"refusing to write a non-finite value ({v})")
+    return f"{v:.6g}"
+
+
+def _list(vals):
+    return ", ".join(_n(v) for v in vals)
+
+
+class _W:
+    def __init__(self):
+        self.lines = []
+        self.ind = 0
+
+    def __call__(self, s=""):
+        self.lines.append("  " * self.ind + s if s else "")
+
+    def open(self, s):
+        self(s + " {")
+        self.ind += 1
+
+    def close(self):
+        self.ind -= 1
+        self("}")
+
+
+def _table(w, name, template, idx1, idx2, values):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(idx1), len(idx2)):
+        raise HushwireError(f"table {name}: shape {values.shape} does not match the index")
+    w.open(f'{name} ("{template}")')
+    w(f'index_1 ("{_list(idx1)}");')
+    w(f'index_2 ("{_list(idx2)}");')
+    rows = [f'"{_list(r)}"' for r in values]
+    w("values (" + (", \\\n" + "  " * (w.ind + 4)).join(rows) + ");")
+    w.close()
+
+
+def render(lib):
+    idx = lib["index"]
+    n1, n2 = len(idx.slews), len(idx.load_frac)
+    nc = len(idx.cslews())
+    temp, vdd = lib["temp"], lib["vdd"]
+    hot = kit.extrapolated(temp)
+    w = _W()
+    w("/* hushwire: NLDM Liberty characterised with ngspice from the kit's transistor netlists")
+    w(f"   corner {lib['corner']}, {temp:g} C, {vdd:g} V; generated {time.strftime('%Y-%m-%d %H:%M:%S UTC', time.gmtime())}.")
+    w("   Delays 50%->50%, transitions 20-80%, linear input ramps; nothing copied from the kit's Liberty.")
+    if hot:
+        w(f"   NOTE: {kit.extrapolation_note(temp)}: EVERY value in this file extrapolates the")
+        w("   transistor models beyond their qualified temperature range.")
+    w("*/")
+    w.open(f'library ("{lib["name"]}")')
+    w('technology ("cmos");')
+    w('delay_model : "table_lookup";')
+    w('time_unit : "1ns";')
+    w('voltage_unit : "1V";')
+    w('current_unit : "1mA";')
+    w('pulling_resistance_unit : "1kohm";')
+    w('leakage_power_unit : "1nW";')
+    w('capacitive_load_unit (1, "pf");')
+    w(f"nom_process : 1;")
+    w(f"nom_temperature : {_n(temp)};" + (" /* models extrapolated above 125 C */" if hot else ""))
+    w(f"nom_voltage : {_n(vdd)};")
+    for e in ("rise", "fall"):
+        w(f"input_threshold_pct_{e} : {_n(THR)};")
+        w(f"output_threshold_pct_{e} : {_n(THR)};")
+        w(f"slew_lower_threshold_pct_{e} : {_n(SLEW_LO)};")
+        w(f"slew_upper_threshold_pct_{e} : {_n(SLEW_HI)};")
+    w("slew_derate_from_library : 1;")
+    w("default_input_pin_cap : 0;")
+    w("default_output_pin_cap : 0;")
+    w("default_inout_pin_cap : 0;")
+    w("default_cell_leakage_power : 0;")
+    w("default_leakage_power_density : 0;")
+    w("default_fanout_load : 1;")
+    w(f'default_operating_conditions : "{lib["name"].split("__")[-1]}";')
+    w(f'voltage_map ("VPWR", {_n(vdd)});')
+    w(f'voltage_map ("VPB", {_n(vdd)});')
+    w('voltage_map ("VGND", 0);')
+    w('voltage_map ("VNB", 0);')
+    w.open(f'operating_conditions ("{lib["name"].split("__")[-1]}")')
+    w("process : 1;")
+    w(f"temperature : {_n(temp)};" + (" /* models extrapolated above 125 C */" if hot else ""))
+    w(f"voltage : {_n(vdd)};")
+    w('tree_type : "balanced_tree";')
+    w.close()
+    dly, pwr, con = f"hw_delay_{n1}x{n2}", f"hw_power_{n1}x{n2}", f"hw_constraint_{nc}x{nc}"
+    w.open(f'lu_table_template ("{dly}")')
+    w('variable_1 : "input_net_transition";')
+    w('variable_2 : "total_output_net_capacitance";')
+    w(f'index_1 ("{_list(range(1, n1 + 1))}");')
+    w(f'index_2 ("{_list(range(1, n2 + 1))}");')
+    w.close()
+    w.open(f'power_lut_template ("{pwr}")')
+    w('variable_1 : "input_transition_time";')
+    w('variable_2 : "total_output_net_capacitance";')
+    w(f'index_1 ("{_list(range(1, n1 + 1))}");')
+    w(f'index_2 ("{_list(range(1, n2 + 1))}");')
+    w.close()
+    w.open(f'lu_table_template ("{con}")')
+    w('variable_1 : "constrained_pin_transition";')
+    w('variable_2 : "related_pin_transition";')
+    w(f'index_1 ("{_list(range(1, nc + 1))}");')
+    w(f'index_2 ("{_list(range(1, nc + 1))}");')
+    w.close()
+    for cell in lib["cells"]:
+        _cell(w, cell, dly, pwr, con, vdd, hot)
+    w.close()
+    return "\n".join(w.lines) + "\n"
+
+
+def _cell(w, cell, dly, pwr, con, vdd, hot):
+    slews, loads = cell["slews"], cell["loads"]
+    w()
+    w.open(f'cell ("{cell["name"]}")')
+    if hot:
+        w("/* values extrapolate the kit's transistor models (qualified to 125 C) */")
+    w(f"area : {_n(cell['area'])};")
+    w(f"cell_leakage_power : {_n(cell['leakage'])};")
+    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                    ("VPWR", "primary_power")):
+        w.open(f'pg_pin ("{pg}")')
+        w(f'pg_type : "{typ}";')
+        w(f'voltage_name : "{pg}";')
+        w.close()
+    if "ff" in cell:
+        f = cell["ff"]
+        w.open(f'ff ("{f["iq"]}", "{f["iqn"]}")')
+        w(f'clear : "{f["clear"]}";')
+        w(f'clocked_on : "{f["clocked_on"]}";')
+        w(f'next_state : "{f["next_state"]}";')
+        w.close()
+        if cell.get("mpw_notes"):
+            w(f"/* min_pulse_width: narrowest pulse (= its own ramp) already passed for mode(s) "
+              f"{cell['mpw_notes']}; value given is that measured upper bound */")
+    for pin, d in cell["pins"].items():
+        w.open(f'pin ("{pin}")')
+        w(f'direction : "{d["direction"]}";')
+        w('related_power_pin : "VPWR";')
+        w('related_ground_pin : "VGND";')
+        if d["direction"] == "input":
+            if d.get("clock"):
+                w("clock : true;")
+            w(f"capacitance : {_n(d['capacitance'])};")
+            w(f"rise_capacitance : {_n(d['rise_capacitance'])};")
+            w(f"fall_capacitance : {_n(d['fall_capacitance'])};")
+        else:
+            w(f'function : "{d["function"]}";')
+            w(f"max_capacitance : {_n(d['max_capacitance'])};")
+            for p in d.get("powers", []):
+                w.open("internal_power ()")
+                w(f'related_pin : "{p["related_pin"]}";')
+                if p["when"]:
+                    w(f'when : "{p["when"]}";')
+                for k in ("rise_power", "fall_power"):
+                    _table(w, k, pwr, slews, loads, p["tables"][k])
+                w.close()
+        for t in d.get("timings", []):
+            w.open("timing ()")
+            w(f'related_pin : "{t["related_pin"]}";')
+            if t.get("when"):
+                w(f'when : "{t["when"]}";')
+                w(f'sdf_cond : "{t["when"].replace("&", " & ").replace("!", "~")}";')
+            if "timing_sense" in t:
+                w(f'timing_sense : "{t["timing_sense"]}";')
+            w(f'timing_type : "{t.get("timing_type", "combinational")}";')
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                      "rise_constraint", "fall_constraint"):
+                if k not in t["tables"]:
+                    continue
+                if t.get("scalar"):
+                    w.open(f'{k} ("scalar")')
+                    w(f'values ("{_n(t["tables"][k])}");')
+                    w.close()
+                elif t.get("constraint"):
+                    cs = cell["cons_slews"]
+                    _table(w, k, con, cs, cs, t["tables"][k])
+                else:
+                    _table(w, k, dly, slews, loads, t["tables"][k])
+            w.close()
+        w.close()
+    w.close()
+
+
+def write_liberty(lib, path):
+    text = render(lib)
+    atomic_write_text(path, text)
+    return path
