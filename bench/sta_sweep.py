@@ -37,7 +37,7 @@ def main():
     ap.add_argument("--lib", action="append", help="Liberty (kit corner name or path); repeatable")
     ap.add_argument("--lengths", default="0,250,1000,3000", help="um; 0 = no wire (cells only)")
     ap.add_argument("--loads", default="0.005,0.05")
-    ap.add_argument("--slews", default="0.05,0.3")
+    ap.add_argument("--slews", default="0.1")
     ap.add_argument("--layer", default="met2")
     ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args()
@@ -51,7 +51,7 @@ def main():
     t0 = time.time()
     line = extract(a.layer, 3, run_dir=out / "rlc")
     line.save(out / "line.json")
-    allrows = sweep(libs, line, lengths, loads, slews, out, workers=a.workers)
+    allrows, failed = sweep(libs, line, lengths, loads, slews, out, workers=a.workers)
     dt = time.time() - t0
     rows = [r for r in allrows if r["length_um"] > 0]
     cells_only = [r for r in allrows if r["length_um"] == 0]
@@ -106,6 +106,8 @@ def main():
         md.append(f"| {k[0]} | {k[1]:g} | {k[2]:g} | {k[3]:g} | "
                   + " | ".join(f"{p[e]['sta_delay']:.4f} | {p[e]['spice_delay']:.4f} | {p[e]['delay_err_pct']:+.1f}"
                                for e in ("rise", "fall")) + " |")
+    if failed:
+        md += ["", f"**{len(failed)} job(s) failed** (no value given):"] + [f"- {f['job']}: {f['error']}" for f in failed]
     md += ["", "Length 0 = no wire: the same two cells alone, so that row's error is the Liberty "
            "against the transistor models and nothing else.", ""]
     for lib in libs:
@@ -126,9 +128,18 @@ def main():
         d = out / f"sdf_{info['name']}"
         d.mkdir()
         spef = _spef_writer(d / "bus.spef", bus, line, 1000e-6, 20)
-        c = sdf_compare(info, spef, bus, 0.1, 0.01, d)
-        sd += [f"`{info['name']}`, 1000 um, input transition 0.1 ns, load 0.01 pF:", "",
-               compare_table(c["rows"]), ""]
+        c = sdf_compare(info, spef, bus, 0.1, 0.01, d, source="fdtd", line=line, length_m=1000e-6,
+                        nseg=20)
+        sd += [f"`{info['name']}`, 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from "
+               f"{c['source']}:", "", compare_table(c["rows"], c["source"]), "",
+               "FDTD vs coupled-bus ngspice, driver input -> receiver input (ns):", "",
+               "| case | edge | FDTD | ngspice | err % |", "|---|---|---|---|---|"]
+        for mode in ("quiet", "in-phase", "out-of-phase"):
+            for edge in ("rise", "fall"):
+                f = c["fdtd"][mode][edge]["delay"]
+                g = c["cases"][mode][edge]["driver"] + c["cases"][mode][edge]["wire"]
+                sd.append(f"| {mode} | {edge} | {f:.4f} | {g:.4f} | {100 * (f - g) / g:+.1f} |")
+        sd += ["", (Path(c['sdf']).read_text() if lib == libs[0] else ""), ""]
         print(f"sdf compare {info['name']} done", file=sys.stderr)
     atomic_write_text(out / "sweep.md", "\n".join(md) + "\n")
     atomic_write_text(out / "sdf.md", "\n".join(sd) + "\n")

@@ -173,14 +173,19 @@ def test_grounded_coupling_misses_crosstalk(xt, record_property):
             assert r["err_plain_pct"] > PATH_BOUND_PCT
 
 
-def test_coupled_reference_quiet_matches_replay(xt, tt, record_property):
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
+        "measured: quiet coupled bus is 7.6 % faster than the grounded-coupling replay because the "
+        "quiet aggressors (held by buf_4 through 0.9 ohm/um of wire) bump by +0.19 V, so their "
+        "coupling is not a ground")))),
+    "fall"])
+def test_coupled_reference_quiet_matches_replay(xt, tt, edge, record_property):
     """Two independently built transistor-level decks: the coupled bus with quiet aggressors vs
-    the replay of OpenSTA's deck (coupling grounded). Quiet aggressors are held by their drivers,
-    so the victim path agrees within 5 %."""
+    the replay of OpenSTA's deck (coupling grounded). Bound 5 %."""
     _, rows = tt
-    for edge in ("rise", "fall"):
-        rep = next(r for r in rows if r["arc"] == "path" and r["edge"] == edge)["spice_delay"]
-        q = xt["cases"]["quiet"][edge]["path"]
-        err = 100 * (q - rep) / rep
-        record_property(f"quiet_vs_replay_{edge}_pct", err)
-        assert abs(err) < 5.0
+    rep = next(r for r in rows if r["arc"] == "path" and r["edge"] == edge)["spice_delay"]
+    q = xt["cases"]["quiet"][edge]["path"]
+    err = 100 * (q - rep) / rep
+    record_property(f"quiet_vs_replay_{edge}_pct", err)
+    record_property(f"quiet_aggressor_bump_{edge}_V", xt["cases"]["quiet"][edge]["aggressor_bump_V"])
+    assert abs(err) < 5.0

@@ -28,10 +28,13 @@ def register(sub):
     p.set_defaults(func=_sta)
     p = sub.add_parser("replay", help="replay OpenSTA's write_path_spice deck in ngspice; side-by-side table")
     _common(p)
+    p.add_argument("--no-fdtd", action="store_true", help="skip the hushwire FDTD column")
     p.set_defaults(func=_replay)
     p = sub.add_parser("sdf", help="write a crosstalk-aware SDF; report_checks with and without it")
     _common(p)
     p.add_argument("--out", help="SDF path (default: <run folder>/bus_xtalk.sdf)")
+    p.add_argument("--source", default="fdtd", choices=("fdtd", "ngspice"),
+                   help="crosstalk cases from hushwire FDTD (default) or the coupled-bus ngspice run")
     p.set_defaults(func=_sdf)
 
 

@@ -49,29 +49,46 @@ def cmd_sta(args):
 def cmd_replay(args):
     bus, info, spef, run_dir = _setup(args, "replay")
     res = time_bus(info["path"], spef, bus, args.slew, args.load, run_dir, corner=info["corner"])
-    rows = rp.replay(res, run_dir)
-    text = rp.table(rows, fdtd_note=fdtd_note())
+    fd, note = None, "hushwire FDTD column: given --spef, no line parameters to run the FDTD on"
+    if not args.spef and not args.no_fdtd:
+        from ..wire.rlc import LineParams
+        from .fdtd import pin_cap_F, replay_column, victim_delays
+        v = victim_delays(LineParams.load(run_dir / "line.json"), args.length_um * 1e-6, bus, info,
+                          args.slew, pin_cap_F(run_dir / "net.txt"), nseg=args.nseg, cases=("quiet",))
+        fd = replay_column(v)
+    elif args.no_fdtd:
+        note = "hushwire FDTD column: skipped (--no-fdtd)"
+    rows = rp.replay(res, run_dir, fdtd=fd)
+    text = rp.table(rows, fdtd_note=note)
     atomic_write_text(run_dir / "replay.md", text + "\n")
     print(text)
     return 0
 
 
-def fdtd_note():
-    try:
-        from ..cell import driver  # noqa: F401
-    except ImportError:
-        return "hushwire FDTD column: not available (hushwire.cell.driver, needed for FDTD drivers, is missing)"
-    return "hushwire FDTD column: not wired in this version"
-
-
-def sdf_compare(info, spef, bus, slew, load, run_dir):
-    """OpenSTA without and with the crosstalk SDF, and the transistor-level coupled bus."""
+def sdf_compare(info, spef, bus, slew, load, run_dir, source="ngspice", line=None, length_m=None,
+                nseg=None):
+    """OpenSTA without and with the crosstalk SDF, and the transistor-level coupled bus.
+    source: where the SDF's cases come from: 'fdtd' (hushwire FDTD; needs line, length_m) or
+    'ngspice' (the coupled-bus reference itself)."""
     run_dir = Path(run_dir)
     plain = time_bus(info["path"], spef, bus, slew, load, run_dir / "plain", spice=False,
                      corner=info["corner"])
     hint = max(p["path"]["delay"] for p in plain["paths"].values())
     cases = sd.coupled_reference(info, spef, bus, slew, load, run_dir, t_hint_ns=hint)
-    sdf_path = sd.write_sdf(run_dir / "bus_xtalk.sdf", bus, cases, "ngspice coupled bus")
+    fd = None
+    if source == "fdtd":
+        from .fdtd import pin_cap_F, victim_delays
+        if line is None or not length_m:
+            raise HushwireError("--source fdtd needs the line parameters: extract them "
+                                "(--layer/--length-um) instead of giving --spef")
+        fd = victim_delays(line, length_m, bus, info, slew, pin_cap_F(run_dir / "plain" / "net.txt"),
+                           nseg=nseg)
+        sdf_cases, label = sd.cases_from_fdtd(fd, plain), "hushwire FDTD"
+    elif source == "ngspice":
+        sdf_cases, label = cases, "ngspice coupled bus"
+    else:
+        raise HushwireError(f"--source {source}: choose fdtd or ngspice")
+    sdf_path = sd.write_sdf(run_dir / "bus_xtalk.sdf", bus, sdf_cases, label)
     with_sdf = time_bus(info["path"], spef, bus, slew, load, run_dir / "with_sdf", sdf=sdf_path,
                         spice=False, corner=info["corner"])
     rows = []
@@ -83,11 +100,12 @@ def sdf_compare(info, spef, bus, slew, load, run_dir):
             rows.append({"edge": edge, "path_delay": pd, "mode": mode, "ref": ref,
                          "sta_plain": a, "sta_sdf": b,
                          "err_plain_pct": 100 * (a - ref) / ref, "err_sdf_pct": 100 * (b - ref) / ref})
-    return {"plain": plain, "with_sdf": with_sdf, "cases": cases, "sdf": str(sdf_path), "rows": rows}
+    return {"plain": plain, "with_sdf": with_sdf, "cases": cases, "fdtd": fd, "source": label,
+            "sdf": str(sdf_path), "rows": rows}
 
 
-def compare_table(rows):
-    out = ["| edge | path | coupled-bus ngspice (case) | OpenSTA, no SDF | err % | OpenSTA + SDF | err % |",
+def compare_table(rows, source="SDF"):
+    out = [f"| edge | path | coupled-bus ngspice (case) | OpenSTA, no SDF | err % | OpenSTA + SDF ({source}) | err % |",
            "|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r['edge']} | {r['path_delay']} | {r['ref']:.4f} ({r['mode']}) | {r['sta_plain']:.4f} | "
@@ -97,16 +115,24 @@ def compare_table(rows):
 
 def cmd_sdf(args):
     bus, info, spef, run_dir = _setup(args, "sdf")
-    out = sdf_compare(info, spef, bus, args.slew, args.load, run_dir)
+    line = None
+    if not args.spef:
+        from ..wire.rlc import LineParams
+        line = LineParams.load(run_dir / "line.json")
+    elif args.source == "fdtd":
+        raise HushwireError("--source fdtd needs the line parameters: extract them "
+                            "(--layer/--length-um) instead of giving --spef")
+    out = sdf_compare(info, spef, bus, args.slew, args.load, run_dir, source=args.source, line=line,
+                      length_m=args.length_um * 1e-6, nseg=args.nseg)
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         atomic_write_text(args.out, Path(out["sdf"]).read_text())
         out["sdf"] = args.out
     print("== report_checks without SDF (OpenSTA grounds the coupling capacitors)")
     print((run_dir / "plain" / "checks.txt").read_text())
-    print(f"== report_checks with {out['sdf']} (crosstalk cases from the transistor-level coupled bus)")
+    print(f"== report_checks with {out['sdf']} (crosstalk cases from {out['source']})")
     print((run_dir / "with_sdf" / "checks.txt").read_text())
-    t = compare_table(out["rows"])
+    t = compare_table(out["rows"], out["source"])
     atomic_write_text(run_dir / "sdf_compare.md", t + "\n")
     print(t)
     return 0

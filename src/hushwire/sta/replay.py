@@ -10,7 +10,7 @@ from ..fsio import atomic_write_json, atomic_write_text
 from ..spice.runner import read_meas, run_template, template_path
 from .netlist import Bus
 
-ARCS = ("driver", "wire", "receiver", "path")
+ARCS = ("driver", "wire", "receiver", "drv+wire", "path")
 _MEAS = ("t_in", "t_da", "t_dx", "t_ra", "t_rx", "t_y", "s_dx_lo", "s_dx_hi",
          "s_ra_lo", "s_ra_hi", "s_rx_lo", "s_rx_hi")
 
@@ -43,7 +43,9 @@ def replay_edge(sta, edge, run_dir):
     sfx = "rise" if e == "rise" else "fall"
     th_in, th_out = th[f"input_threshold_pct_{sfx}"] / 100, th[f"output_threshold_pct_{sfx}"] / 100
     lo, hi = th[f"slew_lower_threshold_pct_{sfx}"] / 100, th[f"slew_upper_threshold_pct_{sfx}"] / 100
-    tstop = max(3 * (t_end or 2e-9), 3e-9)
+    if not t_end:
+        raise HushwireError(f"{deck}: no input PWL end time found")
+    tstop = 3 * t_end           # OpenSTA sizes its .tran to the path; three times that settles
     deckp, log = run_template(template_path("sta", "replay.sp"), run_dir,
                               deck_name=f"replay_{edge}.sp", path_deck=deck,
                               corner=lib["corner"], temp=lib["temp"], vdd=lib["vdd"],
@@ -61,13 +63,14 @@ def replay_edge(sta, edge, run_dir):
     return {"driver": {"delay": m["t_dx"] - m["t_da"], "slew": slew("dx")},
             "wire": {"delay": m["t_ra"] - m["t_dx"], "slew": slew("ra")},
             "receiver": {"delay": m["t_rx"] - m["t_ra"], "slew": slew("rx")},
+            "drv+wire": {"delay": m["t_ra"] - m["t_da"], "slew": slew("ra")},
             "path": {"delay": m["t_y"] - m["t_in"], "slew": None},
             "deck": str(deckp)}
 
 
 def replay(sta, run_dir=None, fdtd=None):
     """Replay both edges; returns rows (arc, edge, sta delay/slew, spice delay/slew, fdtd delay).
-    fdtd: optional {edge: {arc: delay_ns}} from hushwire FDTD."""
+    fdtd: optional {edge: {'drv+wire': delay_ns}} from hushwire FDTD (quiet aggressors)."""
     run_dir = Path(run_dir or sta["run_dir"])
     rows = []
     for edge in ("rise", "fall"):
@@ -77,6 +80,11 @@ def replay(sta, run_dir=None, fdtd=None):
             if arc in ("driver", "receiver"):
                 d = sta["dcalc"][arc][edge]
                 src = "report_dcalc"
+            elif arc == "drv+wire":
+                d = {"delay": sta["dcalc"]["driver"][edge]["delay"] + path["wire"]["delay"],
+                     "slew": path["wire"]["slew"]}
+                path = dict(path, **{"drv+wire": path["wire"]})
+                src = "dcalc+path"
             else:
                 d = path[arc]
                 src = "report_checks"
@@ -104,7 +112,7 @@ def _f(x, fmt="{:.4f}"):
 
 def table(rows, fdtd_note="hushwire FDTD: not available"):
     """Markdown table, side by side (ns)."""
-    out = ["| arc | edge | OpenSTA delay | ngspice delay | err % | OpenSTA slew | ngspice slew | err % | FDTD delay |",
+    out = ["| arc | edge | OpenSTA delay | ngspice delay | err % | OpenSTA slew | ngspice slew | err % | FDTD delay (quiet) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r['arc']} ({r['sta_src']}) | {r['edge']} | {_f(r['sta_delay'])} | "

@@ -67,7 +67,9 @@ def bus_circuit(spef, bus, load_pf):
                 seen[key] = c
             k += 1
             lines.append(f"C{k} {n1} {n2 or 0} {c:.6g}")
-    ports = [bus.a(i) for i in range(bus.lines)] + [bus.y(i) for i in range(bus.lines)] + ["vpwr", dx, ra]
+    far = [f"{bus.rcv(i)}{d}{bus.in_pin}" for i in range(bus.lines) if i != bus.v]
+    ports = ([bus.a(i) for i in range(bus.lines)] + [bus.y(i) for i in range(bus.lines)]
+             + ["vpwr", dx, ra] + far)
     return ports, "\n".join(lines)
 
 
@@ -96,7 +98,13 @@ def coupled_reference(lib_info, spef_path, bus, slew_ns, load_pf, run_dir, t_hin
             nodes.append(a)
         nodes += [f"{m}_v_out" if i == bus.v else f"{m}_y{i}" for i in range(bus.lines)]
         nodes += ["vpwr", f"{m}_dx", f"{m}_ra"]
+        nodes += [f"{m}_far{i}" for i in range(bus.lines) if i != bus.v]
         src.append(f"X{m} {' '.join(nodes)} hwbus")
+    aggs = [i for i in range(bus.lines) if i != bus.v]
+    bump = []
+    for i in aggs:
+        bump.append(f".meas tran q_bump{i}_r max v(q_far{i}) from={t1}n to={t2}n")
+        bump.append(f".meas tran q_bump{i}_f min v(q_far{i}) from={t2}n to={t2 + half}n")
     deck, log = run_template(
         template_path("sta", "xtalk.sp"), run_dir, deck_name="xtalk.sp", spef=spef.path,
         corner=lib_info["corner"], temp=lib_info["temp"], vdd=vdd, liberty=lib_info["path"],
@@ -104,7 +112,7 @@ def coupled_reference(lib_info, spef_path, bus, slew_ns, load_pf, run_dir, t_hin
         th_in_r=th["input_threshold_pct_rise"] / 100, th_in_f=th["input_threshold_pct_fall"] / 100,
         th_out_r=th["output_threshold_pct_rise"] / 100, th_out_f=th["output_threshold_pct_fall"] / 100,
         ramp=f"{ramp}n", t1=f"{t1}n", t2=f"{t2}n", ports=" ".join(ports), circuit=circuit,
-        sources="\n".join(src), tstep="1p", tstop=f"{t2 + half}n")
+        sources="\n".join(src), tstep="1p", tstop=f"{t2 + half}n", bump_meas="\n".join(bump))
     names = [f"{m}_{p}_{e}" for m in MODES for e in "rf" for p in ("in", "dx", "ra", "y")]
     v = {k: x * 1e9 for k, x in read_meas(log, names, deck).items()}
     out = {}
@@ -114,6 +122,11 @@ def coupled_reference(lib_info, spef_path, bus, slew_ns, load_pf, run_dir, t_hin
             g = lambda p: v[f"{m}_{p}_{e}"]
             out[mode][edge] = {"driver": g("dx") - g("in"), "wire": g("ra") - g("dx"),
                                "receiver": g("y") - g("ra"), "path": g("y") - g("in")}
+    bn = [f"q_bump{i}_{e}" for i in aggs for e in "rf"]
+    b = read_meas(log, bn, deck)
+    # quiet aggressors' peak excursion (V) at their far ends while the victim switches
+    out["quiet"]["rise"]["aggressor_bump_V"] = max(b[f"q_bump{i}_r"] for i in aggs)
+    out["quiet"]["fall"]["aggressor_bump_V"] = min(b[f"q_bump{i}_f"] for i in aggs)
     atomic_write_json(Path(run_dir) / "xtalk.json", out)
     return out
 
@@ -122,15 +135,45 @@ def _triple(lo, typ, hi):
     return f"({lo:.5f}:{typ:.5f}:{hi:.5f})"
 
 
+def cases_from_fdtd(fdtd, sta):
+    """SDF cases from FDTD victim delays (driver input -> receiver input, per case and edge):
+    split into driver IOPATH and INTERCONNECT in the ratio of OpenSTA's own quiet split;
+    the receiver is left to OpenSTA (receiver=None)."""
+    out = {}
+    for mode, per in fdtd.items():
+        out[mode] = {}
+        for edge, f in per.items():
+            drv = sta["dcalc"]["driver"][edge]["delay"]
+            wire = sta["paths"][f"{edge}_max"]["wire"]["delay"]
+            k = drv / (drv + wire)
+            out[mode][edge] = {"driver": f["delay"] * k, "wire": f["delay"] * (1 - k), "receiver": None}
+    return out
+
+
 def write_sdf(path, bus, cases, source):
     """cases: {mode: {edge: {arc: ns}}}; min = in-phase, typ = quiet, max = out-of-phase
-    (each clipped so that min <= typ <= max, as SDF triples must be ordered)."""
+    (ordered so that min <= typ <= max, as SDF triples must be). An arc whose value is None
+    is not annotated."""
     def trip(arc, edge):
+        if cases["quiet"][edge][arc] is None:
+            return None
         vals = [cases[m][edge][arc] for m in ("in-phase", "quiet", "out-of-phase")]
         lo, hi = min(vals), max(vals)
         return _triple(lo, sorted(vals)[1], hi)
     v = bus.v
     d, x = bus.drv(v), bus.rcv(v)
+    rcv = ""
+    if trip("receiver", "rise") is not None:
+        rcv = f"""  (CELL
+    (CELLTYPE "{bus.receiver}")
+    (INSTANCE {x})
+    (DELAY
+      (ABSOLUTE
+        (IOPATH {bus.in_pin} {bus.out_pin} {trip('receiver', 'rise')} {trip('receiver', 'fall')})
+      )
+    )
+  )
+"""
     text = f"""(DELAYFILE
   (SDFVERSION "3.0")
   (DESIGN "{bus.design}")
@@ -158,15 +201,6 @@ def write_sdf(path, bus, cases, source):
       )
     )
   )
-  (CELL
-    (CELLTYPE "{bus.receiver}")
-    (INSTANCE {x})
-    (DELAY
-      (ABSOLUTE
-        (IOPATH {bus.in_pin} {bus.out_pin} {trip('receiver', 'rise')} {trip('receiver', 'fall')})
-      )
-    )
-  )
-)
+{rcv})
 """
     return atomic_write_text(path, text)

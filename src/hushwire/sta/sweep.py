@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+from ..errors import HushwireError
 from ..fsio import atomic_write_json
 from .netlist import Bus
 from .replay import replay
@@ -19,8 +20,11 @@ from .run import lib_info, time_bus
 def _job(a):
     lib, spef, slew, load, run_dir, tag = a
     bus = Bus()
-    res = time_bus(lib, spef, bus, slew, load, run_dir)
-    rows = replay(res, run_dir)
+    try:
+        res = time_bus(lib, spef, bus, slew, load, run_dir)
+        rows = replay(res, run_dir)
+    except HushwireError as e:          # reported as a failed job, never given a value
+        return str(e)
     for r in rows:
         r.update(tag)
     return rows
@@ -49,14 +53,18 @@ def sweep(libs, line, lengths_um, loads_pf, slews_ns, out_dir, nseg=20, workers=
                "length_um": L, "load_pf": load, "slew_ns": slew}
         rd = out_dir / f"{info['name']}_L{L:g}_C{load:g}_S{slew:g}"
         jobs.append((info["path"], spefs[L] and str(spefs[L]), slew, load, str(rd), tag))
-    rows = []
+    rows, failed = [], []
     with ProcessPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(_job, j): j for j in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             rr = f.result()
+            if isinstance(rr, str):
+                failed.append({"job": Path(futs[f][4]).name, "error": rr})
+                print(f"[{k}/{len(jobs)}] {Path(futs[f][4]).name}: FAILED: {rr}", file=sys.stderr)
+                continue
             rows += rr
             p = [r for r in rr if r["arc"] == "path"]
             print(f"[{k}/{len(jobs)}] {Path(futs[f][4]).name}: path err "
                   + ", ".join(f"{r['edge']} {r['delay_err_pct']:+.1f}%" for r in p), file=sys.stderr)
-    atomic_write_json(out_dir / "sweep.json", rows)
-    return rows
+    atomic_write_json(out_dir / "sweep.json", {"rows": rows, "failed": failed})
+    return rows, failed

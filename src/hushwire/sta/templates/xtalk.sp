@@ -42,4 +42,6 @@ Vpwr vpwr 0 {{vdd}}
 .meas tran o_dx_f when v(o_dx)={{tho_f*vdd}} fall=1
 .meas tran o_ra_f when v(o_ra)={{thi_in_f*vdd}} fall=1
 .meas tran o_y_f  when v(o_v_out)={{tho_f*vdd}} fall=1
+* quiet aggressors: largest bump at their receiver inputs while the victim rises / falls
+{bump_meas}
 .end
