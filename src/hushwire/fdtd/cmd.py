@@ -50,6 +50,8 @@ def _common(p):
     p.add_argument("--load", default="10f", help="far-end load per line, e.g. 10f")
     p.add_argument("--slew", default="50p", help="input slew (Liberty slew thresholds), e.g. 50p")
     p.add_argument("--dt", help="time step (default 0.95 x Courant limit)")
+    p.add_argument("--liberty", help="Liberty whose header gives the thresholds (e.g. hushwire's "
+                                     "own from `hushwire lib`); default: the kit's for the corner")
     p.add_argument("--segments", type=int, help="segments per line (default: 50 um each, >= 20)")
 
 

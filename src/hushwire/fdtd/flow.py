@@ -38,7 +38,8 @@ def parse_inputs(args):
         raise HushwireError(f"--pitch {args.pitch}: choose min or 2x")
     kit.check_corner(args.corner)
     temp = kit.check_temp(args.temp)
-    for opt, p in (("--driver-json", args.driver_json), ("--line-json", args.line_json)):
+    for opt, p in (("--driver-json", args.driver_json), ("--line-json", args.line_json),
+                   ("--liberty", getattr(args, "liberty", None))):
         if p and not Path(p).is_file():
             raise HushwireError(f"{opt} {p}: no such file")
     return dict(roles=roles, length=length, load=load, slew=slew, dt=dt, temp=temp)
@@ -62,7 +63,11 @@ def setup(args):
     bad = check_maxwell(line.C)
     if bad:
         raise HushwireError(f"line parameters ({line_src}): C fails the Maxwell check: {bad[0]}")
-    thr, lib, lib_note = metrics.thresholds_for(args.corner, v["temp"])
+    if getattr(args, "liberty", None):
+        from ..liberty.header import thresholds as read_thresholds
+        thr, lib, lib_note = read_thresholds(args.liberty), str(args.liberty), ""
+    else:
+        thr, lib, lib_note = metrics.thresholds_for(args.corner, v["temp"])
     cd = hand_driver(args.driver_json) if args.driver_json else cell_driver(args.driver, args.corner,
                                                                              v["temp"])
     bus = B.build(line, v["length"], roles, args.case, cd, v["load"], v["slew"], thr,
