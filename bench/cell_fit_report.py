@@ -28,15 +28,17 @@ CORNERS = (("tt", 25.0), ("ss", 150.0))
 def job(cell, corner, temp, root):
     t0 = time.time()
     try:
-        r = compare(cell, corner, temp, Path(root) / f"{cell}_{corner}_{temp:g}",
-                    modes=("wave", "linear"))
+        run = Path(root) / f"{cell}_{corner}_{temp:g}"
+        r = compare(cell, corner, temp, run, modes=("wave", "linear"))
+        rt = compare(cell, corner, temp, run, modes=("wave",), char=r["char"], tune=True)
     except Exception as e:                      # reported in the table, never a default value
         return {"cell": cell, "corner": corner, "temp": temp,
                 "error": f"{type(e).__name__}: {e}", "trace": traceback.format_exc()}
     dm = r["model"]
     out = {"cell": cell, "corner": corner, "temp": temp, "seconds": time.time() - t0,
            "model": dm.as_dict(), "id_errors": r["id_errors"],
-           "by_mode": r["by_mode"]}
+           "by_mode": r["by_mode"], "tuned": rt["by_mode"]["wave"],
+           "tuning": rt["model"].tuning}
     if corner == "tt" and temp == 25.0:
         out["cin_kit_liberty"] = kit_pin_capacitance(dm.cell, dm.input_pin)
     return out
@@ -51,6 +53,50 @@ def worst_case(rows):
             if k.startswith("err_") and (best is None or abs(r[k]) > abs(best[0])):
                 best = (r[k], k[4:], r["slew_in"], r["load"])
     return best
+
+
+def _rng(vals):
+    return f"{min(vals) * 100:+.0f}% ... {max(vals) * 100:+.0f}%"
+
+
+def reasons(ok):
+    """Measured reasons where the nth-power form limits the fit (figures from this run)."""
+    single = [r for r in ok if r["cell"] != "nand2_4"]
+    n09 = [r["id_errors"]["n"][0.9] for r in single]
+    p09 = [r["id_errors"]["p"][0.9] for r in single]
+    n18 = [r["id_errors"]["n"][1.8] for r in single]
+    out = ["## Measured reasons", "",
+           f"- Nth-power form at mid gate voltage: over the single-transistor stages the folded "
+           f"model's current at Vgs = 0.9 V, Vds = VDD differs from the stage's own ngspice current "
+           f"by {_rng(n09)} (nMOS) and {_rng(p09)} (pMOS), while at Vgs = VDD the nMOS is within "
+           f"{_rng(n18)} (the device fit anchors Id(VDD, VDD)). The fitted Vt/n pair cannot follow "
+           "the sub-VDD current, and with light loads the output switches while the gate is "
+           "still ramping, so light-load delays/slews carry this error (worst cases sit at 1-3 fF).",
+           ]
+    nand = [r for r in ok if r["cell"] == "nand2_4"]
+    for r in nand:
+        out.append(f"- Series stack ({r['cell']}, {r['corner']}/{r['temp']:g} C): the stack rule "
+                   f"W/k gives an nMOS current {r['id_errors']['n'][1.8] * 100:+.0f}% off the "
+                   "stage's ngspice current at Vgs = Vds = VDD (the lower, always-on transistor "
+                   "works in its linear region, so a 2-stack gives more than half the current "
+                   "of one device); the falling-output errors follow it.")
+    multi = [r for r in ok if r["model"]["multi_stage"]]
+    if multi:
+        lin = [r["by_mode"]["linear"]["worst_slew"] for r in multi]
+        wav = [r["by_mode"]["wave"]["worst_slew"] for r in multi]
+        out.append(f"- Internal input ramp of multi-stage cells: a linear ramp with the measured "
+                   f"delay and 20-80% slew gives worst slew errors {min(lin) * 100:.0f}-"
+                   f"{max(lin) * 100:.0f}%; the measured node shape gives {min(wav) * 100:.0f}-"
+                   f"{max(wav) * 100:.0f}%. Delay differences between the two show how much of "
+                   "the linear ramp's apparent accuracy was the ramp's early arrival at full "
+                   "gate drive offsetting the weak mid-Vgs current.")
+    out.append("- Cm and Cd are constants (charge-averaged AC values); the real gate-drain "
+               "charge is strongly non-linear (Cdg at Vo = 0 and Vo = VDD differ, see "
+               "caps in the run's results.json), which shows at the lightest loads.")
+    out.append("- Tuning W at one load moves the error rather than removing it: it fixes the "
+               "10 fF delay, but light and heavy loads then err in opposite directions because "
+               "the model's current-voltage shape, not its scale, is off.")
+    return out
 
 
 def main():
@@ -88,13 +134,20 @@ def main():
          f"multi-stage cells and Cin are measured at {C_REF * 1e15:g} fF, which is left out of "
          f"'worst'. Target: {BOUND * 100:.0f}% worst.", "",
          "ss/150 C rows extrapolate the kit's models (qualified to 125 C).", "",
-         "| cell | corner | W_n / W_p (um) | Cm / Cd (fF) | Cin (fF) [kit Lib] | worst delay | "
-         "worst slew | worst (case) | linear-ramp worst delay / slew | Id err n/p @Vgs=0.9 V |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "Columns: folded = widths as folded, gate driven by the measured internal-node shape; "
+         "linear = same widths, gate driven by a linear ramp with the measured delay and 20-80% "
+         f"slew; tuned = W_n, W_p scaled (factors shown) so the 50% delays match at "
+         f"{C_REF * 1e15:g} fF / {sorted(SLEWS)[1] * 1e12:g} ps, then checked on the other loads. "
+         "Id err = folded nth-power current vs the output stage's own DC current in ngspice at "
+         "Vds = VDD (measured reason).", "",
+         "| cell | corner | W_n / W_p (um) | Cm / Cd (fF) | Cin (fF) [kit Lib] | folded: worst delay / slew "
+         "| folded worst case | linear: delay / slew | tuned (x_n, x_p): delay / slew "
+         "| Id err n/p @Vgs 0.9 V | @1.8 V |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         if "error" in r:
             L.append(f"| {r['cell']} | {r['corner']}/{r['temp']:g} C | FAILED: {r['error'][:150]} "
-                     "| | | | | | | |")
+                     "| | | | | | | | |")
             continue
         m, w, lin = r["model"], r["by_mode"]["wave"], r["by_mode"]["linear"]
         wc = worst_case(w["rows"])
@@ -103,19 +156,28 @@ def main():
             cin += f" [{r['cin_kit_liberty'] * 1e15:.2f}]"
         idn = r["id_errors"]["n"].get(0.9, float("nan"))
         idp = r["id_errors"]["p"].get(0.9, float("nan"))
+        idn2 = r["id_errors"]["n"].get(1.8, float("nan"))
+        idp2 = r["id_errors"]["p"].get(1.8, float("nan"))
+        tu, tg = r["tuned"], r["tuning"]
         L.append(f"| {r['cell']} | {r['corner']}/{r['temp']:g} C{' (extrap.)' if m['extrapolates_kit_models'] else ''} "
                  f"| {m['nmos']['W_eff']:g} / {m['pmos']['W_eff']:g} "
                  f"| {m['Cm'] * 1e15:.2f} / {m['Cd'] * 1e15:.2f} | {cin} "
-                 f"| {w['worst_delay'] * 100:.1f}% | {w['worst_slew'] * 100:.1f}% "
+                 f"| {w['worst_delay'] * 100:.1f}% / {w['worst_slew'] * 100:.1f}% "
                  f"| {wc[0] * 100:+.1f}% {wc[1]} @{wc[2] * 1e12:g} ps/{wc[3] * 1e15:g} fF "
                  f"| {lin['worst_delay'] * 100:.1f}% / {lin['worst_slew'] * 100:.1f}% "
-                 f"| {idn * 100:+.0f}% / {idp * 100:+.0f}% |")
+                 f"| ({tg['scale_n']:.2f}, {tg['scale_p']:.2f}) {tu['worst_delay'] * 100:.1f}% / "
+                 f"{tu['worst_slew'] * 100:.1f}% "
+                 f"| {idn * 100:+.0f}% / {idp * 100:+.0f}% | {idn2 * 100:+.0f}% / {idp2 * 100:+.0f}% |")
     ok = [r for r in res if "error" not in r]
     if ok:
         wd = max(r["by_mode"]["wave"]["worst_delay"] for r in ok)
         ws = max(r["by_mode"]["wave"]["worst_slew"] for r in ok)
-        L += ["", f"Over all cells and both corners: worst delay error {wd * 100:.1f}%, worst slew "
-              f"error {ws * 100:.1f}% (target {BOUND * 100:.0f}%)."]
+        td = max(r["tuned"]["worst_delay"] for r in ok)
+        ts = max(r["tuned"]["worst_slew"] for r in ok)
+        L += ["", f"Over all cells and both corners: folded worst delay error {wd * 100:.1f}%, "
+              f"slew {ws * 100:.1f}%; tuned worst delay {td * 100:.1f}%, slew {ts * 100:.1f}% "
+              f"(target {BOUND * 100:.0f}%).", ""]
+        L += reasons(ok)
     atomic_write_text(a.out, "\n".join(L) + "\n")
     print(f"wrote {a.out}; rows in {root / 'results.json'}", file=sys.stderr)
 

@@ -46,7 +46,8 @@ def iv_sweep(nm, pm, run_dir, vgs=(0.6, 0.9, 1.2, 1.5, 1.8), vd_lo=-0.3, vd_hi=1
     out = {}
     for k, v in enumerate(vgs):
         d = read_wrdata(deck.parent / f"iv_{k}.txt", ["n", "p"])
-        out[v] = (d["x"], d["n"], d["p"])
+        # a B-source's positive I flows from its + node through it: v(node) = -I * 1 Mohm
+        out[v] = (d["x"], -d["n"] * 1e-6, -d["p"] * 1e-6)
     return out
 
 
@@ -72,10 +73,15 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
         if k == 0:
             pts.append((0.0, v[0]))
         pts.extend(zip(tin + t, v))
-    t_all = [p[0] for p in pts]
-    if any(b <= a for a, b in zip(t_all, t_all[1:])) or t_all[1] <= 0:
-        raise HushwireError(f"{dm.cell}: gate waveform times not increasing (slew {slew_in:g} s)")
-    return pts
+    # the sampled crossings can tie (meas interpolation on a 0.5 ps grid); keep time increasing
+    out, last = [], -1.0
+    for t, v in pts:
+        t = max(t, last + 1e-15)
+        out.append((t, v))
+        last = t
+    if out[1][0] <= 0:
+        raise HushwireError(f"{dm.cell}: gate waveform starts before t = 0 (slew {slew_in:g} s)")
+    return out
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
@@ -145,6 +151,54 @@ def worst_of(err_rows, quantity, skip_ref=True):
     return max(vals)
 
 
+TUNE_ITER = 10
+TUNE_TOL = 1e-3
+
+
+def tune_widths(dm, char, run_dir, mode="wave", c_tune=C_REF):
+    """Scale dm's W_eff (in place) so the behavioural fall (nMOS) and rise (pMOS) 50% delays
+    equal the transistor-level ones at load c_tune and the middle slew of SLEWS (fixed-point
+    iteration s <- s * d_model/d_ref). Records dm.tuning. Returns dm."""
+    slew = sorted(SLEWS)[len(SLEWS) // 2]
+    ref = [r for r in char["rows"] if abs(r["load"] - c_tune) < 1e-21 and
+           abs(r["slew_in"] - slew) < 1e-21]
+    if not ref:
+        raise HushwireError(f"{dm.cell}: no transistor-level case at {c_tune:g} F, {slew:g} s")
+    ref = ref[0]
+    c, f = read_cell(dm.cell), None
+    f = fold(c, dm.input_pin, dm.output_pin)
+    win = [window(f, c, slew, c_tune, dm.corner, dm.temp)]
+    sn = sp = 1.0
+    hist = []
+    for it in range(TUNE_ITER):
+        dm.nmos["W_eff"] = dm.nmos["W_fold"] * sn
+        dm.pmos["W_eff"] = dm.pmos["W_fold"] * sp
+        b = simulate(dm, [(slew, c_tune)], run_dir, windows=win, tag=f"tune{it}", mode=mode)[0]
+        en = b["fall"]["delay"] / ref["fall"]["delay"]
+        ep = b["rise"]["delay"] / ref["rise"]["delay"]
+        hist.append([sn, sp, en - 1, ep - 1])
+        if abs(en - 1) < TUNE_TOL and abs(ep - 1) < TUNE_TOL:
+            break
+        # log-secant: ln(err) vs ln(scale); first step assumes delay ~ 1/W
+        if len(hist) >= 2 and abs(np.log(hist[-1][0] / hist[-2][0])) > 1e-9 and \
+                abs(np.log(hist[-1][1] / hist[-2][1])) > 1e-9:
+            kn = (np.log1p(hist[-1][2]) - np.log1p(hist[-2][2])) / np.log(hist[-1][0] / hist[-2][0])
+            kp = (np.log1p(hist[-1][3]) - np.log1p(hist[-2][3])) / np.log(hist[-1][1] / hist[-2][1])
+            kn = min(max(-kn, 0.2), 1.5)
+            kp = min(max(-kp, 0.2), 1.5)
+        else:
+            kn = kp = 1.0
+        sn, sp = sn * en ** (1 / kn), sp * ep ** (1 / kp)
+    else:
+        raise HushwireError(f"{dm.cell}: width tuning did not converge "
+                            f"(last delay errors {hist[-1][2]:+.3%} / {hist[-1][3]:+.3%})")
+    dm.tuning = {"load": c_tune, "slew_in": slew, "scale_n": sn, "scale_p": sp, "mode": mode,
+                 "how": "W_eff = W_fold * scale; scale_n matches the falling-output 50% delay, "
+                        "scale_p the rising one, behavioural vs transistor level",
+                 "iterations": hist}
+    return dm
+
+
 def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
     """Measured reason for model error: the folded nth-power currents against the output stage's
     own DC current in ngspice (char['Id_grid'], -I(Vo) on the Vg x Vo grid). At Vo = VDD only the
@@ -166,18 +220,23 @@ def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
 
 
 def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
-            modes=("wave",)):
+            modes=("wave",), char=None, tune=False):
     """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
     the fitted B of that device (planted fault). modes: gate waveform models to run ('wave': the
     measured internal-node shape, 'linear': a ramp with its delay and 20-80% slew); the first
-    one gives 'rows'/'worst'. Returns a dict with the model, char and error rows."""
+    one gives 'rows'/'worst'. char: a characterisation from an earlier compare of the same
+    cell/corner/temp (reused, e.g. for a planted fault). tune: scale the widths at the reference
+    load first (tune_widths). Returns model, char and error rows."""
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
     f = fold(c)
     loads = sorted(set(loads) | {C_REF})
-    char = characterize(c, f, corner, temp, slews, loads, run_dir)
+    if char is None:
+        char = characterize(c, f, corner, temp, slews, loads, run_dir)
     dm = build_model(c, f, corner, temp, char)
+    if tune:
+        tune_widths(dm, char, run_dir, mode=modes[0])
     nm, pm = dm.nmos_model(), dm.pmos_model()
     for key, scale in (b_scale or {}).items():
         if key == "n":

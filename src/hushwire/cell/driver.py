@@ -56,6 +56,7 @@ class DriverModel:
     input_ramp: dict       # how the output stage's gate ramp is modelled (see module doc)
     caps: dict = field(default_factory=dict)     # per-edge values and the method
     folding: dict = field(default_factory=dict)  # rule, side pins, static nets, stage transistors
+    tuning: dict = field(default_factory=dict)   # W scales fitted at the reference load
     extrapolates_kit_models: bool = False
     note: str = ""
     schema: str = SCHEMA
@@ -163,7 +164,8 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
     return DriverModel(
         cell=cell.name, input_pin=folded.input_pin, output_pin=folded.output_pin,
         corner=corner, temp=float(temp), vdd=VDD,
-        nmos=dict(folded.nmos), pmos=dict(folded.pmos),
+        nmos={**folded.nmos, "W_fold": folded.nmos["W_eff"]},
+        pmos={**folded.pmos, "W_fold": folded.pmos["W_eff"]},
         Cin=0.5 * (cin_r + cin_f), Cd=char["Cd"], Cm=char["Cm"],
         inverting=folded.inverting, multi_stage=folded.multi_stage,
         stage_input=folded.stage_input, input_ramp=ramp,
@@ -176,25 +178,33 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
         extrapolates_kit_models=ext, note=kit.extrapolation_note(temp))
 
 
-def _cache_path(cell, inp, out, corner, temp):
+def _cache_path(cell, inp, out, corner, temp, tuned):
     short = cell.split("__")[-1]
-    return run_root() / "cell-models" / f"{short}__{inp}-{out}__{corner}__t{temp:g}.json"
+    return (run_root() / "cell-models" /
+            f"{short}__{inp}-{out}__{corner}__t{temp:g}{'__tuned' if tuned else ''}.json")
 
 
-def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False):
+def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False, tune=True):
     """DriverModel of `cell` (e.g. 'buf_8' or 'sky130_fd_sc_hd__buf_8') at corner/temp.
-    Runs one ngspice characterisation (cached as JSON under the run root)."""
+    Runs one ngspice characterisation (cached as JSON under the run root). tune: scale W_eff of
+    the nMOS/pMOS so the behavioural driver's fall/rise 50% delays match the transistor-level
+    cell at the reference load C_REF and the middle slew (nmos/pmos['W_fold'] keep the folded
+    widths; `tuning` records the scales). tune=False keeps the folded widths."""
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
     f = fold(c, input_pin, output_pin)
-    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp)
+    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune)
     if path.is_file() and not refresh:
         try:
             return DriverModel.load(path)
         except HushwireError:
             pass
-    char = characterize(c, f, corner, temp, SLEWS, [C_REF], new_run_dir("cell-char"))
+    run = new_run_dir("cell-char")
+    char = characterize(c, f, corner, temp, SLEWS, [C_REF], run)
     dm = build_model(c, f, corner, temp, char)
+    if tune:
+        from .behav import tune_widths
+        tune_widths(dm, char, run)
     dm.save(path)
     return dm
