@@ -23,6 +23,7 @@ def register(sub):
     c.add_argument("--corner", default="tt")
     c.add_argument("--temp", default="85,140", help="comma list, C")
     c.add_argument("--length", default="1mm,3mm", help="comma list")
+    c.add_argument("--driver-widths", default="tuned", help="tuned | folded")
     c.add_argument("--layer", default="met2")
     c.add_argument("--pitch", default="min")
     c.add_argument("-o", "--output", help="write the rows as JSON")
@@ -40,6 +41,8 @@ def _common(p):
     p.add_argument("--case", default="quiet", help="quiet | in-phase | out-of-phase")
     p.add_argument("--shield", default="none", help="none | active (shields switched with the victim)")
     p.add_argument("--driver", default="buf_4", help="sky130_fd_sc_hd cell driving every track")
+    p.add_argument("--driver-widths", default="tuned", help="tuned (cell.driver default: widths "
+                                                                "tuned at 10 fF) | folded")
     p.add_argument("--driver-json", help="hand-made driver JSON instead of --driver (tests)")
     p.add_argument("--line-json", help="LineParams JSON instead of extracting --layer/--pitch")
     p.add_argument("--layer", default="met2")

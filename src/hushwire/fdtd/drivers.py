@@ -74,15 +74,27 @@ def full_cell_name(cell):
     return cell if cell.startswith("sky130_") else f"sky130_fd_sc_hd__{cell}"
 
 
-def cell_driver(cell, corner, temp):
-    """The output stage of a kit cell at (corner, temp)."""
+WIDTHS = ("folded", "tuned")
+
+
+def cell_driver(cell, corner, temp, widths="tuned"):
+    """The output stage of a kit cell at (corner, temp). widths: 'tuned' (default, the cell
+    package's default model) = folded widths scaled so the isolated cell's delays match at
+    10 fF; 'folded' = the folded output-stage widths (cell.driver tune=False). Both are
+    compared in reports/fdtd.md."""
+    if widths not in WIDTHS:
+        raise HushwireError(f"--driver-widths {widths}: choose folded or tuned")
     name = full_cell_name(cell)
     try:
         from ..cell.driver import driver_model
     except ImportError:
         driver_model = None
     if driver_model is not None:
-        dm = driver_model(name, corner, temp)
+        import inspect
+        if "tune" in inspect.signature(driver_model).parameters:
+            dm = driver_model(name, corner, temp, tune=(widths == "tuned"))
+        else:
+            dm = driver_model(name, corner, temp)
         nm, pm = dm.nmos_model(), dm.pmos_model()
         vdd = kit.DEVICES[dm.nmos["device"]]["vdd"]
         g = lambda k, dflt=None: getattr(dm, k, dflt)
@@ -91,7 +103,7 @@ def cell_driver(cell, corner, temp):
         has_wave = multi and hasattr(dm, "stage_wave") and all(
             "wave_t" in (dm.input_ramp or {}).get(e, {}) for e in ("rise", "fall"))
         cdr = CellDriver(d, inverting=bool(g("inverting", True)), Cin=float(g("Cin", 0.0) or 0.0),
-                         source="hushwire.cell.driver.driver_model" +
+                         source=f"hushwire.cell.driver.driver_model ({widths} widths)" +
                                 (" (measured internal-node shape)" if has_wave else ""),
                          stage_fn=dm.stage_ramp if multi else None,
                          wave_fn=dm.stage_wave if has_wave else None)

@@ -34,6 +34,9 @@ def parse_inputs(args):
         raise HushwireError(f"--dt {args.dt}: must be positive")
     if args.segments is not None and args.segments < 1:
         raise HushwireError(f"--segments {args.segments}: at least 1")
+    from .drivers import WIDTHS
+    if args.driver_widths not in WIDTHS:
+        raise HushwireError(f"--driver-widths {args.driver_widths}: choose folded or tuned")
     if args.pitch not in ("min", "2x"):
         raise HushwireError(f"--pitch {args.pitch}: choose min or 2x")
     kit.check_corner(args.corner)
@@ -68,8 +71,8 @@ def setup(args):
         thr, lib, lib_note = read_thresholds(args.liberty), str(args.liberty), ""
     else:
         thr, lib, lib_note = metrics.thresholds_for(args.corner, v["temp"])
-    cd = hand_driver(args.driver_json) if args.driver_json else cell_driver(args.driver, args.corner,
-                                                                             v["temp"])
+    cd = (hand_driver(args.driver_json) if args.driver_json
+          else cell_driver(args.driver, args.corner, v["temp"], args.driver_widths))
     bus = B.build(line, v["length"], roles, args.case, cd, v["load"], v["slew"], thr,
                   nseg=args.segments)
     notes = list(bus.notes)
@@ -200,7 +203,7 @@ def check_cli(args):
 # ------------------------------------------------------------------ proof 2
 def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
            cases=B.CASES, layer="met2", pitch="min", lines=3, victim=2, load=10e-15,
-           slew=50e-12, run_dir=None, progress=True):
+           slew=50e-12, run_dir=None, progress=True, widths="tuned"):
     """FDTD with the fitted cell driver vs the transistor-level kit cell driving the same
     ladder (BSIM), at temperatures and lengths not used in any fit, with the error split:
     driver = (B-source ladder) / cells - 1, solver = FDTD / (B-source ladder) - 1."""
@@ -213,7 +216,7 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
     per_temp = {}
     for temp in temps:
         thr, lib, note = metrics.thresholds_for(corner, temp)
-        cd = cell_driver(cell, corner, temp)
+        cd = cell_driver(cell, corner, temp, widths)
         items = []
         for L in lengths:
             for case in cases:
@@ -251,7 +254,7 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
     # nth-power nMOS of the driver (per finger) vs the kit BSIM device, same session style
     from ..cell.driver import driver_model
     from ..device.api import get_model
-    dm = driver_model(full_cell_name(cell), corner, temps[0])
+    dm = driver_model(full_cell_name(cell), corner, temps[0], tune=False)
     nd = dm.nmos
     ivs = ngspice_ref.hold_iv(nd["device"], corner, temps, nd["w_finger"], nd["L"],
                               dm.vdd, run_dir)
@@ -260,7 +263,7 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
         vds, ib = ivs[temp]
         m = get_model(nd["device"], corner, temp, w=nd["w_finger"], l=nd["L"])
         hold[f"{temp:g}"] = {f"{v:.2f}": float(m.ids(dm.vdd, v) / i - 1) for v, i in zip(vds, ib)}
-    return {"cell": full_cell_name(cell), "corner": corner, "temps": list(temps),
+    return {"cell": full_cell_name(cell), "corner": corner, "temps": list(temps), "widths": widths,
             "lengths_m": list(lengths), "rows": rows, "run_dir": str(run_dir),
             "hold_nmos_linear_region_err": hold,
             "fits": "device models fitted at -40, 25, 125, 150 C only (device.api); line "
@@ -285,7 +288,11 @@ def proof2_cli(args):
     lengths = [B.parse_si(x, "m", "--length") for x in args.length.split(",")]
     if any(L <= 0 for L in lengths):
         raise HushwireError(f"--length {args.length}: lengths must be positive")
-    res = proof2(args.driver, args.corner, temps, lengths, layer=args.layer, pitch=args.pitch)
+    from .drivers import WIDTHS
+    if args.driver_widths not in WIDTHS:
+        raise HushwireError(f"--driver-widths {args.driver_widths}: choose folded or tuned")
+    res = proof2(args.driver, args.corner, temps, lengths, layer=args.layer, pitch=args.pitch,
+                 widths=args.driver_widths)
     print(proof2_table(res))
     for t, d in res["hold_nmos_linear_region_err"].items():
         print(f"nth-power vs BSIM nMOS at Vgs = vdd, {t} C: " +
