@@ -138,3 +138,20 @@ def test_compiled_loop_equals_numpy_loop():
     assert np.max(np.abs(a.v_far - b.v_far)) < 1e-9
     assert np.max(np.abs(a.v_near - b.v_near)) < 1e-9
     assert np.max(np.abs(a.i_supply - b.i_supply)) < 1e-12
+
+
+def test_courant_limit_is_sharp_and_uses_the_fastest_mode():
+    # independent check of the limit: the explicit scheme runs at exactly dX/v_max and blows up
+    # 1 % above it; the slowest-mode step (largest eigenvalue of LC) would be above the limit
+    line = hand_line()
+    lam = np.linalg.eigvals(line.L @ line.C).real
+    assert np.sqrt(lam.max() / lam.min()) > 1.01
+    cd = hand_cd()
+    ins = [PWL.ramp(1.8, 0, 30e-12, 60e-12), PWL.hold(1.8), PWL.ramp(1.8, 0, 30e-12, 60e-12)]
+    ok = simulate(line, 2e-3, 20, [cd.driver] * 3, ins, 10e-15, t_stop=1.5e-9, courant_frac=1.0)
+    assert np.max(np.abs(ok.v_far)) < 2.5
+    with pytest.raises(HushwireError):
+        simulate(line, 2e-3, 20, [cd.driver] * 3, ins, 10e-15, t_stop=1.5e-9,
+                 courant_frac=1.01, _beyond_courant=True)
+    with pytest.raises(HushwireError, match="Courant"):
+        simulate(line, 2e-3, 20, [cd.driver] * 3, ins, 10e-15, t_stop=1.5e-9, courant_frac=1.01)

@@ -197,7 +197,7 @@ def check_line(line):
 
 # --------------------------------------------------------------------------- solver
 def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
-             courant_frac=0.95, record_all=False, kernel="auto"):
+             courant_frac=0.95, record_all=False, kernel="auto", _beyond_courant=False):
     """Run the FDTD. line: LineParams-like; drivers: list of Driver (one per line);
     inputs: list of PWL gate voltages; loads: far-end capacitances (F) per line.
     dt=None picks courant_frac x the Courant limit; a dt above the limit is refused."""
@@ -219,6 +219,9 @@ def simulate(line, length_m, nseg, drivers, inputs, loads, dt=None, t_stop=None,
 
     dx = length_m / nseg
     dtc, v_max = courant_dt(line, dx)
+    if courant_frac > 1 and not _beyond_courant:
+        raise HushwireError(f"courant_frac {courant_frac:g} > 1: dt would exceed the Courant "
+                            f"limit {dtc:.4g} s")
     if dt is None:
         dt = courant_frac * dtc
     elif dt > dtc:

@@ -6,7 +6,9 @@ driver (NthPower Ip - In, Cm, Cd, eqs (8)-(17)) solved by **Newton on the near-e
 equation at every step** (n x n Jacobian; driver I(V) sampled from `NthPower.ids` on a 2 mV
 grid, linear in between); far end = capacitive load (eqs (18)-(21)). Courant: dt <= dX/v_max,
 v_max from the fastest mode of LC (smallest eigenvalue of LC); a larger `--dt` is refused with
-both numbers. The time loop runs in a small C kernel (`templates/fdtd_kernel.c`, `cc -O3`, no
+both numbers. The limit is sharp: the scheme runs at exactly 1.00 x and diverges at 1.01 x
+(`test_courant_limit_is_sharp_and_uses_the_fastest_mode`); a step from the largest eigenvalue of
+LC (slowest mode) would be 1.04 x on the extracted met2 bus and unstable. The time loop runs in a small C kernel (`templates/fdtd_kernel.c`, `cc -O3`, no
 `-march=native`, built once into the run folder); the numpy loop is kept as the reference and
 fallback (`HUSHWIRE_FDTD_KERNEL=numpy`), they agree to 2e-15 V.
 
