@@ -40,9 +40,11 @@ def main():
     ap.add_argument("--slews", default="0.1")
     ap.add_argument("--layer", default="met2")
     ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--png", default="sta_hist.png", help="histogram name under reports/")
+    ap.add_argument("--no-sdf", action="store_true")
     a = ap.parse_args()
     libs = a.lib or KIT_LIBS
-    hot = [str(p) for p in own_hot_libs()]
+    hot = [str(p) for p in own_hot_libs()] if not a.lib else [l for l in libs if "150C" in l]
     libs = libs + [h for h in hot if h not in libs]
     lengths = [float(x) for x in a.lengths.split(",")]
     loads = [float(x) for x in a.loads.split(",")]
@@ -75,7 +77,7 @@ def main():
     ax[1].legend(fontsize=8)
     ax[1].set_title("slew (driver/receiver: report_dcalc; wire: path)")
     fig.tight_layout()
-    atomic_savefig(fig, ROOT / "reports" / "sta_hist.png", dpi=90)
+    atomic_savefig(fig, ROOT / "reports" / a.png, dpi=90)
 
     def stat(arc, key):
         e = np.array([r[key] for r in rows if r["arc"] == arc and r[key] is not None])
@@ -123,7 +125,7 @@ def main():
     # crosstalk SDF at 1000 um, tt and ss
     sd = []
     bus = Bus()
-    for lib in libs[:2]:
+    for lib in ([] if a.no_sdf else libs[:2]):
         info = lib_info(lib)
         d = out / f"sdf_{info['name']}"
         d.mkdir()

@@ -151,7 +151,7 @@ def test_whole_path_vs_replay_ss(spef, tmp_path, record_property):
 def xt(spef, tmp_path_factory):
     from hushwire.sta.flow import sdf_compare
     d = tmp_path_factory.mktemp("sdf")
-    return sdf_compare(lib_info("tt_025C_1v80"), spef, Bus(), 0.1, 0.01, d)
+    return sdf_compare(lib_info("tt_025C_1v80"), spef, Bus(), 0.1, 0.01, d, source="ngspice")
 
 
 def test_sdf_read_clean_and_applied(xt, record_property):
@@ -173,12 +173,11 @@ def test_grounded_coupling_misses_crosstalk(xt, record_property):
             assert r["err_plain_pct"] > PATH_BOUND_PCT
 
 
-@pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "measured: quiet coupled bus is 7.6 % faster than the grounded-coupling replay because the "
-        "quiet aggressors (held by buf_4 through 0.9 ohm/um of wire) bump by +0.19 V, so their "
-        "coupling is not a ground")))),
-    "fall"])
+@pytest.mark.xfail(strict=True, reason=(
+    "measured: the quiet coupled bus is 7.6 % (rise) / 7.5 % (fall) faster than the grounded-coupling "
+    "replay because the quiet aggressors, held by buf_4 through 0.9 ohm/um of wire, bump by +0.19 V "
+    "/ -0.36 V: their coupling capacitance is not a ground"))
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_coupled_reference_quiet_matches_replay(xt, tt, edge, record_property):
     """Two independently built transistor-level decks: the coupled bus with quiet aggressors vs
     the replay of OpenSTA's deck (coupling grounded). Bound 5 %."""
@@ -189,3 +188,45 @@ def test_coupled_reference_quiet_matches_replay(xt, tt, edge, record_property):
     record_property(f"quiet_vs_replay_{edge}_pct", err)
     record_property(f"quiet_aggressor_bump_{edge}_V", xt["cases"]["quiet"][edge]["aggressor_bump_V"])
     assert abs(err) < 5.0
+
+
+# ----------------------------------------------------------------------------- FDTD in the SDF
+@pytest.fixture(scope="module")
+def xt_fdtd(xt, line, tmp_path_factory):
+    """SDF whose victim delays carry hushwire FDTD's cases; OpenSTA reads it."""
+    from hushwire.sta.fdtd import pin_cap_F, victim_delays
+    d = tmp_path_factory.mktemp("sdf_fdtd")
+    info = lib_info("tt_025C_1v80")
+    plain = xt["plain"]
+    fd = victim_delays(line, LENGTH_UM * 1e-6, Bus(), info, 0.1,
+                       pin_cap_F(Path(plain["run_dir"]) / "net.txt"), nseg=20)
+    sdf = sd.write_sdf(d / "fdtd.sdf", Bus(), sd.cases_from_fdtd(fd, plain), "hushwire FDTD")
+    res = time_bus(info["path"], plain["spef"], Bus(), 0.1, 0.01, d, sdf=sdf, spice=False,
+                   assigned_slews=sd.slews_from_fdtd(fd))
+    return fd, res
+
+
+@pytest.mark.parametrize("case", ["quiet", "in-phase", "out-of-phase"])
+def test_fdtd_vs_coupled_bus(xt, xt_fdtd, case, record_property):
+    """hushwire FDTD (driver input -> receiver input) vs the transistor-level coupled bus: 15 %."""
+    fd, _ = xt_fdtd
+    for edge in ("rise", "fall"):
+        ref = xt["cases"][case][edge]["driver"] + xt["cases"][case][edge]["wire"]
+        err = 100 * (fd[case][edge]["delay"] - ref) / ref
+        record_property(f"fdtd_{case}_{edge}_err_pct", err)
+        assert abs(err) < 15.0
+
+
+def test_sdf_from_fdtd_path_vs_coupled_bus(xt, xt_fdtd, record_property):
+    """OpenSTA timing the bus with the FDTD SDF: whole path within 10 % of the coupled bus
+    (out-of-phase for max, in-phase for min)."""
+    _, res = xt_fdtd
+    worst = 0.0
+    for edge in ("rise", "fall"):
+        for pd, mode in (("max", "out-of-phase"), ("min", "in-phase")):
+            ref = xt["cases"][mode][edge]["path"]
+            got = res["paths"][f"{edge}_{pd}"]["path"]["delay"]
+            err = 100 * (got - ref) / ref
+            record_property(f"sdf_fdtd_{edge}_{pd}_err_pct", err)
+            worst = max(worst, abs(err))
+    assert worst < PATH_BOUND_PCT

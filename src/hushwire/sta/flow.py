@@ -84,13 +84,14 @@ def sdf_compare(info, spef, bus, slew, load, run_dir, source="ngspice", line=Non
         fd = victim_delays(line, length_m, bus, info, slew, pin_cap_F(run_dir / "plain" / "net.txt"),
                            nseg=nseg)
         sdf_cases, label = sd.cases_from_fdtd(fd, plain), "hushwire FDTD"
+        slews = sd.slews_from_fdtd(fd)
     elif source == "ngspice":
-        sdf_cases, label = cases, "ngspice coupled bus"
+        sdf_cases, label, slews = cases, "ngspice coupled bus", None
     else:
         raise HushwireError(f"--source {source}: choose fdtd or ngspice")
     sdf_path = sd.write_sdf(run_dir / "bus_xtalk.sdf", bus, sdf_cases, label)
     with_sdf = time_bus(info["path"], spef, bus, slew, load, run_dir / "with_sdf", sdf=sdf_path,
-                        spice=False, corner=info["corner"])
+                        spice=False, corner=info["corner"], assigned_slews=slews)
     rows = []
     for edge in ("rise", "fall"):
         for pd, mode in (("max", "out-of-phase"), ("min", "in-phase")):

@@ -153,7 +153,7 @@ def parse_path(path_json, bus):
 
 
 def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=None,
-             spice=True, corner=None, period_ns=10.0, precheck=True):
+             spice=True, corner=None, period_ns=10.0, precheck=True, assigned_slews=None):
     """Time the bus; returns a dict (also written to sta.json in the run folder)."""
     bus = bus or Bus()
     info = lib_info(lib, corner)
@@ -174,6 +174,13 @@ def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=N
                               render_file(template_path("sta", "model.sp"),
                                           lib_line=kit.lib_line(info["corner"])))
     vb = bus.v
+    slew_tcl = ""
+    if assigned_slews:
+        # {(edge, 'min'|'max'): ns} at the victim receiver's input pin
+        pin = f"{bus.rcv(vb)}/{bus.in_pin}"
+        lines = [f"set_assigned_transition -{e} -{m} {v:.6f} [get_pins {pin}]"
+                 for (e, m), v in sorted(assigned_slews.items())]
+        slew_tcl = str(atomic_write_text(run_dir / "xtalk_slews.tcl", "\n".join(lines) + "\n"))
     params = {"lib": info["path"], "verilog": v, "design": bus.design,
               "spef": str(Path(spef).resolve()) if spef else "",
               "sdf": str(Path(sdf).resolve()) if sdf else "",
@@ -182,7 +189,7 @@ def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=N
               "drv_from": f"{bus.drv(vb)}/{bus.in_pin}", "drv_to": f"{bus.drv(vb)}/{bus.out_pin}",
               "rcv_from": f"{bus.rcv(vb)}/{bus.in_pin}", "rcv_to": f"{bus.rcv(vb)}/{bus.out_pin}",
               "stubs": stubs, "model": model, "power": "VPWR", "ground": "VGND",
-              "spice": 1 if spice else 0, "out": run_dir}
+              "spice": 1 if spice else 0, "out": run_dir, "slew_tcl": slew_tcl}
     run_sta(run_dir, params)
     res = {"liberty": info, "bus": bus.to_dict(), "spef": params["spef"], "sdf": params["sdf"],
            "slew_ns": slew_ns, "load_pf": load_pf, "run_dir": str(run_dir),

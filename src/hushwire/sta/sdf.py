@@ -150,6 +150,13 @@ def cases_from_fdtd(fdtd, sta):
     return out
 
 
+def slews_from_fdtd(fdtd):
+    """Receiver-input slews of the crosstalk cases for set_assigned_transition (SDF carries no
+    slews): min = in-phase, max = out-of-phase; ns."""
+    return {(edge, m): fdtd[case][edge]["slew"] for edge in ("rise", "fall")
+            for m, case in (("min", "in-phase"), ("max", "out-of-phase"))}
+
+
 def write_sdf(path, bus, cases, source):
     """cases: {mode: {edge: {arc: ns}}}; min = in-phase, typ = quiet, max = out-of-phase
     (ordered so that min <= typ <= max, as SDF triples must be). An arc whose value is None

@@ -1,6 +1,7 @@
 # hushwire sta: time the bus with OpenSTA. Sourced by a generated run.tcl that sets the array hw():
 #   lib verilog design spef sdf (may be "") slew_ns load_pf period_ns victim_in victim_out
 #   drv_from drv_to rcv_from rcv_to stubs model power ground spice (1/0) out (folder)
+#   slew_tcl (may be ""): set_assigned_transition lines for crosstalk slews (SDF has none)
 # Every read runs inside hw_try: a Tcl error prints "Error: <what>: <OpenSTA message>" and exits 1.
 # Python also fails the run on any "Warning" or "Error" line in the log.
 
@@ -22,6 +23,7 @@ if {$hw(sdf) ne ""} {
   hw_try "read_sdf $hw(sdf)" { read_sdf $hw(sdf) }
 }
 hw_try "constraints" {
+  if {$hw(slew_tcl) ne ""} { source $hw(slew_tcl) }
   create_clock -name vclk -period $hw(period_ns)
   set_input_delay 0 -clock vclk [all_inputs]
   set_output_delay 0 -clock vclk [all_outputs]
