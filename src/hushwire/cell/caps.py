@@ -140,7 +140,35 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
                                   o2_a=o2[0], o2_b=o2[1], o2_e=o2[2],
                                   internal_meas=internal.replace("{k}", str(k))))
     grid = " ".join(f"{v:g}" for v in np.linspace(0, VDD, GRID))
-    deck, log = run_template(
+    try:
+        deck, log = _run(cell, folded, corner, temp, blocks, grid, run_dir)
+    except SpiceError as e:
+        _explain_model_failure(e, cell, corner, temp)
+        raise
+    return _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first)
+
+
+_FATAL_RE = re.compile(r"^Fatal: (.*)$", re.M)
+_MODEL_RE2 = re.compile(r"model (\S+) of device instance (\S+)")
+
+
+def _explain_model_failure(err, cell, corner, temp):
+    """A kit model that fails BSIM4's parameter check (seen above 125 C) -> one clear line."""
+    log = Path(err.deck).with_suffix(".log")
+    text = log.read_text() if log.is_file() else ""
+    if "parameter checking" not in text:
+        return
+    fat = _FATAL_RE.search(text)
+    mod = _MODEL_RE2.search(text)
+    raise HushwireError(
+        f"{cell.name} at {corner}/{temp:g} C: the kit's model {mod.group(1) if mod else '?'} "
+        f"fails ngspice's BSIM4 parameter check ({fat.group(1) if fat else 'fatal'}); "
+        f"{kit.extrapolation_note(temp) or 'inside the kit range'}; no transistor-level "
+        f"reference (deck {err.deck})") from None
+
+
+def _run(cell, folded, corner, temp, blocks, grid, run_dir):
+    return run_template(
         template_path("cell", "cell_char.sp"), run_dir,
         deck_name=f"char_{cell.name.split('__')[-1]}_{corner}_{temp:g}.sp",
         cell=cell.name, cellname=cell.name, inpin=folded.input_pin, outpin=folded.output_pin,
@@ -148,6 +176,9 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
         vdd=VDD, cell_pins=cell_pins(cell, folded), stage_lines=stage_lines(cell, folded),
         freq=FREQ, vg_grid=grid, vo_grid=grid, t0=f"{T0:g}",
         cases="\n".join(blocks))
+
+
+def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first):
     cm, ct, idc, tran, intl, wav = {}, {}, {}, {}, {}, {}
     for m in _LINE_RE.finditer(log):
         kind, vals = m.group(1), _floats(m.group(2))
