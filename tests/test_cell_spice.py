@@ -41,11 +41,12 @@ def shared_compare(cell):
 TEST_LOADS = (1e-15, 10e-15, 30e-15, 250e-15)
 
 TARGET_XFAIL = {
-    # measured in this project's ngspice runs (reports/cell_fit.md, tt/25 C, folded widths)
-    "inv_2": "measured: worst 21% (slew, 1 fF) because the nth-power fit's current at "
+    # measured by this test's own runs (TEST_LOADS, tt/25 C, folded widths; full table in
+    # reports/cell_fit.md)
+    "inv_2": "measured: worst 21% (delay and slew, 1 fF) because the nth-power fit's current at "
              "Vgs = 0.9 V is 11% (n) / 15% (p) below the stage's ngspice current; light loads "
              "switch while the gate is still ramping",
-    "buf_8": "measured: worst 20% (slew at 1-30 fF) and 9.5% (delay) because of the same "
+    "buf_8": "measured: worst 20% (slew, 1-30 fF) and 8.8% (delay) because of the same "
              "mid-Vgs current deficit of the nth-power fit, seen through the measured "
              "internal-node ramp",
 }
