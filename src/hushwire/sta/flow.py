@@ -19,7 +19,7 @@ def _setup(args, tag):
     if getattr(args, "sdf", None):
         if not Path(args.sdf).is_file():
             raise HushwireError(f"SDF file not found: {args.sdf}")
-    run_dir = Path(args.run_dir) if args.run_dir else new_run_dir(tag)
+    run_dir = Path(args.run_dir).resolve() if args.run_dir else new_run_dir(tag)
     run_dir.mkdir(parents=True, exist_ok=True)
     if args.spef:
         spef, note = Path(args.spef), f"SPEF {args.spef}"

@@ -166,7 +166,7 @@ def time_bus(lib, spef, bus=None, slew_ns=0.1, load_pf=0.01, run_dir=None, sdf=N
         raise HushwireError(f"SDF file not found: {sdf}")
     if slew_ns <= 0 or load_pf < 0:
         raise HushwireError(f"bad input transition {slew_ns} ns or load {load_pf} pF")
-    run_dir = Path(run_dir) if run_dir else new_run_dir("sta")
+    run_dir = Path(run_dir).resolve() if run_dir else new_run_dir("sta")
     run_dir.mkdir(parents=True, exist_ok=True)
     v = atomic_write_text(run_dir / f"{bus.design}.v", verilog(bus))
     stubs = stub_file(run_dir / "cell_stubs.sp", set(bus.cells().values()))
