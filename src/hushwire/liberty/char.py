@@ -379,10 +379,11 @@ def _nodes(cell, mapping):
 
 
 def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=None,
-                 netlists=None, progress=True, run_dir=None):
+                 netlists=None, progress=True, run_dir=None, stats=None):
     """Characterise `cells` (kit names, short or full) at (corner, temp C, vdd V) and write a
     Liberty file (atomically; default name like the kit's, in a new run folder). Returns the
-    path. `netlists` maps a short cell name to an edited subckt file (fault studies).
+    path. `netlists` maps a short cell name to an edited subckt file (fault studies); `stats`,
+    if a dict, receives counts and timings (arcs, decks, wall and summed job seconds).
     """
     from .writer import write_liberty
     kit.check_corner(corner)
@@ -450,6 +451,9 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
                         job_seconds=sum(r["seconds"] for r in list(res.values()) +
                                         list(static.values())))
     write_liberty(lib, out_path)
+    if stats is not None:
+        stats.update(lib["stats"], per_job={"/".join(map(str, k)): v["seconds"]
+                                            for k, v in list(res.items()) + list(static.items())})
     return out_path
 
 
