@@ -113,6 +113,9 @@ def main():
     if a.reuse:
         res = [r for r in json.loads(Path(a.reuse).read_text())
                if "error" not in r and r["cell"] in cells]
+        for r in res:                      # JSON turned the float keys into strings
+            r["id_errors"] = {k: {float(v): e for v, e in d.items()}
+                              for k, d in r["id_errors"].items()}
         print(f"reusing {len(res)} rows of {a.reuse}", file=sys.stderr)
     have = {(r["cell"], r["corner"]) for r in res}
     with ProcessPoolExecutor(a.jobs) as ex:
@@ -139,7 +142,7 @@ def main():
          f"(20-80%) {', '.join(f'{s * 1e12:g}' for s in SLEWS)} ps; loads "
          f"{', '.join(f'{c * 1e15:g}' for c in LOADS)} fF; both output edges. Error = "
          "(model - transistor level)/transistor level of the 50% delay and 20-80% slew. "
-         f"Widths are not tuned on any load (folded as they are); the internal-ramp table of "
+         f"In the 'folded' columns the widths are not tuned on any load; the internal-ramp table of "
          f"multi-stage cells and Cin are measured at {C_REF * 1e15:g} fF, which is left out of "
          f"'worst'. Target: {BOUND * 100:.0f}% worst.", "",
          "ss/150 C rows extrapolate the kit's models (qualified to 125 C).", "",
