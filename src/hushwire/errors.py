@@ -12,3 +12,6 @@ class SpiceError(HushwireError):
         self.deck = str(deck)
         self.spice_message = message.strip()
         super().__init__(f"ngspice failed on {self.deck}: {self.spice_message}")
+
+    def __reduce__(self):  # picklable across a ProcessPoolExecutor
+        return (SpiceError, (self.deck, self.spice_message))

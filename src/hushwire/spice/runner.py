@@ -68,7 +68,9 @@ def run_deck(deck, cwd=None, timeout=1800):
         raise SpiceError(deck, f"timed out after {timeout} s") from None
     text = proc.stdout + "\n" + proc.stderr
     log.write_text(text)
-    bad = _spice_errors(text)
+    # stderr first: ngspice's "Fatal:"/"Error:" there is the cause; a failed .meas in stdout is
+    # usually only its consequence.
+    bad = _spice_errors(proc.stderr) + _spice_errors(proc.stdout)
     if proc.returncode != 0 or bad:
         msg = bad[0] if bad else (text.strip().splitlines() or ["(no output)"])[-1]
         raise SpiceError(deck, f"{msg} (exit {proc.returncode}, log {log})")
