@@ -32,6 +32,31 @@ def own_hot_libs():
     return out
 
 
+def plot(rows, path):
+    """Delay and slew error histograms; values beyond +-60 % are piled in the end bins and counted."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    bins = np.linspace(-60, 60, 49)
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
+    for k, (key, arcs, title) in enumerate((
+            ("delay_err_pct", ("driver", "wire", "receiver", "path"), "delay"),
+            ("slew_err_pct", ("driver", "wire", "receiver"),
+             "slew (driver/receiver: report_dcalc; wire: path)"))):
+        for arc in arcs:
+            e = np.array([r[key] for r in rows if r["arc"] == arc and r[key] is not None])
+            out = int(np.sum(np.abs(e) > 60))
+            ax[k].hist(np.clip(e, -60, 60), bins=bins, alpha=0.55,
+                       label=f"{arc} (n={len(e)}" + (f", {out} beyond +-60 %" if out else "") + ")")
+        ax[k].set_xlabel(f"OpenSTA {title.split()[0]} - ngspice replay (% of ngspice)")
+        ax[k].set_title(title)
+        ax[k].legend(fontsize=7)
+    ax[0].set_ylabel("arcs")
+    fig.tight_layout()
+    atomic_savefig(fig, path, dpi=90)
+    plt.close(fig)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", action="append", help="Liberty (kit corner name or path); repeatable")
@@ -42,7 +67,14 @@ def main():
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--png", default="sta_hist.png", help="histogram name under reports/")
     ap.add_argument("--no-sdf", action="store_true")
+    ap.add_argument("--replot", help="only redraw the histogram from RUN_DIR/sweep.json")
     a = ap.parse_args()
+    if a.replot:
+        import json
+        rows = [r for r in json.loads((Path(a.replot) / "sweep.json").read_text())["rows"]
+                if r["length_um"] > 0]
+        plot(rows, ROOT / "reports" / a.png)
+        return
     libs = a.lib or KIT_LIBS
     hot = [str(p) for p in own_hot_libs()] if not a.lib else [l for l in libs if "150C" in l]
     libs = libs + [h for h in hot if h not in libs]
@@ -58,26 +90,7 @@ def main():
     rows = [r for r in allrows if r["length_um"] > 0]
     cells_only = [r for r in allrows if r["length_um"] == 0]
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
-    arcs = ("driver", "wire", "receiver", "path")
-    for arc in arcs:
-        e = [r["delay_err_pct"] for r in rows if r["arc"] == arc]
-        ax[0].hist(e, bins=20, alpha=0.55, label=f"{arc} (n={len(e)})")
-    ax[0].set_xlabel("OpenSTA delay - ngspice replay (% of ngspice)")
-    ax[0].set_ylabel("arcs")
-    ax[0].legend(fontsize=8)
-    ax[0].set_title("delay")
-    for arc in ("driver", "wire", "receiver"):
-        e = [r["slew_err_pct"] for r in rows if r["arc"] == arc]
-        ax[1].hist(e, bins=20, alpha=0.55, label=arc)
-    ax[1].set_xlabel("OpenSTA slew - ngspice replay (% of ngspice)")
-    ax[1].legend(fontsize=8)
-    ax[1].set_title("slew (driver/receiver: report_dcalc; wire: path)")
-    fig.tight_layout()
-    atomic_savefig(fig, ROOT / "reports" / a.png, dpi=90)
+    plot(rows, ROOT / "reports" / a.png)
 
     def stat(arc, key):
         e = np.array([r[key] for r in rows if r["arc"] == arc and r[key] is not None])
@@ -116,6 +129,9 @@ def main():
         nm = lib_info(lib)["name"]
         w = [abs(r["delay_err_pct"]) for r in rows if r["arc"] == "path" and r["liberty"] == nm]
         c = [abs(r["delay_err_pct"]) for r in cells_only if r["arc"] == "path" and r["liberty"] == nm]
+        if not w:
+            md.append(f"- `{nm}`: no finished job")
+            continue
         md.append(f"- `{nm}`: worst whole-path error {max(w):.1f} % with wire (bound 10 %); "
                   + (f"cells alone (no wire) worst {max(c):.1f} %" if c else "no cells-only run"))
     if not hot:

@@ -129,10 +129,11 @@ def cmd_sdf(args):
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         atomic_write_text(args.out, Path(out["sdf"]).read_text())
         out["sdf"] = args.out
-    print("== report_checks without SDF (OpenSTA grounds the coupling capacitors)")
-    print((run_dir / "plain" / "checks.txt").read_text())
-    print(f"== report_checks with {out['sdf']} (crosstalk cases from {out['source']})")
-    print((run_dir / "with_sdf" / "checks.txt").read_text())
+    for pd in ("max", "min"):
+        print(f"== victim path, rise, {pd}: report_checks without SDF (coupling capacitors grounded)")
+        print((run_dir / "plain" / f"path_rise_{pd}.txt").read_text())
+        print(f"== victim path, rise, {pd}: report_checks with {out['sdf']} ({out['source']})")
+        print((run_dir / "with_sdf" / f"path_rise_{pd}.txt").read_text())
     t = compare_table(out["rows"], out["source"])
     atomic_write_text(run_dir / "sdf_compare.md", t + "\n")
     print(t)
