@@ -243,5 +243,5 @@ Cards from `hushwire/device/level6.py` (VTO=±Vt, KC=B, NC=n, KV=K, NV=m, LAMBDA
 
 ## Sweep time (this run)
 
-One bare model load (`spice/templates/probe_op.sp`): 4.9 s. All 6 devices x 5 corners x 6 temperatures (4 fitted + 2 held out), sweep + 120 fits: 65.8 s = **13.3x** one load on 8 cores (machine load average at the end: 55.8). `python bench/device_sweep.py` measures the 4-temperature job alone.
+One bare model load (`spice/templates/probe_op.sp`): 2.9 s. All 6 devices x 5 corners x 6 temperatures (4 fitted + 2 held out), sweep + 120 fits: 6.0 s = **2.1x** one load on 8 cores (machine load average at the end: 6.6). `python bench/device_sweep.py` measures the 4-temperature job alone.
 
