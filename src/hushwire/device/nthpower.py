@@ -66,8 +66,9 @@ class NthPower:
         vsat = self.vdsat(vg)
         with np.errstate(divide="ignore", invalid="ignore"):
             x = np.where(vsat > 0, vd / np.where(vsat > 0, vsat, 1.0), np.inf)
-        lin = isat * (1 + self.lam * vd) * (2 - x) * x
-        sat = isat * (1 + self.lam * vd)
-        i = np.where(x < 1.0, lin, sat)
-        i = np.where(vg > self.Vt, i, 0.0)
+        with np.errstate(invalid="ignore"):   # inf*0 where off; masked just below
+            lin = isat * (1 + self.lam * vd) * (2 - x) * x
+            sat = isat * (1 + self.lam * vd)
+            i = np.where(x < 1.0, lin, sat)
+            i = np.where(vg > self.Vt, i, 0.0)
         return sgn * i
