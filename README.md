@@ -26,6 +26,28 @@ Liberty is read only as an independent reference.
 Generated output goes to `runs/` (git-ignored; `$HUSHWIRE_RUNS` moves it). Every file is written
 to a temporary name and renamed, so a failed run never leaves half a file.
 
+## Commands (one verb each; `hushwire COMMAND --help` lists the options)
+| command | what it does | shown in |
+|---|---|---|
+| `hushwire fit-device DEV --w 1 --l 0.15 --corner ss --temp -40,25,125,150 [--playback]` | Id(Vgs,Vds) sweep (one ngspice session per corner, temperatures looped in `.control`), Sakurai–Newton fit of B, n, K, m, Vt, lambda (lmfit), JSON + residual PNG + ngspice level=6 cards | `reports/device_fit.md` (`python bench/device_report.py`), `python bench/device_sweep.py` |
+| `hushwire fit-cell sky130_fd_sc_hd__buf_8 --from-netlist [--check]` | output stage folded into effective nMOS/pMOS widths (parallel: sum; series stack: 1/W = Σ 1/Wi), Cin, Cd, Cm and internal-node ramp from ngspice | `reports/cell_fit.md` (`python bench/cell_fit_report.py`) |
+| `hushwire rlc --layer met2 --pitch min --lines 3 [--spice F --length 500 --model T\|pi\|reduced]` | Magic extraction at two lengths, differenced into per-metre R, Maxwell C, Cc; partial inductance (self: Ruehli/Grover rectangular bar; mutual: Grover parallel filaments; return: ideal ground plane at the substrate surface by images) | `reports/rlc.md` (`python bench/rlc_report.py`), `python bench/rlc_time.py` |
+| `hushwire fdtd --lines 3 --victim 2 --case out-of-phase --shield active --driver buf_4 --length 2mm --corner tt --temp 150 [--spef F] [--plot F]` | coupled n-line RLC FDTD (eqs (1)–(21) of the active-shielding paper), nth-power drivers solved by Newton per step; noise peak/area, 50 % delay, energy; SPEF | `reports/fdtd.md`; `hushwire fdtd-check` (vs ngspice, same ladder), `hushwire fdtd-cells` (vs transistor-level cells), `python bench/fdtd_vs_ngspice.py` |
+| `hushwire lib --cells sample --corner ss --temp 150 --vdd 1.60` | NLDM Liberty from ngspice; `hushwire lib-compare` against the kit's tables | `reports/liberty*.md` (`python bench/liberty_report.py`), `python bench/liberty_throughput.py` |
+| `hushwire sta / replay / sdf --liberty tt_025C_1v80 --length-um 1000` | OpenSTA on the bus with our SPEF, `write_path_spice` replayed in ngspice beside `report_dcalc`, crosstalk-aware SDF | `reports/sta.md` (`python bench/sta_sweep.py`) |
+
+The FDTD time loop runs in a small C kernel (`fdtd/templates/fdtd_kernel.c`) built at run time with
+`cc -O3` (never `-march=native`) into the run folder; without a C compiler the numpy loop (the
+reference, equal to 2e-15 V) is used, 40–60x slower.
+
+## Landing check
+`python -m pytest -n auto -q` regenerates every model into a temporary run root (`$HUSHWIRE_RUNS`)
+from ngspice and Magic, reads every Liberty/SPEF/SDF in OpenSTA (any `Warning`/`Error` line fails),
+maps a counter in Yosys, compares against the independent references (kit Liberty tables, direct
+transistor-level ngspice runs, closed forms, the tech LEF and OpenROAD's extraction rules) and runs
+the planted faults. Bounds that are not met stay as `xfail(strict=True)` with the measured figure and
+the measured reason; the summary at the end lists every recorded figure.
+
 ## Corners
 Corner names are the kit's `.lib` section names (`tt ss ff sf fs`). In sky130A's combined model
 library the `sf` section gives a **fast nMOS and slow pMOS** (and `fs` the reverse), opposite to the
