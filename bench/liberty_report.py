@@ -24,6 +24,30 @@ from hushwire.liberty.reader import cell_names, read_cells, read_library
 from hushwire.liberty.verify import check_arc, direct_arc
 
 REPORT = Path("reports/liberty_vs_kit.md")
+NOTES = """## Method (what the numbers mean)
+
+- Decks: `src/hushwire/liberty/templates/*.sp`; every (slew, load) point of an arc runs inside ONE
+  ngspice session (`alter` of the input PULSE and the load in a `.control` loop), so a 7x7 arc
+  costs one model load; arcs run in parallel processes (`ProcessPoolExecutor`).
+- Thresholds: delay 50 % -> 50 %, transition 20-80 %, `slew_derate_from_library` 1; inputs are
+  linear ramps whose 20-80 % time is the index slew.
+- Index (ours, not the kit's): `full` slews 0.015 0.04 0.1 0.22 0.45 0.9 1.6 ns; loads = fractions
+  0.004 0.012 0.035 0.09 0.22 0.5 1.0 of 0.15 pF per um of output-stage pMOS width (`5x5`:
+  slews 0.02 0.08 0.25 0.7 1.6 ns, fractions 0.005 0.03 0.12 0.4 1.0).
+- Function and timing sense: DC truth table from ngspice (`op` for every input state); the sense
+  is re-checked against the transient's output direction. The flop's roles (clock, data, clear)
+  come from the kit's Verilog UDP instance; its arcs then verify them in simulation.
+- Pin capacitance: charge delivered by the input source over one full input ramp / vdd, at the
+  middle slew and middle load, averaged over the pin's arcs (includes Miller charge).
+- Constraints: bisection (11 halvings of [-xr, xr], xr = 1 ns + 1.5*(both ramps)); PASS = Q
+  crosses 50 % before t_clk + 1.10 * reference clk->Q delay AND ends beyond 90 % (10 %) of vdd;
+  removal: Q stays below 10 % vdd. Load on Q 5 fF. min_pulse_width: same criterion, bisection
+  on the pulse width at 0.04 ns ramps.
+- internal_power: supply energy per edge minus leakage x window, minus C_load*vdd^2 for rising
+  outputs (pJ).
+- Relative errors of delays explode where the kit's delay is near zero (slow input, tiny load):
+  see the 'worst' column; medians are the figure of merit asked for.
+"""
 HIST = Path("reports/liberty_vs_kit_hist.png")
 
 
@@ -157,6 +181,7 @@ def main(argv=None):
                                                   "fall_transition")])
         md += ["", f"Worst over all arcs: **{worst * 100:.1f} %** "
                f"({'meets' if worst <= 0.05 else 'MISSES'} the 5 % bound).", ""]
+    md += [NOTES, ""]
     if a.hot:
         md += ["## Hot corners (no kit reference; models extrapolated above 125 C)", ""]
         for lib in a.hot:

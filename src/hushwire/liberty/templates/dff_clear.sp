@@ -1,5 +1,6 @@
 * hushwire liberty: {cell} clear arc {async_pin}->{out}, every ({async_pin} slew, load) point in ONE session
-* {async_pin} released at 100 ps, {data}=1, one clock edge at 1 ns sets Q=1; then {async_pin} falls
+* {async_pin} released at 100 ps, {data}=1, one clock edge at 1 ns sets Q=1; at tq = 1.2 ns + the
+* load-dependent settle time {async_pin} falls
 * with the index slew and Q falls (clear).
 {lib_line}
 .temp {temp}
@@ -36,7 +37,6 @@ let const.vsup = {vdd}
 let const.vth = {vdd}*{thr}/100
 let const.vlo = {vdd}*{slew_lo}/100
 let const.vhi = {vdd}*{slew_hi}/100
-let const.tq = 3.5e-9
 let const.i = 0
 while i < {nslews}
  let const.j = 0
@@ -44,6 +44,7 @@ while i < {nslews}
   let const.ld = loads[j]
   let const.tr = slews[i]/(({slew_hi}-{slew_lo})/100)
   let const.tset = {tset0} + {tset_k}*ld + 3*tr
+  let const.tq = 1.2e-9 + tset
   let const.pwr = tq - 150e-12
   let const.tstop = tq + tr + tset
   let const.tend = tstop - 1e-12
