@@ -230,3 +230,34 @@ def test_sdf_from_fdtd_path_vs_coupled_bus(xt, xt_fdtd, record_property):
             record_property(f"sdf_fdtd_{edge}_{pd}_err_pct", err)
             worst = max(worst, abs(err))
     assert worst < PATH_BOUND_PCT
+
+
+# ----------------------------------------------------------------------------- FDTD at the ss supply
+@pytest.fixture(scope="module")
+def ss_fdtd(spef, line, tmp_path_factory):
+    """Kit ss_100C_1v60 (nom_voltage 1.6 V): the transistor-level coupled bus at 1.6 V and
+    hushwire FDTD with its drivers characterised at the same 1.6 V (the Liberty's nom_voltage)."""
+    from hushwire.sta.fdtd import pin_cap_F, victim_delays
+    d = tmp_path_factory.mktemp("ss_fdtd")
+    info = lib_info("ss_100C_1v60")
+    plain = time_bus(info["path"], spef, Bus(), 0.1, 0.01, d / "plain", spice=False,
+                     corner=info["corner"])
+    hint = max(p["path"]["delay"] for p in plain["paths"].values())
+    cases = sd.coupled_reference(info, spef, Bus(), 0.1, 0.01, d, t_hint_ns=hint)
+    fd = victim_delays(line, LENGTH_UM * 1e-6, Bus(), info, 0.1,
+                       pin_cap_F(d / "plain" / "net.txt"), nseg=20)
+    return info, cases, fd
+
+
+@pytest.mark.parametrize("case", ["quiet", "in-phase", "out-of-phase"])
+def test_fdtd_vs_coupled_bus_ss_1v60(ss_fdtd, case, record_property):
+    """ss corner at the Liberty's 1.6 V: hushwire FDTD (driver input -> receiver input) vs the
+    transistor-level coupled bus at the same supply, same 15 % bound as at tt. (Run at 1.8 V
+    while the reference ran at 1.6 V, the FDTD was 13..29 % fast.)"""
+    info, cases, fd = ss_fdtd
+    assert info["vdd"] == pytest.approx(1.6)
+    for edge in ("rise", "fall"):
+        ref = cases[case][edge]["driver"] + cases[case][edge]["wire"]
+        err = 100 * (fd[case][edge]["delay"] - ref) / ref
+        record_property(f"fdtd_ss_1v60_{case}_{edge}_err_pct", err)
+        assert abs(err) < 15.0

@@ -16,7 +16,7 @@ import numpy as np
 from .. import kit
 from ..errors import HushwireError, SpiceError
 from ..spice.runner import read_wrdata, render_file, run_template, template_path
-from .caps import HI, LO, T0, VDD, _edge_levels, characterize, ramp_time, window
+from .caps import HI, LO, T0, _edge_levels, characterize, ramp_time, window
 from .driver import C_REF, SLEWS, build_model
 from .fold import fold
 from .netlist import read_cell
@@ -69,7 +69,7 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
             t, fr = np.array([d - r / 2, d + r / 2]), np.array([0.0, 1.0])
         else:
             raise HushwireError(f"gate waveform mode {mode!r}: use 'wave' or 'linear'")
-        v = VDD * fr if up else VDD * (1 - fr)
+        v = dm.vdd * fr if up else dm.vdd * (1 - fr)
         if k == 0:
             pts.append((0.0, v[0]))
         pts.extend(zip(tin + t, v))
@@ -94,7 +94,8 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     gate_rises_first = not out_rises_first            # the output stage inverts
     e1 = "rise" if out_rises_first else "fall"
     e2 = "fall" if out_rises_first else "rise"
-    o1, o2 = _edge_levels(out_rises_first), _edge_levels(not out_rises_first)
+    vdd = float(dm.vdd)
+    o1, o2 = _edge_levels(out_rises_first, vdd), _edge_levels(not out_rises_first, vdd)
     blocks = []
     for k, (s, c) in enumerate(cases):
         th = windows[k] if windows else 2e-9
@@ -102,14 +103,14 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
         pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(dm, s, th, gate_rises_first, mode))
         blocks.append(render_file(
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
-            gate_pwl=pwl, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=VDD / 2,
+            gate_pwl=pwl, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
             o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
     deck, log = run_template(
         template_path("cell", "cell_behav.sp"), run_dir,
-        deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}.sp",
-        cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=VDD,
-        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), g0=0 if gate_rises_first else VDD,
-        g1=VDD if gate_rises_first else 0, cm=dm.Cm, cd=dm.Cd, cases="\n".join(blocks))
+        deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}_{vdd:g}V.sp",
+        cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=vdd,
+        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), g0=0 if gate_rises_first else vdd,
+        g1=vdd if gate_rises_first else 0, cm=dm.Cm, cd=dm.Cd, cases="\n".join(blocks))
     got = {}
     for m in _BEH_RE.finditer(log):
         v = [float(x) for x in m.group(1).split()]
@@ -206,6 +207,7 @@ def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
     Id_p(VDD - Vg, VDD). Returns {'n': {vgs: rel err}, 'p': {...}} (model - ngspice)/ngspice."""
     nm = nm or dm.nmos_model()
     pm = pm or dm.pmos_model()
+    VDD = float(dm.vdd)
     v = np.asarray(char["grid_V"])
     ids = np.asarray(char["Id_grid"])
     out = {"n": {}, "p": {}}
@@ -220,20 +222,22 @@ def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
 
 
 def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
-            modes=("wave",), char=None, tune=False):
+            modes=("wave",), char=None, tune=False, vdd=None):
     """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
     the fitted B of that device (planted fault). modes: gate waveform models to run ('wave': the
     measured internal-node shape, 'linear': a ramp with its delay and 20-80% slew); the first
     one gives 'rows'/'worst'. char: a characterisation from an earlier compare of the same
     cell/corner/temp (reused, e.g. for a planted fault). tune: scale the widths at the reference
     load first (tune_widths). Returns model, char and error rows."""
+    from .driver import nominal_vdd
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
     f = fold(c)
+    vdd = nominal_vdd(f) if vdd is None else float(vdd)
     loads = sorted(set(loads) | {C_REF})
     if char is None:
-        char = characterize(c, f, corner, temp, slews, loads, run_dir)
+        char = characterize(c, f, corner, temp, slews, loads, run_dir, vdd=vdd)
     dm = build_model(c, f, corner, temp, char)
     if tune:
         tune_widths(dm, char, run_dir, mode=modes[0])

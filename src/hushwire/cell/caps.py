@@ -27,7 +27,7 @@ from ..errors import HushwireError, SpiceError
 from ..spice.runner import render_file, run_template, template_path
 from .netlist import RAIL_HI, RAIL_LO
 
-VDD = 1.8
+VDD = 1.8                      # default supply: the 1.8 V device family's nominal
 FREQ = 1e8
 GRID = 7                       # Vg x Vo grid points for the AC caps
 T0 = 100e-12                   # input edge start (s)
@@ -41,9 +41,9 @@ def ramp_time(slew_2080):
     return slew_2080 / (HI - LO)
 
 
-def _edge_levels(rising):
-    """(first, second, 'rise'|'fall') thresholds for a 20-80% slew measurement."""
-    lo, hi = round(LO * VDD, 6), round(HI * VDD, 6)
+def _edge_levels(rising, vdd=VDD):
+    """(first, second, 'rise'|'fall') thresholds for a 20-80% slew measurement at supply vdd."""
+    lo, hi = round(LO * vdd, 6), round(HI * vdd, 6)
     if rising:
         return lo, hi, "rise"
     return hi, lo, "fall"
@@ -107,27 +107,31 @@ def _floats(text):
     return [float(x) for x in text.split()]
 
 
-def characterize(cell, folded, corner, temp, slews, loads, run_dir):
-    """Run the characterisation deck. slews: 20-80% input slews (s); loads: F.
+def characterize(cell, folded, corner, temp, slews, loads, run_dir, vdd=VDD):
+    """Run the characterisation deck at supply `vdd` (V; rails, input swing, thresholds and the
+    AC bias grid all scale with it). slews: 20-80% input slews (s); loads: F.
     Returns a dict of caps (F), Cin and the per-case transistor-level table."""
+    vdd = float(vdd)
+    if not 0 < vdd <= 2.5:
+        raise HushwireError(f"vdd {vdd:g} V: outside 0..2.5 V for the 1.8 V device family")
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     cases = [(s, c) for s in slews for c in loads]
     out_rises_first = not folded.inverting          # output edge for the rising input edge
-    o1 = _edge_levels(out_rises_first)
-    o2 = _edge_levels(not out_rises_first)
+    o1 = _edge_levels(out_rises_first, vdd)
+    o2 = _edge_levels(not out_rises_first, vdd)
     internal = ""
     if folded.multi_stage:
         r1 = folded.stage_input_rises
-        g1 = _edge_levels(r1)
-        g2 = _edge_levels(not r1)
+        g1 = _edge_levels(r1, vdd)
+        g2 = _edge_levels(not r1, vdd)
         lv = "".join(render_file(template_path("cell", "cell_char_level.sp"), k="{k}", j=j,
                                  gnet=folded.stage_input,
-                                 v1=f"{VDD * (fr if r1 else 1 - fr):.6g} {'rise' if r1 else 'fall'}=1",
-                                 v2=f"{VDD * (1 - fr if r1 else fr):.6g} {'fall' if r1 else 'rise'}=1")
+                                 v1=f"{vdd * (fr if r1 else 1 - fr):.6g} {'rise' if r1 else 'fall'}=1",
+                                 v2=f"{vdd * (1 - fr if r1 else fr):.6g} {'fall' if r1 else 'rise'}=1")
                      for j, fr in enumerate(WAVE_FRACS))
         internal = render_file(template_path("cell", "cell_char_internal.sp"), k="{k}",
-                               vmid=VDD / 2, gnet=folded.stage_input, levels=lv,
+                               vmid=vdd / 2, gnet=folded.stage_input, levels=lv,
                                g1_a=g1[0], g1_b=g1[1], g1_e=g1[2],
                                g2_a=g2[0], g2_b=g2[1], g2_e=g2[2])
     blocks = []
@@ -135,17 +139,17 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir):
         th = window(folded, cell, s, c, corner, temp)
         blocks.append(render_file(template_path("cell", "cell_char_case.sp"), k=k,
                                   tr=ramp_time(s), cl=c, th=th, tstop=2 * th + 2 * T0,
-                                  tmid=T0 + th, tmax=th / 2000, t0=T0, vmid=VDD / 2,
+                                  tmid=T0 + th, tmax=th / 2000, t0=T0, vmid=vdd / 2,
                                   o1_a=o1[0], o1_b=o1[1], o1_e=o1[2],
                                   o2_a=o2[0], o2_b=o2[1], o2_e=o2[2],
                                   internal_meas=internal.replace("{k}", str(k))))
-    grid = " ".join(f"{v:g}" for v in np.linspace(0, VDD, GRID))
+    grid = " ".join(f"{v:.6f}" for v in np.linspace(0, vdd, GRID))
     try:
-        deck, log = _run(cell, folded, corner, temp, blocks, grid, run_dir)
+        deck, log = _run(cell, folded, corner, temp, blocks, grid, run_dir, vdd)
     except SpiceError as e:
         _explain_model_failure(e, cell, corner, temp)
         raise
-    return _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first)
+    return _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first, vdd)
 
 
 _FATAL_RE = re.compile(r"^Fatal: (.*)$", re.M)
@@ -167,18 +171,18 @@ def _explain_model_failure(err, cell, corner, temp):
         f"reference (deck {err.deck})") from None
 
 
-def _run(cell, folded, corner, temp, blocks, grid, run_dir):
+def _run(cell, folded, corner, temp, blocks, grid, run_dir, vdd=VDD):
     return run_template(
         template_path("cell", "cell_char.sp"), run_dir,
-        deck_name=f"char_{cell.name.split('__')[-1]}_{corner}_{temp:g}.sp",
+        deck_name=f"char_{cell.name.split('__')[-1]}_{corner}_{temp:g}_{vdd:g}V.sp",
         cell=cell.name, cellname=cell.name, inpin=folded.input_pin, outpin=folded.output_pin,
         corner=corner, temp=f"{temp:g}", lib_line=kit.lib_line(corner), cell_spice=cell.source,
-        vdd=VDD, cell_pins=cell_pins(cell, folded), stage_lines=stage_lines(cell, folded),
+        vdd=vdd, cell_pins=cell_pins(cell, folded), stage_lines=stage_lines(cell, folded),
         freq=FREQ, vg_grid=grid, vo_grid=grid, t0=f"{T0:g}",
         cases="\n".join(blocks))
 
 
-def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first):
+def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first, vdd=VDD):
     cm, ct, idc, tran, intl, wav = {}, {}, {}, {}, {}, {}
     for m in _LINE_RE.finditer(log):
         kind, vals = m.group(1), _floats(m.group(2))
@@ -198,14 +202,14 @@ def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first):
             len(idc) != GRID * GRID or (folded.multi_stage and (
                 len(intl) != len(cases) or len(wav) != len(cases) * len(WAVE_FRACS))):
         raise SpiceError(deck, "characterisation deck returned incomplete results")
-    v = [round(x, 6) for x in np.linspace(0, VDD, GRID)]
+    v = [round(x, 6) for x in np.linspace(0, vdd, GRID)]
     cdg = np.array([[cm[(g, o)] for o in v] for g in v])     # [vg, vo]
     cdd = np.array([[ct[(g, o)] for o in v] for g in v])
     ids = np.array([[idc[(g, o)] for o in v] for g in v])
-    cm_fall = float(np.trapezoid(cdg[:, -1], v) / VDD)
-    cm_rise = float(np.trapezoid(cdg[:, 0], v) / VDD)
-    cd_fall = float(np.trapezoid(cdd[-1, :] - cdg[-1, :], v) / VDD)
-    cd_rise = float(np.trapezoid(cdd[0, :] - cdg[0, :], v) / VDD)
+    cm_fall = float(np.trapezoid(cdg[:, -1], v) / vdd)
+    cm_rise = float(np.trapezoid(cdg[:, 0], v) / vdd)
+    cd_fall = float(np.trapezoid(cdd[-1, :] - cdg[-1, :], v) / vdd)
+    cd_rise = float(np.trapezoid(cdd[0, :] - cdg[0, :], v) / vdd)
     rows = []
     for k, (s, c) in enumerate(cases):
         d1, d2, s1, s2, q1, q2 = tran[k]
@@ -213,7 +217,7 @@ def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first):
                # edge names are the OUTPUT edge
                "rise" if out_rises_first else "fall": {"delay": d1, "slew": s1},
                "fall" if out_rises_first else "rise": {"delay": d2, "slew": s2},
-               "cin_rise_in": abs(q1) / VDD, "cin_fall_in": abs(q2) / VDD}
+               "cin_rise_in": abs(q1) / vdd, "cin_fall_in": abs(q2) / vdd}
         if folded.multi_stage:
             g1, g2, gs1, gs2 = intl[k]
             tin1 = T0 + ramp_time(s) / 2
@@ -225,7 +229,7 @@ def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first):
                             ("fall" if out_rises_first else "rise"):
                             {"delay": g2, "slew": gs2, "wave_t": w2}}
         rows.append(row)
-    return {"deck": str(deck), "freq": FREQ,
+    return {"deck": str(deck), "freq": FREQ, "vdd": vdd,
             "Cm": 0.5 * (cm_rise + cm_fall), "Cd": 0.5 * (cd_rise + cd_fall),
             "Cm_rise": cm_rise, "Cm_fall": cm_fall, "Cd_rise": cd_rise, "Cd_fall": cd_fall,
             "Cdg_grid": cdg.tolist(), "Cdd_grid": cdd.tolist(), "grid_V": v,

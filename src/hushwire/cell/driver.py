@@ -1,4 +1,10 @@
-"""The folded driver of a standard cell: `DriverModel` and `driver_model(cell, corner, temp)`.
+"""The folded driver of a standard cell: `DriverModel` and `driver_model(cell, corner, temp, vdd)`.
+
+Supply: every ngspice measurement of the cell (caps, internal waveform, width tuning) runs at
+`vdd` (default: the device family's nominal, kit.DEVICES[...]['vdd'] = 1.8 V); DriverModel.vdd
+records it and the cache key includes it. The device nth-power models (device.api.get_model) are
+fitted on a 0..1.8 V sweep grid: a vdd below 1.8 V is inside it, above 1.8 V (ff 1.95 V)
+extrapolates the fit in Vgs/Vds, which the model's `note` says.
 
 A DriverModel binds the folded output-stage widths (fold.py) to the fitted nth-power device
 models (device.api.get_model, fitted at the finger width and scaled in W: B is per unit W/L), and
@@ -24,7 +30,7 @@ from .. import kit
 from ..errors import HushwireError
 from ..fsio import atomic_write_json, new_run_dir, run_root
 from ..device.nthpower import NthPower
-from .caps import VDD, characterize
+from .caps import characterize
 from .fold import fold
 from .netlist import read_cell
 
@@ -137,6 +143,20 @@ class DriverModel:
         return cls.from_dict(d)
 
 
+def nominal_vdd(folded):
+    """The device family's nominal supply (V) of a folded cell's output-stage devices."""
+    return float(kit.DEVICES[folded.nmos["device"]]["vdd"])
+
+
+def vdd_note(folded, vdd):
+    """'' inside the device fit's sweep grid (0..nominal), else a one-line extrapolation note."""
+    nom = nominal_vdd(folded)
+    if vdd > nom + 1e-9:
+        return (f"vdd {vdd:g} V is above the device fit's sweep grid (0..{nom:g} V): the "
+                f"nth-power models extrapolate in Vgs/Vds by {vdd - nom:.2g} V")
+    return ""
+
+
 def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
     """A DriverModel from a fold and a characterisation (caps.characterize) that includes the
     reference load c_ref for every slew in SLEWS."""
@@ -161,9 +181,11 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
     cin_r = float(np.mean([r["cin_rise_in"] for r in rows]))
     cin_f = float(np.mean([r["cin_fall_in"] for r in rows]))
     ext = kit.extrapolated(temp)
+    vdd = float(char.get("vdd", nominal_vdd(folded)))
+    note = "; ".join(x for x in (kit.extrapolation_note(temp), vdd_note(folded, vdd)) if x)
     return DriverModel(
         cell=cell.name, input_pin=folded.input_pin, output_pin=folded.output_pin,
-        corner=corner, temp=float(temp), vdd=VDD,
+        corner=corner, temp=float(temp), vdd=vdd,
         nmos={**folded.nmos, "W_fold": folded.nmos["W_eff"]},
         pmos={**folded.pmos, "W_fold": folded.pmos["W_eff"]},
         Cin=0.5 * (cin_r + cin_f), Cd=char["Cd"], Cm=char["Cm"],
@@ -175,17 +197,20 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
         folding={"rule": folded.rule, "side_pins": folded.side_pins,
                  "static_nets": folded.static_nets, "stage_transistors": folded.stage_fets,
                  "model_binding": "device.api.get_model fitted at w_finger, L; scaled to W_eff"},
-        extrapolates_kit_models=ext, note=kit.extrapolation_note(temp))
+        extrapolates_kit_models=ext, note=note)
 
 
-def _cache_path(cell, inp, out, corner, temp, tuned):
+def _cache_path(cell, inp, out, corner, temp, tuned, vdd):
     short = cell.split("__")[-1]
     return (run_root() / "cell-models" /
-            f"{short}__{inp}-{out}__{corner}__t{temp:g}{'__tuned' if tuned else ''}.json")
+            f"{short}__{inp}-{out}__{corner}__t{temp:g}__v{vdd:g}{'__tuned' if tuned else ''}.json")
 
 
-def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False, tune=True):
-    """DriverModel of `cell` (e.g. 'buf_8' or 'sky130_fd_sc_hd__buf_8') at corner/temp.
+def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False, tune=True,
+                 vdd=None):
+    """DriverModel of `cell` (e.g. 'buf_8' or 'sky130_fd_sc_hd__buf_8') at corner/temp/vdd
+    (vdd None: the device family's nominal, 1.8 V; the kit's corner supplies are tt 1.80,
+    ss 1.60, ff 1.95 V).
     Runs one ngspice characterisation (cached as JSON under the run root). tune: scale W_eff of
     the nMOS/pMOS so the behavioural driver's fall/rise 50% delays match the transistor-level
     cell at the reference load C_REF and the middle slew (nmos/pmos['W_fold'] keep the folded
@@ -194,14 +219,24 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
     temp = kit.check_temp(temp)
     c = read_cell(cell)
     f = fold(c, input_pin, output_pin)
-    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune)
+    if vdd is None:
+        vdd = nominal_vdd(f)
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise HushwireError(f"vdd {vdd!r}: not a number (V)") from None
+    if not 0.5 <= vdd <= 2.2:
+        raise HushwireError(f"vdd {vdd:g} V: outside 0.5..2.2 V for the {nominal_vdd(f):g} V devices")
+    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune, vdd)
     if path.is_file() and not refresh:
         try:
-            return DriverModel.load(path)
+            dm = DriverModel.load(path)
+            if abs(float(dm.vdd) - vdd) < 1e-9:
+                return dm
         except HushwireError:
             pass
     run = new_run_dir("cell-char")
-    char = characterize(c, f, corner, temp, SLEWS, [C_REF], run)
+    char = characterize(c, f, corner, temp, SLEWS, [C_REF], run, vdd=vdd)
     dm = build_model(c, f, corner, temp, char)
     if tune:
         from .behav import tune_widths

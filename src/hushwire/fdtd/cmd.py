@@ -26,6 +26,7 @@ def register(sub):
     c.add_argument("--driver-widths", default="tuned", help="tuned | folded")
     c.add_argument("--layer", default="met2")
     c.add_argument("--pitch", default="min")
+    c.add_argument("--vdd", help="supply voltage, V (default: the 1.8 V device family's nominal; the kit's Liberty corner supplies are tt 1.80, ss 1.60, ff 1.95 V; above 1.8 V the nth-power device fits extrapolate)")
     c.add_argument("-o", "--output", help="write the rows as JSON")
     c.set_defaults(func=_cells)
 
@@ -50,6 +51,7 @@ def _common(p):
     p.add_argument("--length", default="2mm", help="line length, e.g. 2mm, 500um")
     p.add_argument("--corner", default="tt")
     p.add_argument("--temp", default="25", help="junction temperature, C")
+    p.add_argument("--vdd", help="supply voltage, V (default: the 1.8 V device family's nominal; the kit's Liberty corner supplies are tt 1.80, ss 1.60, ff 1.95 V; above 1.8 V the nth-power device fits extrapolate)")
     p.add_argument("--load", default="10f", help="far-end load per line, e.g. 10f")
     p.add_argument("--slew", default="50p", help="input slew (Liberty slew thresholds), e.g. 50p")
     p.add_argument("--dt", help="time step (default 0.95 x Courant limit)")

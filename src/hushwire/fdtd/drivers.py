@@ -2,7 +2,7 @@
 the gate waveform of that stage for an input-pin transition.
 
 Source of the output stage, in order:
-1. hushwire.cell.driver.driver_model(cell, corner, temp) (folded effective widths, Cd, Cm, Cin,
+1. hushwire.cell.driver.driver_model(cell, corner, temp, vdd=vdd) (folded effective widths, Cd, Cm, Cin,
    internal-stage timing) - the normal path;
 2. if the cell package does not provide it: hushwire.cell.fold.fold(cell) widths with
    hushwire.device.api.get_model models and Cm = Cd = 0, flagged in the output ("approximate").
@@ -77,11 +77,12 @@ def full_cell_name(cell):
 WIDTHS = ("folded", "tuned")
 
 
-def cell_driver(cell, corner, temp, widths="tuned"):
+def cell_driver(cell, corner, temp, widths="tuned", vdd=None):
     """The output stage of a kit cell at (corner, temp). widths: 'tuned' (default, the cell
     package's default model) = folded widths scaled so the isolated cell's delays match at
     10 fF; 'folded' = the folded output-stage widths (cell.driver tune=False). Both are
-    compared in reports/fdtd.md."""
+    compared in reports/fdtd.md. vdd: supply (V) of the cell's characterisation and of the
+    driver terminal; None = the device family's nominal (1.8 V)."""
     if widths not in WIDTHS:
         raise HushwireError(f"--driver-widths {widths}: choose folded or tuned")
     name = full_cell_name(cell)
@@ -91,12 +92,15 @@ def cell_driver(cell, corner, temp, widths="tuned"):
         driver_model = None
     if driver_model is not None:
         import inspect
-        if "tune" in inspect.signature(driver_model).parameters:
-            dm = driver_model(name, corner, temp, tune=(widths == "tuned"))
-        else:
-            dm = driver_model(name, corner, temp)
+        params = inspect.signature(driver_model).parameters
+        kw = {"tune": widths == "tuned"} if "tune" in params else {}
+        if "vdd" in params:
+            kw["vdd"] = vdd
+        elif vdd is not None:
+            raise HushwireError("hushwire.cell.driver.driver_model takes no vdd")
+        dm = driver_model(name, corner, temp, **kw)
         nm, pm = dm.nmos_model(), dm.pmos_model()
-        vdd = kit.DEVICES[dm.nmos["device"]]["vdd"]
+        vdd = float(dm.vdd)
         g = lambda k, dflt=None: getattr(dm, k, dflt)
         d = Driver(nm, pm, float(dm.Cm), float(dm.Cd), vdd, name=name)
         multi = getattr(dm, "multi_stage", False)
@@ -120,8 +124,9 @@ def cell_driver(cell, corner, temp, widths="tuned"):
         wf = float(s.get("w_finger") or 1.0)
         m = get_model(s["device"], corner, temp, w=wf, l=float(s["L"]))
         models[typ] = m.scaled(W=float(s["W_eff"]), L=float(s["L"]))
-    vdd = kit.DEVICES[f.nmos["device"]]["vdd"]
-    d = Driver(models["nmos"], models["pmos"], 0.0, 0.0, vdd, name=name)
+    if vdd is None:
+        vdd = kit.DEVICES[f.nmos["device"]]["vdd"]
+    d = Driver(models["nmos"], models["pmos"], 0.0, 0.0, float(vdd), name=name)
     notes = ["approximate driver: hushwire.cell.driver not available; folded widths with Cm = Cd = 0"]
     if f.multi_stage:
         notes.append("multi-stage cell: internal stage delay not modelled (gate ramp = input ramp)")

@@ -45,7 +45,37 @@ def parse_inputs(args):
                    ("--liberty", getattr(args, "liberty", None))):
         if p and not Path(p).is_file():
             raise HushwireError(f"{opt} {p}: no such file")
-    return dict(roles=roles, length=length, load=load, slew=slew, dt=dt, temp=temp)
+    vdd = parse_vdd(getattr(args, "vdd", None))
+    if vdd is not None and args.driver_json:
+        raise HushwireError("--vdd with --driver-json: the hand-made JSON gives its own vdd")
+    return dict(roles=roles, length=length, load=load, slew=slew, dt=dt, temp=temp, vdd=vdd)
+
+
+NOMINAL_VDD = 1.8          # the 1.8 V device family (kit.DEVICES[...]['vdd'])
+CORNER_VDD = {"tt": 1.80, "ss": 1.60, "ff": 1.95}   # the kit's Liberty corner supplies
+
+
+def parse_vdd(text):
+    """--vdd: None (device family nominal) or a supply in V, e.g. 1.6 or 1.6V."""
+    if text is None or text == "":
+        return None
+    try:
+        v = float(str(text).rstrip("Vv"))
+    except ValueError:
+        raise HushwireError(f"--vdd {text}: not a voltage (e.g. 1.6)") from None
+    if not 0.5 <= v <= 2.2:
+        raise HushwireError(f"--vdd {text}: outside 0.5..2.2 V for the 1.8 V devices")
+    return v
+
+
+def vdd_notes(corner, vdd):
+    """Notes on the supply: the corner's kit supply when it differs from vdd."""
+    out = []
+    cv = CORNER_VDD.get(corner)
+    if cv is not None and abs(cv - vdd) > 1e-9:
+        out.append(f"supply {vdd:g} V, while the kit's {corner} Liberty corners are at {cv:.2f} V "
+                   f"(use --vdd {cv:.2f} to match them)")
+    return out          # extrapolation above the fit's 0..1.8 V grid: the driver model's note
 
 
 def setup(args):
@@ -70,14 +100,18 @@ def setup(args):
         from ..liberty.header import thresholds as read_thresholds
         thr, lib, lib_note = read_thresholds(args.liberty), str(args.liberty), ""
     else:
-        thr, lib, lib_note = metrics.thresholds_for(args.corner, v["temp"])
+        thr, lib, lib_note = metrics.thresholds_for(
+            args.corner, v["temp"], NOMINAL_VDD if v["vdd"] is None else v["vdd"])
     cd = (hand_driver(args.driver_json) if args.driver_json
-          else cell_driver(args.driver, args.corner, v["temp"], args.driver_widths))
+          else cell_driver(args.driver, args.corner, v["temp"], args.driver_widths, vdd=v["vdd"]))
+    v["vdd"] = float(cd.driver.vdd)
     bus = B.build(line, v["length"], roles, args.case, cd, v["load"], v["slew"], thr,
                   nseg=args.segments)
     notes = list(bus.notes)
     if lib_note:
         notes.append(lib_note)
+    if not args.driver_json:
+        notes += vdd_notes(args.corner, v["vdd"])
     if kit.extrapolated(v["temp"]):
         notes.append(kit.extrapolation_note(v["temp"]))
     notes = list(dict.fromkeys(notes))
@@ -108,7 +142,7 @@ def run_cli(args):
         "case": bus.case, "shield": args.shield, "driver": args.driver if not args.driver_json
         else args.driver_json, "driver_source": ctx["driver_source"], "layer": args.layer,
         "pitch": args.pitch, "line_source": ctx["line_source"], "length_m": bus.length_m,
-        "corner": args.corner, "temp_C": ctx["temp"], "load_F": ctx["load"], "slew_s": ctx["slew"],
+        "corner": args.corner, "temp_C": ctx["temp"], "vdd_V": ctx["vdd"], "load_F": ctx["load"], "slew_s": ctx["slew"],
         "liberty_thresholds_from": ctx["liberty"], "thresholds": bus.thr,
         "segments": r.nseg, "dx_m": r.dx, "dt_s": r.dt, "courant_dt_s": r.courant_dt,
         "t_stop_s": float(r.t[-1]), "steps": len(r.t) - 1, "wall_s": wall,
@@ -117,7 +151,7 @@ def run_cli(args):
     }
     print(f"hushwire fdtd: {'/'.join(bus.roles)} ({args.shield} shield), victim track "
           f"{bus.victim + 1}, case {bus.case}, {bus.length_m * 1e3:g} mm {args.layer}, "
-          f"{args.corner} {ctx['temp']:g} C")
+          f"{args.corner} {ctx['temp']:g} C, {ctx['vdd']:g} V")
     print(f"  segments {r.nseg}, dt {r.dt * 1e15:.1f} fs (Courant {r.courant_dt * 1e15:.1f} fs), "
           f"{len(r.t) - 1} steps, {wall:.2f} s")
     print(_table(fig))
@@ -203,10 +237,11 @@ def check_cli(args):
 # ------------------------------------------------------------------ proof 2
 def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
            cases=B.CASES, layer="met2", pitch="min", lines=3, victim=2, load=10e-15,
-           slew=50e-12, run_dir=None, progress=True, widths="tuned"):
+           slew=50e-12, run_dir=None, progress=True, widths="tuned", vdd=None):
     """FDTD with the fitted cell driver vs the transistor-level kit cell driving the same
     ladder (BSIM), at temperatures and lengths not used in any fit, with the error split:
-    driver = (B-source ladder) / cells - 1, solver = FDTD / (B-source ladder) - 1."""
+    driver = (B-source ladder) / cells - 1, solver = FDTD / (B-source ladder) - 1.
+    vdd: supply (V) of the drivers, the cells and the threshold Liberty choice (None: 1.8 V)."""
     from ..wire.rlc import extract
     from . import ngspice_ref
     from .drivers import full_cell_name
@@ -215,15 +250,16 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
     line = extract(layer, len(roles), pitch)
     per_temp = {}
     for temp in temps:
-        thr, lib, note = metrics.thresholds_for(corner, temp)
-        cd = cell_driver(cell, corner, temp, widths)
+        thr, lib, note = metrics.thresholds_for(corner, temp, NOMINAL_VDD if vdd is None else vdd)
+        cd = cell_driver(cell, corner, temp, widths, vdd=vdd)
         items = []
         for L in lengths:
             for case in cases:
                 b = B.build(line, L, roles, case, cd, load, slew, thr)
                 r = B.run_fdtd(b)
                 b.t_stop = float(r.t[-1])
-                ref = B.run_ngspice(b, run_dir, tag=f"_t{temp:g}_{L * 1e3:g}mm_{case}")
+                ref = B.run_ngspice(b, run_dir, tag=f"_t{temp:g}_{L * 1e3:g}mm_{case}"
+                                    + ("" if vdd is None else f"_{vdd:g}V"))
                 items.append((L, case, b, r, ref))
                 if progress:
                     print(f"fdtd proof2: {temp:g} C {L * 1e3:g} mm {case}: FDTD + B-source ladder done",
@@ -254,7 +290,7 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
     # nth-power nMOS of the driver (per finger) vs the kit BSIM device, same session style
     from ..cell.driver import driver_model
     from ..device.api import get_model
-    dm = driver_model(full_cell_name(cell), corner, temps[0], tune=False)
+    dm = driver_model(full_cell_name(cell), corner, temps[0], tune=False, vdd=vdd)
     nd = dm.nmos
     ivs = ngspice_ref.hold_iv(nd["device"], corner, temps, nd["w_finger"], nd["L"],
                               dm.vdd, run_dir)
@@ -264,6 +300,7 @@ def proof2(cell="buf_4", corner="tt", temps=(85.0, 140.0), lengths=(1e-3, 3e-3),
         m = get_model(nd["device"], corner, temp, w=nd["w_finger"], l=nd["L"])
         hold[f"{temp:g}"] = {f"{v:.2f}": float(m.ids(dm.vdd, v) / i - 1) for v, i in zip(vds, ib)}
     return {"cell": full_cell_name(cell), "corner": corner, "temps": list(temps), "widths": widths,
+            "vdd_V": float(dm.vdd),
             "lengths_m": list(lengths), "rows": rows, "run_dir": str(run_dir),
             "hold_nmos_linear_region_err": hold,
             "fits": "device models fitted at -40, 25, 125, 150 C only (device.api); line "
@@ -292,7 +329,7 @@ def proof2_cli(args):
     if args.driver_widths not in WIDTHS:
         raise HushwireError(f"--driver-widths {args.driver_widths}: choose folded or tuned")
     res = proof2(args.driver, args.corner, temps, lengths, layer=args.layer, pitch=args.pitch,
-                 widths=args.driver_widths)
+                 widths=args.driver_widths, vdd=parse_vdd(getattr(args, "vdd", None)))
     print(proof2_table(res))
     for t, d in res["hold_nmos_linear_region_err"].items():
         print(f"nth-power vs BSIM nMOS at Vgs = vdd, {t} C: " +

@@ -2,7 +2,8 @@
 (the receiver's input pin), for the quiet / in-phase / out-of-phase aggressor cases, both edges.
 
 Built from hushwire.fdtd's public pieces (bus.build, run_fdtd, figures, cell_driver). The far-end
-load is the receiver's input pin capacitance as OpenSTA reported it (net.txt).
+load is the receiver's input pin capacitance as OpenSTA reported it (net.txt). The drivers run at
+the Liberty's nom_voltage (info['vdd']), like the ngspice decks beside them.
 """
 import dataclasses
 import re
@@ -35,7 +36,8 @@ def victim_delays(line, length_m, bus_sta, info, slew_ns, load_F, nseg=None, cas
     from ..fdtd import bus as B
     from ..fdtd.drivers import cell_driver
     roles = ["victim" if i == bus_sta.v else "aggressor" for i in range(bus_sta.lines)]
-    cd = cell_driver(bus_sta.driver, info["corner"], info["temp"])
+    # the Liberty's nom_voltage: the same supply as the ngspice replay / coupled-bus decks
+    cd = cell_driver(bus_sta.driver, info["corner"], info["temp"], vdd=float(info["vdd"]))
     thr = info["thresholds"]
     out = {}
     for case in cases:
