@@ -221,56 +221,49 @@ The SDF written for that run:
 )
 ```
 
-With hushwire's own Liberty at ss 100 C / 150 C (from the bench run; FDTD vs the coupled-bus ngspice
-shown under each):
+With hushwire's own Liberty at ss 100 C / 150 C (`nom_voltage` 1.6 V). The FDTD's drivers now run at the Liberty's `nom_voltage` like the ngspice decks (`hushwire.sta.fdtd.victim_delays` passes `vdd=info['vdd']` to `cell_driver` -> `cell.driver.driver_model(..., vdd=1.6)`, which characterises buf_4's caps, internal-node waveform and width tuning at 1.6 V). Rerun on the section-2 libraries (`runs/sta-ownlib/`), same bus, coupled-bus ngspice at 1.6 V; run folders `runs/ss-vdd-20261216-032534-c76f7uhv` (100 C) and `runs/ss-vdd-20261216-032556-ilq517kn` (150 C):
 
-`sky130_fd_sc_hd__ss_150C_1v60`, 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD:
-
-| edge | path | coupled-bus ngspice (case) | OpenSTA, no SDF | err % | OpenSTA + SDF (hushwire FDTD) | err % |
-|---|---|---|---|---|---|---|
-| rise | max | 1.8958 (out-of-phase) | 1.0280 | -45.8 | 1.4480 | -23.6 |
-| rise | min | 0.4118 (in-phase) | 1.0280 | +149.6 | 0.3740 | -9.2 |
-| fall | max | 1.1918 (out-of-phase) | 0.8228 | -31.0 | 1.0220 | -14.2 |
-| fall | min | 0.4008 (in-phase) | 0.8228 | +105.3 | 0.3645 | -9.1 |
-
-FDTD vs coupled-bus ngspice, driver input -> receiver input (ns):
-
-| case | edge | FDTD | ngspice | err % |
-|---|---|---|---|---|
-| quiet | rise | 0.4948 | 0.6400 | -22.7 |
-| quiet | fall | 0.3919 | 0.4609 | -15.0 |
-| in-phase | rise | 0.1770 | 0.2043 | -13.3 |
-| in-phase | fall | 0.2052 | 0.2338 | -12.2 |
-| out-of-phase | rise | 1.1607 | 1.5895 | -27.0 |
-| out-of-phase | fall | 0.7219 | 0.8414 | -14.2 |
-
-
-
-`sky130_fd_sc_hd__ss_100C_1v60`, 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD:
+`sky130_fd_sc_hd__ss_150C_1v60` (hushwire), 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD at 1.6 V:
 
 | edge | path | coupled-bus ngspice (case) | OpenSTA, no SDF | err % | OpenSTA + SDF (hushwire FDTD) | err % |
 |---|---|---|---|---|---|---|
-| rise | max | 2.0441 (out-of-phase) | 1.0980 | -46.3 | 1.5320 | -25.1 |
-| rise | min | 0.4298 (in-phase) | 1.0980 | +155.4 | 0.3854 | -10.3 |
-| fall | max | 1.1259 (out-of-phase) | 0.8381 | -25.6 | 0.9666 | -14.1 |
-| fall | min | 0.4099 (in-phase) | 0.8381 | +104.5 | 0.3690 | -10.0 |
+| rise | max | 1.8958 (out-of-phase) | 1.0280 | -45.8 | 1.7540 | -7.5 |
+| rise | min | 0.4118 (in-phase) | 1.0280 | +149.6 | 0.4095 | -0.6 |
+| fall | max | 1.1918 (out-of-phase) | 0.8228 | -31.0 | 1.1640 | -2.3 |
+| fall | min | 0.4008 (in-phase) | 0.8228 | +105.3 | 0.4075 | +1.7 |
 
-FDTD vs coupled-bus ngspice, driver input -> receiver input (ns):
+FDTD vs coupled-bus ngspice (1.6 V), driver input -> receiver input (ns); "before" = the FDTD's drivers at the device family's 1.8 V (the old behaviour, same run: `victim_delays` with the Liberty info's vdd set to 1.8; `python bench/sta_sweep.py --lib <own ss lib> ...` reproduces the 1.6 V columns):
 
-| case | edge | FDTD | ngspice | err % |
-|---|---|---|---|---|
-| quiet | rise | 0.5228 | 0.6931 | -24.6 |
-| quiet | fall | 0.3887 | 0.4620 | -15.9 |
-| in-phase | rise | 0.1765 | 0.2084 | -15.3 |
-| in-phase | fall | 0.2100 | 0.2426 | -13.5 |
-| out-of-phase | rise | 1.2235 | 1.7141 | -28.6 |
-| out-of-phase | fall | 0.6202 | 0.7147 | -13.2 |
+| case | edge | FDTD @1.8 V (before) | FDTD @1.6 V (after) | ngspice @1.6 V | err before % | err after % |
+|---|---|---|---|---|---|---|
+| quiet | rise | 0.4944 | 0.6084 | 0.6400 | -22.8 | -4.9 |
+| quiet | fall | 0.3917 | 0.4659 | 0.4609 | -15.0 | +1.1 |
+| in-phase | rise | 0.1770 | 0.2084 | 0.2043 | -13.4 | +2.0 |
+| in-phase | fall | 0.2051 | 0.2432 | 0.2338 | -12.2 | +4.0 |
+| out-of-phase | rise | 1.1594 | 1.4549 | 1.5895 | -27.1 | -8.5 |
+| out-of-phase | fall | 0.7212 | 0.8345 | 0.8414 | -14.3 | -0.8 |
 
-Measured reason for the ss rows outside 10 %: the FDTD itself is 12 .. 29 % fast against the
-transistor-level coupled bus at ss (its nth-power driver terminals from `hushwire.cell`), while at
-tt it is within -10.4 .. +5.1 %; the SDF passes that error on unchanged. That is an fdtd/cell
-accuracy item, not an SDF one: with the coupled-bus ngspice cases in the SDF (`--source ngspice`)
-OpenSTA reproduces the reference within 0.03 % (test_sdf_read_clean_and_applied).
+`sky130_fd_sc_hd__ss_100C_1v60` (hushwire), 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD at 1.6 V:
+
+| edge | path | coupled-bus ngspice (case) | OpenSTA, no SDF | err % | OpenSTA + SDF (hushwire FDTD) | err % |
+|---|---|---|---|---|---|---|
+| rise | max | 2.0441 (out-of-phase) | 1.0980 | -46.3 | 1.9110 | -6.5 |
+| rise | min | 0.4298 (in-phase) | 1.0980 | +155.4 | 0.4283 | -0.4 |
+| fall | max | 1.1259 (out-of-phase) | 0.8381 | -25.6 | 1.0860 | -3.5 |
+| fall | min | 0.4099 (in-phase) | 0.8381 | +104.5 | 0.4171 | +1.8 |
+
+FDTD vs coupled-bus ngspice (1.6 V), driver input -> receiver input (ns); "before" = the FDTD's drivers at the device family's 1.8 V (the old behaviour, same run: `victim_delays` with the Liberty info's vdd set to 1.8; `python bench/sta_sweep.py --lib <own ss lib> ...` reproduces the 1.6 V columns):
+
+| case | edge | FDTD @1.8 V (before) | FDTD @1.6 V (after) | ngspice @1.6 V | err before % | err after % |
+|---|---|---|---|---|---|---|
+| quiet | rise | 0.5229 | 0.6660 | 0.6931 | -24.6 | -3.9 |
+| quiet | fall | 0.3888 | 0.4680 | 0.4620 | -15.8 | +1.3 |
+| in-phase | rise | 0.1765 | 0.2134 | 0.2084 | -15.3 | +2.4 |
+| in-phase | fall | 0.2100 | 0.2526 | 0.2426 | -13.5 | +4.1 |
+| out-of-phase | rise | 1.2238 | 1.5884 | 1.7141 | -28.6 | -7.3 |
+| out-of-phase | fall | 0.6203 | 0.6959 | 0.7147 | -13.2 | -2.6 |
+
+Measured reason for the old ss error: it was the supply, not the driver model. Before the fix the FDTD's drivers (cell characterisation, nth-power terminals, gate swing) ran at 1.8 V while the coupled-bus ngspice ran at the Liberty's 1.6 V: FDTD -12.2 .. -28.6 % (fast). With both at 1.6 V the FDTD is within -8.5 .. +4.1 % of the transistor-level coupled bus at ss 100 C and 150 C (tt: -10.4 .. +5.1 %), and OpenSTA + the FDTD SDF is within -7.5 .. +1.8 % on the whole path (was -25.1 .. -9.1 %). The largest remaining error is out-of-phase rise (-7.3 / -8.5 %), the same sign as at tt (-10.4 % out-of-phase). With the kit's `ss_100C_1v60` Liberty (same 1.6 V FDTD: -7.2 .. +4.5 %) the SDF min paths are +10.8 / +16.5 %, because the receiver arc then comes from the kit table, which is +30 .. +40 % slow with no wire at all (section 1).
 
 ## 4. Tests (`python -m pytest -q tests/test_sta.py`)
 
@@ -286,6 +279,7 @@ machine. Figures (bound):
 | SDF (ngspice cases) applied, path vs coupled bus | <= 0.03 % | 2 % |
 | no SDF vs coupled bus: max (out-of-phase) / min (in-phase) | -43.9 / -14.0 %, +167 / +117 % | beyond 10 % |
 | FDTD vs coupled bus, tt (drv in -> rcv in) | quiet -5.2/+1.2, in-phase +1.8/+5.1, out-of-phase -10.4/-4.1 % | 15 % |
+| FDTD vs coupled bus, kit ss_100C_1v60, both at 1.6 V (test_fdtd_vs_coupled_bus_ss_1v60) | see below | 15 % |
 | OpenSTA + FDTD SDF + FDTD slews vs coupled bus, tt | -7.4, +0.8, -0.6, +7.9 % | 10 % |
 | xfail: whole path at kit ss_100C_1v60 | worst 30.1 % | 10 % (kit Liberty +40 % with no wire) |
 | xfail: quiet coupled bus vs grounded replay | -7.6 % rise, -7.5 % fall | 5 % (quiet aggressors bump +0.19 V / -0.36 V) |
