@@ -63,12 +63,13 @@ _PF_COLD = pytest.mark.xfail(strict=True, reason=(
 
 @pytest.mark.parametrize("dev,t", [(d, t) for d in (NF, PF) for t in FIT_T if (d, t) != (PF, -40.0)]
                          + [pytest.param(PF, -40.0, marks=_PF_COLD)])
-def test_fit_quality_against_ngspice(sets, dev, t):
+def test_fit_quality_against_ngspice(sets, dev, t, record_property):
     """Fit against the BSIM grid: Idsat pinned (<0.1 %); RMS relative error over the saturation region
     and over the whole grid (Id >= 1 % of Id(VDD,VDD)) below 20 % (measured 12-18 % elsewhere: the
     nth-power form misses the knee and the near-threshold tail of a 0.15 um device)."""
     ms = sets[dev]
     q = ms.quality[t]
+    record_property(f"{dev[14:]}_{t:g}C_sat_rms", f'{q["sat"]["rms"]:.3f} vs bound 0.20')
     assert abs(q["idsat_err"]) < 1e-3
     assert 0.5 < ms.params[t]["n"] < 2.5 and 0 < ms.params[t]["Vt"] < 1.2
     assert q["sat"]["rms"] < 0.20, (t, q["sat"])
@@ -76,20 +77,22 @@ def test_fit_quality_against_ngspice(sets, dev, t):
 
 
 @pytest.mark.parametrize("dev", [NF, PF])
-def test_held_out_temperatures(sets, sweeps, dev):
+def test_held_out_temperatures(sets, sweeps, dev, record_property):
     """Fit at -40, 25, 125, 150; predict 85 and 140 by interpolation; Idsat within 5 % of ngspice."""
     ms = sets[dev]
     for t in HELD_T:
         r = idsat_check(ms.at(t), sweeps[(dev, "tt", 1.0, 0.15, t)])
+        record_property(f"{dev[14:]}_{t:g}C_idsat_err", f'{r["err"]:+.4f} vs bound {IDSAT_BOUND}')
         assert r["passed"] and abs(r["err"]) <= IDSAT_BOUND, r
 
 
-def test_planted_fault_vt_at_25C_fails_150C_check(sets, sweeps):
+def test_planted_fault_vt_at_25C_fails_150C_check(sets, sweeps, record_property):
     """Vt taken at 25 C for a 150 C run: the 150 C Idsat check must report a miss by value."""
     for dev in (NF, PF):
         sw = sweeps[(dev, "tt", 1.0, 0.15, 150.0)]
         good = idsat_check(sets[dev].at(150), sw)
         bad = idsat_check(plant_vt_at_25(sets[dev]).at(150), sw)
+        record_property(f"{dev[14:]}_fault_vt25_idsat_err", f'{bad["err"]:+.4f} (must exceed {IDSAT_BOUND})')
         assert good["passed"]
         assert not bad["passed"] and abs(bad["err"]) > IDSAT_BOUND, bad
 
