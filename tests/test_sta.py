@@ -86,7 +86,7 @@ def test_grounded_wire_cap_matches_line_params(tt, line, record_property):
     v = Bus().v
     want = (line.Cg[v] + sum(line.Cc[v, j] for j in range(3) if j != v)) * LENGTH_UM * 1e-6
     err = abs(got - want) / want
-    record_property("wire_cap_err_pct", 100 * err)
+    record_property("wire_cap_err_pct", float(100 * err))
     assert err < 0.01
 
 

@@ -36,6 +36,11 @@ LO, HI = 0.2, 0.8              # slew thresholds (fraction of VDD)
 WAVE_FRACS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
 
 
+def grid_values(vdd):
+    """The Vg/Vo bias grid as the deck's strings (6 significant digits; at 1.8 V: 0 0.3 .. 1.8)."""
+    return [f"{x:.6g}" for x in np.linspace(0, vdd, GRID)]
+
+
 def ramp_time(slew_2080):
     """Full 0-100% time of a linear ramp with the given 20-80% slew."""
     return slew_2080 / (HI - LO)
@@ -143,7 +148,7 @@ def characterize(cell, folded, corner, temp, slews, loads, run_dir, vdd=VDD):
                                   o1_a=o1[0], o1_b=o1[1], o1_e=o1[2],
                                   o2_a=o2[0], o2_b=o2[1], o2_e=o2[2],
                                   internal_meas=internal.replace("{k}", str(k))))
-    grid = " ".join(f"{v:.6f}" for v in np.linspace(0, vdd, GRID))
+    grid = " ".join(grid_values(vdd))
     try:
         deck, log = _run(cell, folded, corner, temp, blocks, grid, run_dir, vdd)
     except SpiceError as e:
@@ -202,7 +207,7 @@ def _parse(deck, log, cell, folded, corner, temp, cases, out_rises_first, vdd=VD
             len(idc) != GRID * GRID or (folded.multi_stage and (
                 len(intl) != len(cases) or len(wav) != len(cases) * len(WAVE_FRACS))):
         raise SpiceError(deck, "characterisation deck returned incomplete results")
-    v = [round(x, 6) for x in np.linspace(0, vdd, GRID)]
+    v = [round(float(x), 6) for x in grid_values(vdd)]
     cdg = np.array([[cm[(g, o)] for o in v] for g in v])     # [vg, vo]
     cdd = np.array([[ct[(g, o)] for o in v] for g in v])
     ids = np.array([[idc[(g, o)] for o in v] for g in v])

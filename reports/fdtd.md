@@ -125,3 +125,17 @@ nseg, drivers=, receivers=)`: *D_NET, *CONN, *CAP (ground + coupling, coupling l
 nets), *RES, same segmentation as the FDTD, no inductance. OpenSTA `read_spef` reads it with no
 warning; its wire capacitance of the victim equals C_ii x length to 0.1 %
 (`test_spef_read_by_opensta_without_warning`).
+
+## Supply (`--vdd`)
+
+`hushwire fdtd --vdd V` (also `fdtd-check`, `fdtd-cells`; default: the 1.8 V device family's
+nominal). The supply goes into `cell.driver.driver_model(cell, corner, temp, vdd=V)` (caps,
+internal-node waveform and width tuning measured in ngspice at V; cache key includes V), the gate
+PWL swing, the threshold Liberty choice (`thresholds_for`: nearest kit Liberty by supply, then
+temperature) and the JSON (`vdd_V`). The kit's Liberty corner supplies are tt 1.80, ss 1.60,
+ff 1.95 V; when `--vdd` differs from the corner's, a note says so (e.g. `--corner ss` without
+`--vdd` runs at 1.8 V and its thresholds come from `ss_n40C_1v76`). The device nth-power fits
+are swept over 0..1.8 V (`device/sweep.py`): 1.6 V is inside that grid, 1.95 V extrapolates it by
+0.15 V, which the driver model's note (and the command's output) states. Measured effect at ss
+(reports/sta.md section 3): buf_4 bus, 1000 um, coupled-bus ngspice at 1.6 V: FDTD at 1.8 V was
+-12 .. -29 %, at 1.6 V -8.5 .. +4.1 % (`test_fdtd_vs_coupled_bus_ss_1v60`, bound 15 %).
