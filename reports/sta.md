@@ -221,7 +221,7 @@ The SDF written for that run:
 )
 ```
 
-With hushwire's own Liberty at ss 100 C / 150 C (`nom_voltage` 1.6 V). The FDTD's drivers now run at the Liberty's `nom_voltage` like the ngspice decks (`hushwire.sta.fdtd.victim_delays` passes `vdd=info['vdd']` to `cell_driver` -> `cell.driver.driver_model(..., vdd=1.6)`, which characterises buf_4's caps, internal-node waveform and width tuning at 1.6 V). Rerun on the section-2 libraries (`runs/sta-ownlib/`), same bus, coupled-bus ngspice at 1.6 V; run folders `runs/ss-vdd-20261216-032534-c76f7uhv` (100 C) and `runs/ss-vdd-20261216-032556-ilq517kn` (150 C):
+With hushwire's own Liberty at ss 100 C / 150 C (`nom_voltage` 1.6 V). The FDTD's drivers now run at the Liberty's `nom_voltage` like the ngspice decks (`hushwire.sta.fdtd.victim_delays` passes `vdd=info['vdd']` to `cell_driver` -> `cell.driver.driver_model(..., vdd=1.6)`, which characterises buf_4's caps, internal-node waveform and width tuning at 1.6 V). Rerun on the section-2 libraries (`runs/sta-ownlib/`), same bus, coupled-bus ngspice at 1.6 V; run folders `runs/ss-vdd-20261216-034012-avsa07x_` (100 C) and `runs/ss-vdd-20261216-034042-0ml8y8mq` (150 C):
 
 `sky130_fd_sc_hd__ss_150C_1v60` (hushwire), 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD at 1.6 V:
 
@@ -236,12 +236,12 @@ FDTD vs coupled-bus ngspice (1.6 V), driver input -> receiver input (ns); "befor
 
 | case | edge | FDTD @1.8 V (before) | FDTD @1.6 V (after) | ngspice @1.6 V | err before % | err after % |
 |---|---|---|---|---|---|---|
-| quiet | rise | 0.4944 | 0.6084 | 0.6400 | -22.8 | -4.9 |
-| quiet | fall | 0.3917 | 0.4659 | 0.4609 | -15.0 | +1.1 |
-| in-phase | rise | 0.1770 | 0.2084 | 0.2043 | -13.4 | +2.0 |
-| in-phase | fall | 0.2051 | 0.2432 | 0.2338 | -12.2 | +4.0 |
-| out-of-phase | rise | 1.1594 | 1.4549 | 1.5895 | -27.1 | -8.5 |
-| out-of-phase | fall | 0.7212 | 0.8345 | 0.8414 | -14.3 | -0.8 |
+| quiet | rise | 0.4948 | 0.6084 | 0.6400 | -22.7 | -4.9 |
+| quiet | fall | 0.3919 | 0.4659 | 0.4609 | -15.0 | +1.1 |
+| in-phase | rise | 0.1770 | 0.2084 | 0.2043 | -13.3 | +2.0 |
+| in-phase | fall | 0.2052 | 0.2432 | 0.2338 | -12.2 | +4.0 |
+| out-of-phase | rise | 1.1607 | 1.4549 | 1.5895 | -27.0 | -8.5 |
+| out-of-phase | fall | 0.7219 | 0.8345 | 0.8414 | -14.2 | -0.8 |
 
 `sky130_fd_sc_hd__ss_100C_1v60` (hushwire), 1000 um, input transition 0.1 ns, load 0.01 pF; SDF cases from hushwire FDTD at 1.6 V:
 
@@ -267,8 +267,8 @@ Measured reason for the old ss error: it was the supply, not the driver model. B
 
 ## 4. Tests (`python -m pytest -q tests/test_sta.py`)
 
-19 passed, 3 xfailed (strict, measured); 166 s CPU (user, incl. ngspice/OpenSTA children) on a loaded
-machine. Figures (bound):
+25 passed, 3 xfailed (strict, measured); 166 s CPU (user, incl. ngspice/OpenSTA children) on a loaded
+machine before the ss 1.6 V test, which adds 57 s CPU (user+children, fresh run root: buf_4 characterised at ss/100 C/1.6 V, device fits, one coupled-bus deck). Figures (bound):
 
 | test | measured | bound |
 |---|---|---|
@@ -279,7 +279,7 @@ machine. Figures (bound):
 | SDF (ngspice cases) applied, path vs coupled bus | <= 0.03 % | 2 % |
 | no SDF vs coupled bus: max (out-of-phase) / min (in-phase) | -43.9 / -14.0 %, +167 / +117 % | beyond 10 % |
 | FDTD vs coupled bus, tt (drv in -> rcv in) | quiet -5.2/+1.2, in-phase +1.8/+5.1, out-of-phase -10.4/-4.1 % | 15 % |
-| FDTD vs coupled bus, kit ss_100C_1v60, both at 1.6 V (test_fdtd_vs_coupled_bus_ss_1v60) | see below | 15 % |
+| FDTD vs coupled bus, kit ss_100C_1v60, both at 1.6 V (test_fdtd_vs_coupled_bus_ss_1v60) | quiet -3.7/+1.5, in-phase +3.0/+4.5, out-of-phase -7.2/-2.5 % (at 1.8 V: -12 .. -29 %) | 15 % |
 | OpenSTA + FDTD SDF + FDTD slews vs coupled bus, tt | -7.4, +0.8, -0.6, +7.9 % | 10 % |
 | xfail: whole path at kit ss_100C_1v60 | worst 30.1 % | 10 % (kit Liberty +40 % with no wire) |
 | xfail: quiet coupled bus vs grounded replay | -7.6 % rise, -7.5 % fall | 5 % (quiet aggressors bump +0.19 V / -0.36 V) |
