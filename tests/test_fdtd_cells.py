@@ -37,8 +37,16 @@ def rows(res, **kw):
     return out
 
 
-def test_in_phase_delay_within_5pct(res):
+def _record(record_property, r):
+    tag = "_".join(f"{r[k]:g}" if isinstance(r[k], float) else str(r[k])
+                   for k in ("case", "metric", "temp_C", "length_m") if k in r)
+    record_property(f"{tag}_err_total", f'{float(r["err_total"]):+.4f} vs bound {BOUND}'
+                    f' (solver {float(r["err_solver"]):+.4f})')
+
+
+def test_in_phase_delay_within_5pct(res, record_property):
     for r in rows(res, case="in-phase"):
+        _record(record_property, r)
         assert abs(r["err_total"]) < BOUND, r
 
 
@@ -48,18 +56,20 @@ def test_in_phase_delay_within_5pct(res):
     "cell at 10 fF) over-drives these 30-100x larger, Miller-doubled loads whose slow edge is "
     "spent in the linear region, where the nth-power current is already +15..+22% high (hold "
     "check below); with folded widths (--driver-widths folded) the same rows are +0.6..+2.5%"))
-def test_out_of_phase_delay_within_5pct(res):
+def test_out_of_phase_delay_within_5pct(res, record_property):
     for r in rows(res, case="out-of-phase"):
+        _record(record_property, r)
         assert abs(r["err_total"]) < BOUND, r
 
 
-def test_solver_error_split_under_1pct(res):
+def test_solver_error_split_under_1pct(res, record_property):
     for r in res["rows"]:
         assert abs(r["err_solver"]) < 0.01, r
 
 
-def test_noise_peak_3mm_within_5pct(res):
+def test_noise_peak_3mm_within_5pct(res, record_property):
     for r in rows(res, case="quiet", length_m=3e-3):
+        _record(record_property, r)
         assert abs(r["err_total"]) < BOUND, r
 
 
@@ -68,8 +78,9 @@ def test_noise_peak_3mm_within_5pct(res):
     "error +0.01%) because the nth-power nMOS fit overestimates the linear-region current at "
     "Vgs = vdd by +15..+22% for Vds 0.1-0.3 V (where a quiet victim's holding transistor works) "
     "vs BSIM; at 3 mm the line resistance dominates (<= 3.6%)"))
-def test_noise_peak_1mm_within_5pct(res):
+def test_noise_peak_1mm_within_5pct(res, record_property):
     for r in rows(res, case="quiet", length_m=1e-3):
+        _record(record_property, r)
         assert abs(r["err_total"]) < BOUND, r
 
 

@@ -66,10 +66,12 @@ def figs(b, r):
 
 @pytest.mark.parametrize("key", [("none", "quiet"), ("none", "in-phase"),
                                  ("none", "out-of-phase"), ("active", "quiet")])
-def test_fdtd_matches_ngspice_ladder(refs, key):
+def test_fdtd_matches_ngspice_ladder(refs, key, record_property):
     b, r, ref = refs[key]
     c = compare(b, r, ref)
     e = c["rel_err"]
+    for name, v in e.items():
+        record_property(f"{key[0]}_{key[1]}_{name}_rel_err", f"{float(v):+.5f}")
     assert c["victim_far_max_abs_diff_V"] < 0.02 * b.vdd
     assert abs(e["noise_peak_V"]) < BOUND_PEAK or abs(c["fdtd"]["noise_peak_V"]) < 1e-3
     if "delay_s" in e:
