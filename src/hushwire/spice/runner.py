@@ -18,6 +18,16 @@ from ..fsio import atomic_write_text
 
 NGSPICE = os.environ.get("HUSHWIRE_NGSPICE", "ngspice")
 
+
+def _ngspice_env():
+    """ngspice is built with OpenMP (libgomp) for device evaluation. hushwire parallelises by
+    processes, so each ngspice gets one OpenMP thread: measured under `taskset -c 0,1` (a 2-core CI
+    machine) two OpenMP threads per process were pinned to one core and spun against each other, a
+    cell deck that takes 8 s ran for over 10 minutes. $HUSHWIRE_NGSPICE_THREADS overrides."""
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = os.environ.get("HUSHWIRE_NGSPICE_THREADS", "1")
+    return env
+
 # ngspice messages that mean the run is not to be trusted.
 _ERROR_RE = re.compile(r"^\s*(error|fatal)\b.*|.*\b(singular matrix|timestep too small|"
                        r"no such vector|measure .* failed|meas.* failed|could not find)\b.*",
@@ -61,7 +71,8 @@ def run_deck(deck, cwd=None, timeout=1800):
     log = deck.with_suffix(".log")
     try:
         proc = subprocess.run([NGSPICE, "-b", str(deck)], cwd=cwd, capture_output=True,
-                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL,
+                              env=_ngspice_env())
     except FileNotFoundError:
         raise HushwireError(f"ngspice not found on PATH (deck {deck})") from None
     except subprocess.TimeoutExpired:
