@@ -20,12 +20,15 @@ NGSPICE = os.environ.get("HUSHWIRE_NGSPICE", "ngspice")
 
 
 def _ngspice_env():
-    """ngspice is built with OpenMP (libgomp) for device evaluation. hushwire parallelises by
-    processes, so each ngspice gets one OpenMP thread: measured under `taskset -c 0,1` (a 2-core CI
-    machine) two OpenMP threads per process were pinned to one core and spun against each other, a
-    cell deck that takes 8 s ran for over 10 minutes. $HUSHWIRE_NGSPICE_THREADS overrides."""
+    """ngspice here is built with OpenMP (libgomp) and starts a second thread for device
+    evaluation whatever OMP_NUM_THREADS says; libgomp threads spin while they wait. Measured: two
+    ngspice processes under `taskset -c 2,3` (a 2-core machine) ran an 8 s cell deck for over
+    120 s (killed); with OMP_WAIT_POLICY=PASSIVE they took 9.1 and 9.7 s. hushwire parallelises
+    by processes, so threads are asked to sleep, not spin. $HUSHWIRE_NGSPICE_THREADS sets
+    OMP_NUM_THREADS (default 1)."""
     env = dict(os.environ)
     env["OMP_NUM_THREADS"] = os.environ.get("HUSHWIRE_NGSPICE_THREADS", "1")
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
     return env
 
 # ngspice messages that mean the run is not to be trusted.
