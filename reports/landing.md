@@ -1,0 +1,10 @@
+# Landing check, measured
+
+Fresh clone, `taskset -c 0,1 python -m pytest -n 2 -q` (2 cores, as on a small CI machine), 2026-12-16:
+**160 passed, 14 xfailed (all strict, each with its measured figure and reason) in 4 min 41 s**
+(user 8 min 55 s). Every model is regenerated into a temporary run root from ngspice and Magic.
+
+Found on the way: ngspice here is built with OpenMP and starts a second libgomp thread that spins
+while waiting. Two ngspice processes on two cores then ran an 8 s cell deck for more than 120 s
+(killed); `OMP_WAIT_POLICY=PASSIVE` (set by `spice/runner.py` for every ngspice run) brought them to
+9.1 and 9.7 s.
