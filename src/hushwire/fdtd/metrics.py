@@ -9,35 +9,30 @@ from ..errors import HushwireError
 from ..liberty.header import thresholds as read_thresholds
 
 
+def _crossing_times(t, v, level, rising):
+    """All times v crosses `level` in the given direction (linear interpolation)."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    if rising:
+        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
 def crossing(t, v, level, rising, after=0.0):
     """First time v crosses `level` in the given direction after `after` (linear interpolation);
     NaN if never."""
     t = np.asarray(t)
-    v = np.asarray(v)
     m = t >= after
-    t, v = t[m], v[m]
-    if rising:
-        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    if len(idx) == 0:
-        return float("nan")
-    i = idx[0]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    x = _crossing_times(t[m], np.asarray(v)[m], level, rising)
+    return float(x[0]) if len(x) else float("nan")
 
 
 def last_crossing(t, v, level, rising):
     """Last crossing in the given direction (the settled one, after any ringing)."""
-    t = np.asarray(t)
-    v = np.asarray(v)
-    if rising:
-        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    if len(idx) == 0:
-        return float("nan")
-    i = idx[-1]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    x = _crossing_times(t, v, level, rising)
+    return float(x[-1]) if len(x) else float("nan")
 
 
 def trapz(y, t):
