@@ -379,11 +379,13 @@ def _nodes(cell, mapping):
 
 
 def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=None,
-                 netlists=None, progress=True, run_dir=None, stats=None):
+                 netlists=None, progress=True, run_dir=None, stats=None, netlist="plain"):
     """Characterise `cells` (kit names, short or full) at (corner, temp C, vdd V) and write a
     Liberty file (atomically; default name like the kit's, in a new run folder). Returns the
     path. `netlists` maps a short cell name to an edited subckt file (fault studies); `stats`,
     if a dict, receives counts and timings (arcs, decks, wall and summed job seconds).
+    `netlist`: "plain" (the kit's transistor netlists) or "extracted" (Magic layout extraction
+    with parasitic capacitance, see extract.py).
     """
     from .writer import write_liberty
     kit.check_corner(corner)
@@ -405,6 +407,11 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
     workers = jobs or os.cpu_count() or 1
     base = dict(corner=corner, temp=temp, vdd=vdd, dir=str(run_dir))
     t_start = time.time()
+    if netlist not in ("plain", "extracted"):
+        raise HushwireError(f"--netlist {netlist!r}: choose plain or extracted")
+    if netlist == "extracted":   # Magic-extracted layout netlists (extract.py); explicit wins
+        from .extract import extracted_netlists
+        netlists = {**extracted_netlists(cl, run_dir / "extract"), **(netlists or {})}
 
     # phase 1: static decks
     sjobs = []

@@ -13,6 +13,9 @@ def register(sub):
                    help="output .lib (default: kit-style name in a new run folder)")
     p.add_argument("--index", default="full", help="index set: full (7x7), 5x5, small (3x3)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes")
+    p.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
+                   help="cell netlists: the kit's plain transistor netlists (default) or Magic "
+                   "layout extraction with parasitic capacitance (no resistance)")
     p.set_defaults(func=run)
 
     c = sub.add_parser("lib-compare", help="compare a hushwire Liberty with the kit's at the "
@@ -30,7 +33,7 @@ def run(args):
         from .char import lib_name
         out = out / f"{lib_name(args.corner, check_temp(args.temp), args.vdd)}.lib"
     path = characterize(args.cells, args.corner, args.temp, args.vdd, out, index=args.index,
-                        jobs=args.jobs)
+                        jobs=args.jobs, netlist=args.netlist)
     print(path)
     return 0
 
