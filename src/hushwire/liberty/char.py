@@ -170,12 +170,18 @@ def _tset(job):
 def job_comb_arc(job):
     t0 = time.time()
     side = "\n".join(f"vs_{p} side_{p} 0 {v * job['vdd']:g}" for p, v in job["side"].items())
+    # (i, j) index pairs into slews x loads: the full grid unless the job names a subset
+    pts = job.get("points") or [(i, j) for i in range(len(job["slews"]))
+                                for j in range(len(job["loads"]))]
     log = _run(job, "comb_arc.sp", **_common(job), **_tset(job), pin=job["pin"],
                out=job["out"], state=job["when"] or "-", side_sources=side,
                nodes=job["nodes"], slews=_fmt(job["slews"], 1e-9),
-               loads=_fmt(job["loads"], 1e-12), nslews=len(job["slews"]),
-               nloads=len(job["loads"]))
+               loads=_fmt(job["loads"], 1e-12), npts=len(pts),
+               pts_i=_fmt([p[0] for p in pts], 1), pts_j=_fmt([p[1] for p in pts], 1))
     rows = _rows(log, "RES", 17)
+    if len(rows) != len(pts):
+        raise HushwireError(f"cell {job['cell_short']} arc {job['arc']}: {len(rows)} of "
+                            f"{len(pts)} points measured (deck {job['dir']}/{job['deck']})")
     return dict(rows=rows, seconds=time.time() - t0)
 
 
@@ -254,6 +260,9 @@ JOBS = {"static": job_static, "comb": job_comb_arc, "clkq": job_dff_clkq,
 
 
 def _dispatch(job):
+    if job["type"] == "comb_refine":
+        from .refine import refine_arc
+        return refine_arc(job)
     return JOBS[job["type"]](job)
 
 
@@ -379,10 +388,13 @@ def _nodes(cell, mapping):
 
 
 def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=None,
-                 netlists=None, progress=True, run_dir=None, stats=None, netlist="plain"):
+                 netlists=None, progress=True, run_dir=None, stats=None, netlist="plain",
+                 refine=None, refine_max=14):
     """Characterise `cells` (kit names, short or full) at (corner, temp C, vdd V) and write a
     Liberty file (atomically; default name like the kit's, in a new run folder). Returns the
-    path. `netlists` maps a short cell name to an edited subckt file (fault studies); `stats`,
+    path. `refine` (relative tolerance, e.g. 0.03) inserts index points per combinational arc
+    where the table misses simulated edge midpoints (liberty/refine.py), up to `refine_max`
+    points per axis. `netlists` maps a short cell name to an edited subckt file (fault studies); `stats`,
     if a dict, receives counts and timings (arcs, decks, wall and summed job seconds).
     `netlist`: "plain" (the kit's transistor netlists) or "extracted" (Magic layout extraction
     with parasitic capacitance, see extract.py).
@@ -394,6 +406,8 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
     if not (0.5 <= vdd <= 2.5):
         raise HushwireError(f"--vdd {vdd:g} V: outside 0.5 … 2.5 V for 1.8 V cells")
     idx = get_index(index)
+    if refine is not None and not (0 < float(refine) < 1):
+        raise HushwireError(f"--refine {refine}: a relative tolerance between 0 and 1 (e.g. 0.03)")
     cl = [cellmod.load_cell(c) for c in (cellmod.parse_cells(cells) if isinstance(cells, str)
                                          else cells)]
     for c in cl:
@@ -447,9 +461,11 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
         for k, (p, side, sense) in enumerate(arcs):
             mapping = {c.outputs[0]: "out", p: "in", **{q: f"side_{q}" for q in side}}
             arc = f"{p}->{c.outputs[0]}" + (f" when {when_text(side)}" if side else "")
-            ajobs.append(dict(common, type="comb", key=(c.short, "comb", k), arc=arc,
+            ajobs.append(dict(common, type="comb" if refine is None else "comb_refine",
+                              key=(c.short, "comb", k), arc=arc,
                               deck=f"{c.short}__{p}_{k}.sp", pin=p, side=side,
-                              when=when_text(side), nodes=_nodes(c, mapping)))
+                              when=when_text(side), nodes=_nodes(c, mapping),
+                              refine_tol=refine, refine_max=refine_max))
     res = run_jobs(ajobs, workers, progress)
     wall = time.time() - t_start
     lib = assemble(cl, plan, static, res, ajobs, idx, corner, temp, vdd)
@@ -534,6 +550,12 @@ def assemble(cl, plan, static, res, ajobs, idx, corner, temp, vdd):
             timings, powers = [], []
             for j in [j for j in ajobs if j["cell_short"] == c.short]:
                 rows = res[j["key"]]["rows"]
+                # refined arcs carry their own index; pin caps stay at the base index's middle
+                a_sl = res[j["key"]].get("slews", idx.slews)
+                a_ld = res[j["key"]].get("loads", pl["loads"])
+                a1, a2 = len(a_sl), len(a_ld)
+                ci = int(np.argmin(np.abs(np.asarray(a_sl) - idx.slews[mid_i])))
+                cj = int(np.argmin(np.abs(np.asarray(a_ld) - pl["loads"][mid_j])))
                 p, side = j["pin"], j["side"]
                 sense_tt = [a[2] for a in pl["arcs"] if a[0] == p and a[1] == side][0]
                 # sense from the transient: output level before/after the input rises
@@ -549,20 +571,19 @@ def assemble(cl, plan, static, res, ajobs, idx, corner, temp, vdd):
                     raise HushwireError(f"cell {c.short} arc {j['arc']}: transient sense {sense}"
                                         f" contradicts the DC truth table ({sense_tt})")
                 lo, hi = (0, 1) if sense == "positive_unate" else (1, 0)
-                _check_settled(c, j["arc"], rows, [(6, lo), (7, hi), (8, lo)], vdd,
-                               idx.slews, pl["loads"])
-                G = lambda col: _grid(rows, col, n1, n2, f"cell {c.short} arc {j['arc']}")
+                _check_settled(c, j["arc"], rows, [(6, lo), (7, hi), (8, lo)], vdd, a_sl, a_ld)
+                G = lambda col: _grid(rows, col, a1, a2, f"cell {c.short} arc {j['arc']}")
                 d_in_r, d_in_f = G(2) * 1e9, G(3) * 1e9
                 s_in_r, s_in_f = np.abs(G(4)) * 1e9, np.abs(G(5)) * 1e9
                 q_r, q_f = G(9), G(10)
-                caps[p]["rise"].append(-q_r[mid_i, mid_j] / vdd * 1e12)
-                caps[p]["fall"].append(q_f[mid_i, mid_j] / vdd * 1e12)
+                caps[p]["rise"].append(-q_r[ci, cj] / vdd * 1e12)
+                caps[p]["fall"].append(q_f[ci, cj] / vdd * 1e12)
                 # supply energy per edge minus leakage; rising output: minus C_L vdd^2 (the load)
                 win = G(16)
                 il0, il1, il2 = G(13), G(14), G(15)
                 e_in_r = -G(11) * vdd + 0.5 * (il0 + il1) * vdd * win
                 e_in_f = -G(12) * vdd + 0.5 * (il1 + il2) * vdd * win
-                cl_e = np.array(pl["loads"])[None, :] * 1e-12 * vdd ** 2
+                cl_e = np.array(a_ld)[None, :] * 1e-12 * vdd ** 2
                 if sense == "positive_unate":
                     tabs = dict(cell_rise=d_in_r, rise_transition=s_in_r,
                                 cell_fall=d_in_f, fall_transition=s_in_f)
@@ -573,8 +594,11 @@ def assemble(cl, plan, static, res, ajobs, idx, corner, temp, vdd):
                     pw = dict(rise_power=(e_in_f - cl_e) * 1e12, fall_power=e_in_r * 1e12)
                 many = sum(1 for a in pl["arcs"] if a[0] == p) > 1
                 when = when_text(side) if many else ""
-                timings.append(dict(related_pin=p, timing_sense=sense, when=when, tables=tabs))
-                powers.append(dict(related_pin=p, when=when, tables=pw))
+                grid = dict(slews=tuple(a_sl), loads=tuple(a_ld),
+                            refine_log=res[j["key"]].get("refine_log"))
+                timings.append(dict(related_pin=p, timing_sense=sense, when=when, tables=tabs,
+                                    **grid))
+                powers.append(dict(related_pin=p, when=when, tables=pw, **grid))
             for p in c.inputs:
                 rc, fc = float(np.mean(caps[p]["rise"])), float(np.mean(caps[p]["fall"]))
                 cell["pins"][p] = dict(direction="input", rise_capacitance=rc,

@@ -16,6 +16,11 @@ def register(sub):
     p.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
                    help="cell netlists: the kit's plain transistor netlists (default) or Magic "
                    "layout extraction with parasitic capacitance (no resistance)")
+    p.add_argument("--refine", type=float, default=None, metavar="TOL",
+                   help="per combinational arc, insert index points where the table misses "
+                   "simulated edge midpoints by more than TOL (relative, e.g. 0.03)")
+    p.add_argument("--refine-max", type=int, default=14,
+                   help="most index points per axis after refinement (default 14)")
     p.set_defaults(func=run)
 
     c = sub.add_parser("lib-compare", help="compare a hushwire Liberty with the kit's at the "
@@ -33,7 +38,8 @@ def run(args):
         from .char import lib_name
         out = out / f"{lib_name(args.corner, check_temp(args.temp), args.vdd)}.lib"
     path = characterize(args.cells, args.corner, args.temp, args.vdd, out, index=args.index,
-                        jobs=args.jobs, netlist=args.netlist)
+                        jobs=args.jobs, netlist=args.netlist,
+                        refine=args.refine, refine_max=args.refine_max)
     print(path)
     return 0
 

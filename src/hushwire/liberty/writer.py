@@ -172,7 +172,8 @@ def _cell(w, cell, dly, pwr, con, vdd, hot):
                 if p["when"]:
                     w(f'when : "{p["when"]}";')
                 for k in ("rise_power", "fall_power"):
-                    _table(w, k, pwr, slews, loads, p["tables"][k])
+                    _table(w, k, pwr, p.get("slews", slews), p.get("loads", loads),
+                           p["tables"][k])
                 w.close()
         for t in d.get("timings", []):
             w.open("timing ()")
@@ -180,6 +181,10 @@ def _cell(w, cell, dly, pwr, con, vdd, hot):
             if t.get("when"):
                 w(f'when : "{t["when"]}";')
                 w(f'sdf_cond : "{t["when"].replace("&", " & ").replace("!", "~")}";')
+            if t.get("refine_log"):
+                r = t["refine_log"][-1]
+                w(f"/* index refined ({len(t['refine_log']) - 1} rounds): {r['n_slews']}x"
+                  f"{r['n_loads']}, worst edge-midpoint error {100 * r['worst_edge_err']:.2f} % */")
             if "timing_sense" in t:
                 w(f'timing_sense : "{t["timing_sense"]}";')
             w(f'timing_type : "{t.get("timing_type", "combinational")}";')
@@ -195,7 +200,8 @@ def _cell(w, cell, dly, pwr, con, vdd, hot):
                     cs = cell["cons_slews"]
                     _table(w, k, con, cs, cs, t["tables"][k])
                 else:
-                    _table(w, k, dly, slews, loads, t["tables"][k])
+                    _table(w, k, dly, t.get("slews", slews), t.get("loads", loads),
+                           t["tables"][k])
             w.close()
         w.close()
     w.close()

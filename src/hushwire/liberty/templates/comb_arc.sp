@@ -1,6 +1,7 @@
 * hushwire liberty: one combinational arc {cell} {pin}->{out} side state "{state}"
 * Every (input slew, load) point of the arc runs in this ONE ngspice session (one model load):
 * the input PULSE and the load capacitor are changed with `alter` in a .control loop.
+* Points are the pairs (slews[ptsi[k]], loads[ptsj[k]]), k = 0 .. {npts}-1 (a full grid or any subset).
 * Input ramp is linear; its {slew_lo:g}-{slew_hi:g} % time equals the index slew.
 {lib_line}
 .temp {temp}
@@ -22,6 +23,7 @@ let vhi = 0
 let t0 = 0
 let i = 0
 let j = 0
+let k = 0
 let ld = 0
 let tr = 0
 let tset = 0
@@ -34,15 +36,17 @@ let per = 0
 let win = 0
 compose slews values {slews}
 compose loads values {loads}
+compose ptsi values {pts_i}
+compose ptsj values {pts_j}
 let const.vsup = {vdd}
 let const.vth = {vdd}*{thr}/100
 let const.vlo = {vdd}*{slew_lo}/100
 let const.vhi = {vdd}*{slew_hi}/100
 let const.t0 = 200e-12
-let const.i = 0
-while i < {nslews}
- let const.j = 0
- while j < {nloads}
+let const.k = 0
+while k < {npts}
+  let const.i = ptsi[k]
+  let const.j = ptsj[k]
   let const.ld = loads[j]
   let const.tr = slews[i]/(({slew_hi}-{slew_lo})/100)
   let const.tset = {tset0} + {tset_k}*ld + 3*tr
@@ -50,7 +54,7 @@ while i < {nslews}
   let const.tf0 = t0 + tr + pw
   let const.tstop = tf0 + tr + pw
   let const.tend = tstop - 1e-12
-  let const.tmax = 4e-12 + tr/30
+  let const.tmax = 3e-12
   let const.per = 2*tstop
   alter cl = $&ld
   alter @vin[pulse] = [ 0 $&vsup $&t0 $&tr $&tr $&pw $&per ]
@@ -72,9 +76,7 @@ while i < {nslews}
   meas tran il2 find i(vdd) at=$&tend
   let const.win = tf0 - t0
   echo "RES $&i $&j $&d_r $&d_f $&s_r $&s_f $&v0 $&v_r $&v_f $&q_r $&q_f $&e_r $&e_f $&il0 $&il1 $&il2 $&win"
-  let const.j = j + 1
- end
- let const.i = i + 1
+  let const.k = k + 1
 end
 .endc
 .end
