@@ -146,6 +146,34 @@ def test_small_index_between_points_within_5pct(small_lib, direct_nand, record_p
     assert worst <= TOL_DIRECT
 
 
+@pytest.fixture(scope="session")
+def refined_nand(tmp_path_factory):
+    """nand2_1 characterised from the 3x3 test index with --refine 0.03 (liberty/refine.py)."""
+    d = tmp_path_factory.mktemp("refined")
+    lib = characterize("nand2_1", "tt", 25, 1.8, d / "refined.lib", index="small",
+                       run_dir=d / "run", progress=False, refine=0.03, refine_max=10, jobs=2)
+    return lib
+
+
+def test_refined_index_between_points_within_5pct(refined_nand, tmp_path, record_property):
+    """Centre midpoints (between two slews AND two loads) of the refined table are never
+    simulated by the refinement (it uses edge midpoints only): an independent check."""
+    from hushwire.liberty.reader import read_cells
+    g = read_cells(refined_nand, ["sky130_fd_sc_hd__nand2_1"])["sky130_fd_sc_hd__nand2_1"]
+    t = [t for p in g.find("pin") if p.attrs.get("direction") == "output"
+         for t in p.find("timing") if t.attrs.get("related_pin") == "A"][0]
+    i1, i2, _ = t.table("cell_rise")
+    assert len(i1) > 3 or len(i2) > 3            # the 3x3 index was refined
+    slews, lds = _between(i1), _between(i2)
+    d = direct_arc("nand2_1", "A", {"B": 1}, "tt", 25, 1.8, slews, lds, run_dir=tmp_path)
+    err = check_arc(refined_nand, "nand2_1", "A", d, slews, lds)
+    assert err["sense_ok"]
+    worst = max(v for k, v in err.items() if k != "sense_ok")
+    record_property(f"nand2_1 A worst rel err between refined {len(i1)}x{len(i2)} points",
+                    f"{worst:.4f} (bound {TOL_DIRECT})")
+    assert worst <= TOL_DIRECT, err
+
+
 def test_index_points_match_direct(small_lib, direct_nand_on_index, record_property):
     slews, lds, d = direct_nand_on_index
     err = check_arc(small_lib, "nand2_1", "A", d, slews, lds)
