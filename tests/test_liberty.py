@@ -92,7 +92,8 @@ def test_against_kit_medians_delays(small_lib, record_property):
 
 @pytest.mark.xfail(strict=True, reason="measured: rise_capacitance median 25.4 % vs the kit "
                    "(capacitance 22.4 %, fall 19.1 %); ours is lower than the kit's on every pin "
-                   "checked; cause not isolated")
+                   "checked; measured cause: the plain netlists lack layout parasitics "
+                   "(--netlist extracted: median 5.2 %, reports/liberty_extracted.md)")
 def test_against_kit_medians_pin_cap(small_lib, record_property):
     s = _kit_summary(small_lib)
     caps = {q: d["median"] for (arc, q, u), d in s.items() if arc == "pin_capacitance"}

@@ -1,0 +1,169 @@
+# Liberty from layout-extracted cell netlists vs the plain netlists (issue 6)
+
+hushwire `lib --netlist extracted` characterises Magic layout extractions of the kit's cells instead
+of the kit's plain transistor netlists. Every number here comes from hushwire's own ngspice runs; the
+kit Liberty is only the reference (`hushwire lib-compare`, bilinear interpolation of the kit's
+tables at our index points, error = ours/kit - 1).
+
+## Extraction method (src/hushwire/liberty/extract.py, templates/extract_cell.tcl)
+
+- Magic batch (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`)
+  loads `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` in the run folder, `extract all`,
+  `ext2spice lvs`, `ext2spice format ngspice`, `ext2spice cthresh 0`.
+- **Capacitance only**: every coupling and substrate capacitance is kept (cthresh 0); **no
+  resistance** (extresist is not run). Devices also gain ad/as/pd/ps (diffusion area/perimeter,
+  i.e. junction capacitance), which the plain netlists do not have.
+- The written subckt has the plain netlist's port order (ports compared as a set, error if they
+  differ) and the kit's model names (`sky130_fd_pr__nfet_01v8`, `..._pfet_01v8_hvt`) with w/l in
+  the models' scaled unit (um, `.option scale=1u` of the kit's model files: same metres as the
+  plain `w=650000u`). A netlist that sets `.option` is refused.
+- About 0.5-0.7 s of Magic per cell. The wall time of the 7-cell tt run was about the same
+  (plain 65 s, extracted 63 s, `-j 2`).
+
+## Device check (LVS-like)
+
+- Built in: before use, each extracted device is compared with the plain netlist by (model, gate
+  net, drain/source nets unordered, bulk net, W, L rounded to 1 nm) as a multiset; any difference
+  is an error naming the cell. All 13 sample cells (inv_1 ... dfrtp_1) match exactly, internal net
+  names included (2 to 40 devices per cell).
+- netgen 1.5.321 with the kit's `sky130A_setup.tcl` plus `ignore class c` (the extracted caps are
+  not devices): "Circuits match uniquely" for inv_1, inv_2, buf_1, buf_4, nand2_1, nor2_1, xor2_1
+  (netgen merges parallel fingers, so it reports 2/2/4/4/4/4/10 devices on both sides).
+
+## tt / 25 C / 1.80 V, 5x5 index: |ours/kit - 1|, median and worst
+
+Cells inv_1, inv_2, buf_1, buf_4, nand2_1, nor2_1, xor2_1. "devices-only" = the extracted
+netlist with its C lines removed (junction area/perimeter only): it separates the two effects.
+
+| arc | quantity | n | plain median | plain worst | extracted median | extracted worst | devices-only median |
+|---|---|---|---|---|---|---|---|
+| combinational:negative_unate | cell_fall | 136 | 5.1 % | 88.8 % | 3.5 % | 40.3 % | 4.0 % |
+| combinational:negative_unate | cell_rise | 136 | 12.3 % | 32.7 % | 17.4 % | 46.2 % | 12.9 % |
+| combinational:negative_unate | fall_transition | 136 | 4.3 % | 31.3 % | 6.2 % | 17.0 % | 3.2 % |
+| combinational:negative_unate | rise_transition | 136 | 11.0 % | 37.3 % | 17.6 % | 37.3 % | 11.1 % |
+| combinational:positive_unate | cell_fall | 68 | 9.0 % | 28.6 % | 6.3 % | 14.3 % | 4.1 % |
+| combinational:positive_unate | cell_rise | 68 | 11.5 % | 32.1 % | 10.1 % | 17.1 % | 8.3 % |
+| combinational:positive_unate | fall_transition | 68 | 8.1 % | 37.0 % | 5.1 % | 35.0 % | 6.4 % |
+| combinational:positive_unate | rise_transition | 68 | 9.8 % | 53.1 % | 12.4 % | 57.6 % | 8.6 % |
+| pin_capacitance | capacitance | 10 | 13.3 % | 23.6 % | 5.2 % | 7.5 % | 13.2 % |
+| pin_capacitance | fall_capacitance | 10 | 10.0 % | 20.3 % | 9.3 % | 13.0 % | 9.7 % |
+| pin_capacitance | rise_capacitance | 10 | 17.3 % | 26.6 % | 1.8 % | 5.5 % | 17.3 % |
+
+Signed medians (positive: ours larger / slower than the kit):
+
+| arc | quantity | plain | extracted | devices-only |
+|---|---|---|---|---|
+| pin_capacitance | capacitance | -13.3 % | +5.2 % | -13.2 % |
+| pin_capacitance | rise_capacitance | -17.3 % | +0.7 % | -17.3 % |
+| pin_capacitance | fall_capacitance | -10.0 % | +9.3 % | -9.7 % |
+| combinational:negative_unate | cell_rise | +9.2 % | +17.4 % | +12.9 % |
+| combinational:negative_unate | cell_fall | -3.9 % | +2.0 % | -0.5 % |
+| combinational:negative_unate | rise_transition | +8.2 % | +17.6 % | +11.1 % |
+| combinational:negative_unate | fall_transition | -2.0 % | +6.2 % | -0.9 % |
+| combinational:positive_unate | cell_rise | -8.4 % | +10.1 % | -3.0 % |
+| combinational:positive_unate | cell_fall | -9.0 % | +6.3 % | -4.1 % |
+| combinational:positive_unate | rise_transition | -0.2 % | +12.4 % | +2.9 % |
+| combinational:positive_unate | fall_transition | -6.8 % | +4.7 % | -6.4 % |
+
+Pin capacitance per pin (`capacitance`):
+
+| cell | pin | plain fF | extracted fF | kit fF | plain err | extracted err |
+|---|---|---|---|---|---|---|
+| inv_1 | A | 2.053 | 2.419 | 2.302 | -10.8 % | +5.1 % |
+| inv_2 | A | 4.105 | 4.693 | 4.459 | -7.9 % | +5.2 % |
+| buf_1 | A | 1.633 | 2.236 | 2.103 | -22.4 % | +6.3 % |
+| buf_4 | A | 2.051 | 2.579 | 2.400 | -14.5 % | +7.5 % |
+| nand2_1 | A | 2.053 | 2.480 | 2.315 | -11.3 % | +7.1 % |
+| nand2_1 | B | 2.009 | 2.414 | 2.324 | -13.5 % | +3.9 % |
+| nor2_1 | A | 2.023 | 2.440 | 2.373 | -14.8 % | +2.8 % |
+| nor2_1 | B | 2.052 | 2.496 | 2.353 | -12.8 % | +6.1 % |
+| xor2_1 | A | 3.804 | 4.370 | 4.377 | -13.1 % | -0.2 % |
+| xor2_1 | B | 3.317 | 4.266 | 4.339 | -23.6 % | -1.7 % |
+
+Rise of the ngspice-measured pin capacitance vs the capacitance Magic put on the input net (sum of
+its C lines touching the net; the coupling to the output is counted once there but is amplified by
+the Miller effect in the measurement):
+
+| cell | pin | Magic cap on net (fF) | ngspice extracted - plain (fF) | ratio |
+|---|---|---|---|---|
+| inv_1 | A | 0.319 | 0.366 | 1.15 |
+| inv_2 | A | 0.499 | 0.587 | 1.18 |
+| buf_1 | A | 0.410 | 0.603 | 1.47 |
+| buf_4 | A | 0.354 | 0.528 | 1.49 |
+| nand2_1 | A | 0.342 | 0.427 | 1.25 |
+| nand2_1 | B | 0.357 | 0.405 | 1.14 |
+| nor2_1 | A | 0.372 | 0.418 | 1.12 |
+| nor2_1 | B | 0.357 | 0.444 | 1.24 |
+| xor2_1 | A | 0.520 | 0.565 | 1.09 |
+| xor2_1 | B | 0.823 | 0.949 | 1.15 |
+
+## ff / -40 C / 1.95 V, 5x5 index (the corner of the rise_transition miss)
+
+| arc | quantity | n | plain median | plain worst | extracted median | extracted worst |
+|---|---|---|---|---|---|---|
+| combinational:negative_unate | cell_fall | 136 | 12.8 % | 1067.0 % | 17.3 % | 1604.2 % |
+| combinational:negative_unate | cell_rise | 136 | 19.8 % | 58.1 % | 28.3 % | 59.0 % |
+| combinational:negative_unate | fall_transition | 136 | 4.2 % | 23.6 % | 4.4 % | 20.8 % |
+| combinational:negative_unate | rise_transition | 136 | 25.7 % | 57.6 % | 32.0 % | 60.9 % |
+| combinational:positive_unate | cell_fall | 72 | 4.8 % | 13.8 % | 13.9 % | 35.9 % |
+| combinational:positive_unate | cell_rise | 72 | 18.0 % | 38.4 % | 29.6 % | 241.4 % |
+| combinational:positive_unate | fall_transition | 72 | 6.1 % | 88.6 % | 7.8 % | 32.2 % |
+| combinational:positive_unate | rise_transition | 72 | 20.0 % | 43.4 % | 27.8 % | 33.4 % |
+| pin_capacitance | capacitance | 10 | 11.6 % | 22.6 % | 6.2 % | 8.5 % |
+| pin_capacitance | fall_capacitance | 10 | 8.1 % | 19.2 % | 10.6 % | 14.8 % |
+| pin_capacitance | rise_capacitance | 10 | 15.7 % | 25.6 % | 1.9 % | 5.6 % |
+
+Signed medians:
+
+| arc | quantity | plain | extracted |
+|---|---|---|---|
+| pin_capacitance | capacitance | -11.6 % | +6.2 % |
+| pin_capacitance | rise_capacitance | -15.7 % | +1.3 % |
+| pin_capacitance | fall_capacitance | -8.1 % | +10.6 % |
+| combinational:negative_unate | cell_rise | +19.7 % | +28.3 % |
+| combinational:negative_unate | cell_fall | +8.6 % | +15.3 % |
+| combinational:negative_unate | rise_transition | +25.0 % | +32.0 % |
+| combinational:negative_unate | fall_transition | +0.1 % | +3.6 % |
+| combinational:positive_unate | cell_rise | +17.7 % | +29.6 % |
+| combinational:positive_unate | cell_fall | -3.0 % | +13.9 % |
+| combinational:positive_unate | rise_transition | +19.2 % | +27.8 % |
+| combinational:positive_unate | fall_transition | -2.9 % | +7.8 % |
+
+## Findings
+
+- **Pin capacitance: explained by layout parasitics.** Plain netlists are low on every pin
+  (median -13 %, worst -24 % at tt); extracted: median 5.2 %, worst 7.5 % (tt), 6.2 % / 8.5 %
+  (ff/-40). rise_capacitance median 1.8 % (tt). The junction-only variant leaves pin capacitance
+  unchanged (-13.2 %), so it is the wiring/coupling capacitance on the input net; ngspice sees
+  1.1-1.5x Magic's net capacitance (Miller on the input-output coupling).
+- **Rise transition / rise delay: NOT explained; the premise was wrong in sign.** The ff/-40
+  negative_unate rise_transition miss (25.7 % median, plain) is ours being **slower** than the kit
+  (signed median +25.0 %), not faster. Parasitics slow every edge further: extracted +32.0 %
+  (ff/-40) and +17.6 % (tt, from +8.2 %). Of the tt increase on negative_unate rise_transition,
+  +2.9 points come from the junction area/perimeter, the rest from wiring capacitance. So
+  extraction makes every rise quantity worse against the kit at both corners; the cause of the
+  slow pull-up (pfet_01v8_hvt drive vs the kit's characterisation) remains open and is not
+  a missing parasitic.
+- Fall quantities at tt: extracted medians are within 2-7 % (cell_fall negative_unate worst
+  improves 88.8 % -> 40.3 %); worst values of several hundred % at ff/-40 are at slow-input /
+  light-load points where the kit's delay is near zero or negative (ratio blows up), both variants.
+- Resistance is not extracted (no extresist): for these small cells it would further slow edges,
+  i.e. away from the kit on rise.
+
+## Commands
+
+```
+C=inv_1,inv_2,buf_1,buf_4,nand2_1,nor2_1,xor2_1
+hushwire lib --cells $C --corner tt --temp 25 --vdd 1.80 --index 5x5 -j 2 --netlist plain     -o runs/extr/p/sky130_fd_sc_hd__tt_025C_1v80.lib
+hushwire lib --cells $C --corner tt --temp 25 --vdd 1.80 --index 5x5 -j 2 --netlist extracted -o runs/extr/e/sky130_fd_sc_hd__tt_025C_1v80.lib
+hushwire lib --cells $C --corner ff --temp -40 --vdd 1.95 --index 5x5 -j 2 --netlist plain     -o runs/extr/ffp/sky130_fd_sc_hd__ff_n40C_1v95.lib
+hushwire lib --cells $C --corner ff --temp -40 --vdd 1.95 --index 5x5 -j 2 --netlist extracted -o runs/extr/ffe/sky130_fd_sc_hd__ff_n40C_1v95.lib
+hushwire lib-compare runs/extr/p/sky130_fd_sc_hd__tt_025C_1v80.lib     # etc. for each library
+netgen -batch lvs "<run>/extract/sky130_fd_sc_hd__inv_1.sp sky130_fd_sc_hd__inv_1" \
+       "<plain subckt file> sky130_fd_sc_hd__inv_1" setup.tcl out   # setup.tcl: source sky130A_setup.tcl; ignore class c
+```
+Signed medians and the devices-only variant: `hushwire.liberty.compare.compare_files` rows
+(`rel`), devices-only via `characterize(..., netlists={cell: extracted file without C lines})`.
+Test: `python -m pytest -q tests/test_extract.py` (inv_1: devices vs the kit's plain SPICE;
+extracted minus plain pin capacitance within 0.5-2x Magic's input-net capacitance; extracted
+inv_1 A within 10 % of the kit Liberty, measured 5.1 %).
