@@ -416,7 +416,7 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
             raise HushwireError(f"cell {c.short}: function cannot be derived (sequential cell "
                                 "of a kind hushwire does not characterise)")
     name = lib_name(corner, temp, vdd)
-    run_dir = Path(run_dir) if run_dir else new_run_dir(f"liberty-{name}")
+    run_dir = Path(run_dir).resolve() if run_dir else new_run_dir(f"liberty-{name}")
     out_path = Path(out_path) if out_path else run_dir / f"{name}.lib"
     workers = jobs or os.cpu_count() or 1
     base = dict(corner=corner, temp=temp, vdd=vdd, dir=str(run_dir))

@@ -39,7 +39,7 @@ def direct_arc(cell, pin, side, corner, temp, vdd, slews, loads, run_dir=None, n
     """Direct ngspice run of cell pin->out with side inputs fixed; slews ns, loads pF.
     Returns dict of 2-D arrays (ns): d_in_rise, d_in_fall, s_in_rise, s_in_fall, and sense."""
     c = cellmod.load_cell(cell)
-    run_dir = Path(run_dir) if run_dir else new_run_dir(f"liberty-direct-{c.short}")
+    run_dir = Path(run_dir).resolve() if run_dir else new_run_dir(f"liberty-direct-{c.short}")
     net = _netlist_file(c, run_dir, {c.short: netlist} if netlist else None)
     mapping = {c.outputs[0]: "out", pin: "in", **{q: f"side_{q}" for q in side}}
     job = dict(type="comb", corner=corner, temp=float(temp), vdd=float(vdd), dir=str(run_dir),
