@@ -185,9 +185,20 @@ def job_comb_arc(job):
     return dict(rows=rows, seconds=time.time() - t0)
 
 
+# Flop decks: fixed transient max step (s). A cap scaled with the ramps (10 ps + ramp/10 or /20,
+# up to 277 ps at 1.6 ns slews) put Q's 50 % crossing ~280 ps off the converged value (ff/150 C
+# hold reference capture failed); 10 ps agrees with 3 ps within 0.3 ps (reports/liberty_flop.md).
+DFF_TMAX = 10e-12
+
+
+def _tmax(job):
+    return f"{job.get('tmax', DFF_TMAX):.6g}"
+
+
 def job_dff_clkq(job):
     t0 = time.time()
     log = _run(job, "dff_clkq.sp", **_common(job), **_tset(job), nodes=job["nodes"],
+               tmax=_tmax(job),
                clock=job["clock"], out=job["out"], async_pin=job["async_pin"],
                data=job["data"], slews=_fmt(job["slews"], 1e-9),
                loads=_fmt(job["loads"], 1e-12), nslews=len(job["slews"]),
@@ -198,6 +209,7 @@ def job_dff_clkq(job):
 def job_dff_clear(job):
     t0 = time.time()
     log = _run(job, "dff_clear.sp", **_common(job), **_tset(job), nodes=job["nodes"],
+               tmax=_tmax(job),
                out=job["out"], async_pin=job["async_pin"], data=job["data"],
                slews=_fmt(job["slews"], 1e-9), loads=_fmt(job["loads"], 1e-12),
                nslews=len(job["slews"]), nloads=len(job["loads"]))
@@ -237,7 +249,7 @@ def job_dff_constraint(job):
                cslews=_fmt(job["cslews"], 1e-9), rslews=_fmt(job["rslews"], 1e-9),
                ncs=len(job["cslews"]), nrs=len(job["rslews"]),
                tset0="3e-9", dmode=dmode, rmode=rmode, sgn=sgn, expect=expect,
-               dv1=dv1, dv2=dv2)
+               dv1=dv1, dv2=dv2, tmax=_tmax(job))
     return dict(rows=_cons_rows(job, log), seconds=time.time() - t0)
 
 
@@ -246,7 +258,7 @@ def job_dff_mpw(job):
     log = _run(job, "dff_mpw.sp", **_common(job), nodes=job["nodes"], pin=job["pin"],
                which=job["which"], clock=job["clock"], async_pin=job["async_pin"],
                mode=job["mode"], slew=f"{job['slew']:g}", load=f"{job['load'] * 1e-12:.6g}",
-               degrade=DEGRADE, nbis=job['nbis'], tset0="3e-9")
+               degrade=DEGRADE, nbis=job['nbis'], tset0="3e-9", tmax=_tmax(job))
     bad = _rows(log, "BADREF", 2)
     if bad:
         raise HushwireError(f"cell {job['cell_short']} arc {job['arc']} at slew "

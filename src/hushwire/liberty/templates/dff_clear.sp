@@ -48,7 +48,9 @@ while i < {nslews}
   let const.pwr = tq - 150e-12
   let const.tstop = tq + tr + tset
   let const.tend = tstop - 1e-12
-  let const.tmax = 10e-12 + tr/10
+* max time step: fixed, NOT scaled with the ramps (a ramp-scaled cap of up to 277 ps
+* moved Q's 50 % crossing by ~280 ps at 1.6 ns slews; see reports/liberty_flop.md)
+  let const.tmax = {tmax}
   alter cl = $&ld
   alter @vrb[pulse] = [ 0 $&vsup 100e-12 50e-12 $&tr $&pwr 1 ]
   echo "POINT $&i $&j"

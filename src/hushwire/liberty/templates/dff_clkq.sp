@@ -31,6 +31,7 @@ let tc2 = 0
 let tcs = 0
 let tdf = 0
 let pwd = 0
+let pwc = 0
 let tstop = 0
 let tend = 0
 let tmax = 0
@@ -63,9 +64,14 @@ while i < {nslews}
   let const.tdf = tc1 + tr/2 + pw + tr + pw/2
   let const.tstop = tc2 + tr/2 + pw
   let const.tend = tstop - 1e-12
-  let const.tmax = 10e-12 + tr/10
+* max time step: fixed, NOT scaled with the ramps (a ramp-scaled cap of up to 277 ps
+* moved Q's 50 % crossing by ~280 ps at 1.6 ns slews; see reports/liberty_flop.md)
+  let const.tmax = {tmax}
   alter cl = $&ld
-  alter @vclk[pulse] = [ 0 $&vsup $&tcs $&tr $&tr $&pw $&per ]
+* the clock stays high 20 ps past tstop: a pulse corner AT tstop (floating-point equal) made
+* ngspice abort with 'timestep too small' (ff/150C, 1.6 ns, fixed 10 ps max step)
+  let const.pwc = pw + 20e-12
+  alter @vclk[pulse] = [ 0 $&vsup $&tcs $&tr $&tr $&pwc $&per ]
   let const.pwd = tdf - 250e-12
   alter @vd[pulse] = [ 0 $&vsup 200e-12 50e-12 50e-12 $&pwd 1 ]
   echo "POINT $&i $&j"

@@ -15,7 +15,11 @@
 vdd vdd 0 {{vdd}}
 vrb rb 0 pulse(0 {{vdd}} 100p 50p 50p 1 2)
 vd d 0 pulse(0 {{vdd}} 1 50p 50p 1 2)
-vclk clk 0 pulse(0 {{vdd}} 1n 10p 10p 1n 100n)
+* clock = two single pulses in series (edge 1 with its falling edge; edge 2 stays high), not one
+* periodic pulse: a corner of the periodic source's second period made ngspice abort with
+* 'timestep too small' (ff/150C, 1.6 ns ramps, 10 ps max step)
+vclk clk clkm pulse(0 {{vdd}} 1n 10p 10p 1n 1)
+vclk2 clkm 0 pulse(0 {{vdd}} 3n 10p 10p 1 2)
 xdut {nodes} {cell}
 cl out 0 {load}
 .control
@@ -43,6 +47,7 @@ let pwc = 0
 let tc1 = 0
 let tc2 = 0
 let tcs = 0
+let tc2s = 0
 let tw = 0
 let tstop = 0
 let tend = 0
@@ -87,8 +92,12 @@ while i < {ncs}
   let const.tw = tc1 + per/2
   let const.tstop = tc2 + xr + {tset0} + trd + trc
   let const.tend = tstop - 1e-12
-  let const.tmax = 10e-12 + (trd + trc)/20
-  alter @vclk[pulse] = [ 0 $&vsup $&tcs $&trc $&trc $&pwc $&per ]
+* max time step: fixed, NOT scaled with the ramps (a ramp-scaled cap of up to 277 ps
+* moved Q's 50 % crossing by ~280 ps at 1.6 ns slews; see reports/liberty_flop.md)
+  let const.tmax = {tmax}
+  alter @vclk[pulse] = [ 0 $&vsup $&tcs $&trc $&trc $&pwc 1 ]
+  let const.tc2s = tc2 - trc/2
+  alter @vclk2[pulse] = [ 0 $&vsup $&tc2s $&trc $&trc 1 2 ]
   let const.lo = -xr
   let const.hi = xr
   let const.dref = 0

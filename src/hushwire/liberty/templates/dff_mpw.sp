@@ -49,7 +49,9 @@ let const.wr = 2e-9 + 2*tr
 let const.t1 = 1e-9
 let const.tstop = t1 + 2*wr + tr + {tset0}
 let const.tend = tstop - 1e-12
-let const.tmax = 10e-12 + tr/10
+* max time step: fixed, NOT scaled with the ramps (a ramp-scaled cap of up to 277 ps
+* moved Q's 50 % crossing by ~280 ps at 1.6 ns slews; see reports/liberty_flop.md)
+let const.tmax = {tmax}
 let const.lo = tr
 let const.hi = wr
 let const.it = 0
