@@ -137,6 +137,8 @@ Worst over all arcs: **42.7 %** (MISSES the 5 % bound).
   (ss/100 cell_fall 23.0 %); ff/-40 negative-unate rise_transition median is 25.6 % (miss).
   dfrtp_1 rising_edge cell_fall median 34.2 % (miss); recovery/removal differ from the kit by
   ~150-190 ps (not understood: criterion or sign convention differences not isolated).
+  Update: explained in reports/liberty_flop.md (same sign convention; plain netlists without
+  parasitics; extracted: 35 / 87 ps median).
 - Direct ngspice between index points (7x7): 24 of 44 arc/quantity figures are <= 5 %; worst
   42.7 % (buf_4 fall_transition) sits at the slowest-slew/lightest-load midpoint (1.2 ns, 4 fF)
   where a two-stage buffer's output transition is non-monotonic in the slew; on the same arc all
@@ -145,6 +147,9 @@ Worst over all arcs: **42.7 %** (MISSES the 5 % bound).
 - Hot corners: ff/150/1.95 with dfrtp_1 was refused: "hold_rising rise_constraint at point
   constrained slew=1.6 ns, related slew=1.6 ns: reference capture (x = +xr) failed" (cause not
   investigated); the ff/150 library above is combinational only.
+  Update: cause = a 277 ps transient step in the flop decks, fixed (10 ps); ff/150 with dfrtp_1
+  now written and read by OpenSTA without warning (reports/liberty_flop.md). Figures above predate
+  the fix.
 - Throughput (`python bench/liberty_throughput.py --cells inv_1,nand2_1,xor2_1 --index 5x5 -j 2`,
   machine shared with other jobs, load average ~40 on 8 cores): 2.48 arcs per minute per core;
   model load measured 13.5 s per deck (4.5-5 s on an idle machine), i.e. 79.7 % of deck time
