@@ -84,9 +84,36 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
     return out
 
 
+def cap_lines(dm, charge=None):
+    """The output stage's capacitance lines of the behavioural deck: constant Cm (gate->out) and
+    Cd (out->gnd) of dm, or, with charge = a stage-fit charge table ({'v', 'Q'}), a charge-based
+    non-linear source (templates/cell_behav_qcap.sp)."""
+    if charge is None:
+        return f"Cm g y {dm.Cm:.6g}\nCd y 0 {dm.Cd:.6g}"
+    from scipy.interpolate import RegularGridInterpolator
+    v = np.asarray(charge["v"], float)
+    q = np.asarray(charge["Q"], float) * 1e15          # fC
+    h = v[1] - v[0]
+    # knots shifted by half a step, so the rest points (Vg, Vo = 0 or VDD) sit inside a segment,
+    # never on a slope change (a kink at the operating point stalls ngspice's time steps);
+    # values from the bilinear table, linearly extended beyond it
+    k = np.arange(v[0] - h / 2, v[-1] + h, h)
+    ko = np.concatenate([[v[0] - 0.5], k, [v[-1] + 0.5]])
+    f = RegularGridInterpolator((v, v), q, bounds_error=False, fill_value=None)
+    terms = []
+    for vg in k:
+        row = f(np.column_stack([np.full(ko.size, vg), ko]))
+        pw = ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(ko, row))
+        terms.append(f"qhat((v(g) - {vg:.6g}) / {h:.6g}) * pwl(v(y), {pw})")
+    return render_file(template_path("cell", "cell_behav_qcap.sp"),
+                       qexpr=" +\n+ ".join(terms)).rstrip("\n")
+
+
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave"):
+             mode="wave", charge=None):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
+    charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
+    constant Cm/Cd.
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
     nm = nmodel or dm.nmos_model()
     pm = pmodel or dm.pmos_model()
@@ -110,7 +137,8 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
         deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}_{vdd:g}V.sp",
         cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=vdd,
         t0=f"{T0:g}", funcs=nth_funcs(nm, pm), g0=0 if gate_rises_first else vdd,
-        g1=vdd if gate_rises_first else 0, cm=dm.Cm, cd=dm.Cd, cases="\n".join(blocks))
+        g1=vdd if gate_rises_first else 0, cap_lines=cap_lines(dm, charge),
+        cases="\n".join(blocks))
     got = {}
     for m in _BEH_RE.finditer(log):
         v = [float(x) for x in m.group(1).split()]
@@ -222,13 +250,19 @@ def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
 
 
 def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
-            modes=("wave",), char=None, tune=False, vdd=None):
+            modes=("wave",), char=None, tune=False, vdd=None, stage_fit=False,
+            fit_loads=None, charge=False, stage_rec=None):
     """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
     the fitted B of that device (planted fault). modes: gate waveform models to run ('wave': the
     measured internal-node shape, 'linear': a ramp with its delay and 20-80% slew); the first
     one gives 'rows'/'worst'. char: a characterisation from an earlier compare of the same
     cell/corner/temp (reused, e.g. for a planted fault). tune: scale the widths at the reference
-    load first (tune_widths). Returns model, char and error rows."""
+    load first (tune_widths). stage_fit: drive with the stage-fit models (stagefit.py, fitted on
+    the trajectories at fit_loads, default driver.FIT_LOADS) instead of the folded device
+    models (same widths and gate waveform); stage_rec: a dm.stage_fit record from an earlier
+    compare of the same cell/corner/temp (reused, no new fit). charge: the output capacitance
+    as the stage fit's charge table Q(Vg, Vo) instead of the constant Cm/Cd (needs stage_fit).
+    Returns model, char and error rows."""
     from .driver import nominal_vdd
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
@@ -241,7 +275,18 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     dm = build_model(c, f, corner, temp, char)
     if tune:
         tune_widths(dm, char, run_dir, mode=modes[0])
-    nm, pm = dm.nmos_model(), dm.pmos_model()
+    if stage_fit:
+        from .driver import FIT_LOADS, add_stage_fit
+        if stage_rec:
+            dm.stage_fit = stage_rec
+        else:
+            add_stage_fit(dm, run_dir, loads=fit_loads or FIT_LOADS)
+        nm, pm = dm.stage_models()
+    else:
+        nm, pm = dm.nmos_model(), dm.pmos_model()
+    if charge and not stage_fit:
+        raise HushwireError("charge-table caps come with the stage fit (stage_fit=True)")
+    qtab = dm.stage_fit["charge"] if charge else None
     for key, scale in (b_scale or {}).items():
         if key == "n":
             nm = replace(nm, B=nm.B * scale)
@@ -253,7 +298,8 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     wins = [window(f, c, s, cl, corner, temp) for s, cl in cases]
     res = {"model": dm, "char": char, "id_errors": id_errors(dm, char, nm, pm), "by_mode": {}}
     for mode in modes:
-        beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=f"behav_{mode}", mode=mode)
+        tag = f"behav_{mode}" + ("_sfit" if stage_fit else "") + ("_q" if charge else "")
+        beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

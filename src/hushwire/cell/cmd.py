@@ -22,6 +22,11 @@ def register(sub):
     p.add_argument("--check", action="store_true",
                    help="also run the behavioural driver against the transistor-level cell "
                         "over the fixed load set and print the error table")
+    p.add_argument("--stage-fit", action="store_true",
+                   help="also fit the nth-power parameters to the output stage's own ngspice "
+                        "current surface (pull-down/pull-up networks, weighted on the switching "
+                        "trajectory) and measure its charge table Q(Vg, Vo); written as "
+                        "'stage_fit' beside the folded model (folded widths unchanged)")
     p.add_argument("-o", "--out", default=None, help="output JSON (default: print to stdout)")
     p.set_defaults(func=_fit_cell)
 
@@ -33,7 +38,8 @@ def _fit_cell(args):
     kit.check_corner(args.corner)
     temp = kit.check_temp(args.temp)
     fold(read_cell(args.cell), args.input_pin, args.output_pin)   # bad pins fail before ngspice
-    dm = driver_model(args.cell, args.corner, temp, args.input_pin, args.output_pin)
+    dm = driver_model(args.cell, args.corner, temp, args.input_pin, args.output_pin,
+                      stage_fit=args.stage_fit)
     d = dm.as_dict()
     nm, pm = dm.nmos_model(), dm.pmos_model()
     d["models"] = {"nmos": nm.as_dict(), "pmos": pm.as_dict()}
@@ -41,15 +47,27 @@ def _fit_cell(args):
         if args.input_pin or args.output_pin:
             raise HushwireError("--check runs the default arc only (omit --input-pin/--output-pin)")
         from .behav import BOUND, compare
-        r = compare(args.cell, args.corner, temp, new_run_dir("cell-check"))
+        run = new_run_dir("cell-check")
+        r = compare(args.cell, args.corner, temp, run)
         d["check"] = {"worst_untuned": r["worst"], "worst_delay": r["worst_delay"],
                       "worst_slew": r["worst_slew"], "bound": BOUND, "rows": r["rows"]}
+        if args.stage_fit:
+            # the stage fit of this model (same fit loads), with the charge-table caps
+            q = compare(args.cell, args.corner, temp, run, char=r["char"], stage_fit=True,
+                        stage_rec=dm.stage_fit, charge=True)
+            d["check"]["stage_fit"] = {"worst": q["worst"], "worst_delay": q["worst_delay"],
+                                       "worst_slew": q["worst_slew"], "rows": q["rows"],
+                                       "caps": "charge table Q(Vg, Vo)"}
         for row in r["rows"]:
             print(f"slew_in {row['slew_in']*1e12:6.0f} ps load {row['load']*1e15:6.1f} fF  "
                   + "  ".join(f"{k[4:]} {row[k]*100:+6.1f}%" for k in row if k.startswith("err_")),
                   file=sys.stderr)
         print(f"worst |error| (loads other than the table's reference): {r['worst']*100:.1f}% "
               f"(bound {BOUND*100:.0f}%)", file=sys.stderr)
+        if args.stage_fit:
+            sc = d["check"]["stage_fit"]
+            print(f"stage fit + Q(V): worst delay {sc['worst_delay']*100:.1f}%, slew "
+                  f"{sc['worst_slew']*100:.1f}% (bound {BOUND*100:.0f}%)", file=sys.stderr)
     if dm.note:
         print(f"note: {dm.note}", file=sys.stderr)
     if args.out:

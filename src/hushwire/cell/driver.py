@@ -37,6 +37,9 @@ from .netlist import read_cell
 SCHEMA = "hushwire.cell.driver/1"
 SLEWS = (20e-12, 60e-12, 150e-12)      # 20-80% input slews of the internal-ramp table (s)
 C_REF = 10e-15                          # reference load of the table and of Cin (F)
+# loads whose switching trajectories weight the stage fit (stagefit.py); none of them is in the
+# report's evaluation set other than C_REF, which 'worst' leaves out
+FIT_LOADS = (C_REF, 60e-15)
 CAP_METHOD = ("AC small-signal at 100 MHz on the output stage alone (Cm = Im I(out)/w with the "
               "gate driven, Cm+Cd = -Im I(out)/w with the output driven), averaged over the "
               "voltage swing of each output edge; Cin from the input-source charge per edge "
@@ -63,6 +66,7 @@ class DriverModel:
     caps: dict = field(default_factory=dict)     # per-edge values and the method
     folding: dict = field(default_factory=dict)  # rule, side pins, static nets, stage transistors
     tuning: dict = field(default_factory=dict)   # W scales fitted at the reference load
+    stage_fit: dict = field(default_factory=dict)  # stagefit.py: nth-power fitted to the stage
     extrapolates_kit_models: bool = False
     note: str = ""
     schema: str = SCHEMA
@@ -81,6 +85,14 @@ class DriverModel:
     def pmos_model(self) -> NthPower:
         """Pull-up: nth-power model of the folded pMOS (W = W_eff, magnitudes)."""
         return self._model("pmos")
+
+    def stage_models(self):
+        """(nMOS, pMOS) NthPower of the stage fit (stagefit.py; W = folded W_eff). The folded
+        widths and nmos_model()/pmos_model() are unchanged by it."""
+        if not self.stage_fit:
+            raise HushwireError(f"{self.cell}: driver model has no stage fit (fit-cell --stage-fit)")
+        return (NthPower.from_dict(self.stage_fit["nmos"]),
+                NthPower.from_dict(self.stage_fit["pmos"]))
 
     # --- internal input ramp ------------------------------------------------------------------
     def stage_ramp(self, slew_in, out_edge):
@@ -200,21 +212,42 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
         extrapolates_kit_models=ext, note=note)
 
 
-def _cache_path(cell, inp, out, corner, temp, tuned, vdd):
+def _cache_path(cell, inp, out, corner, temp, tuned, vdd, sfit=False):
     short = cell.split("__")[-1]
     return (run_root() / "cell-models" /
-            f"{short}__{inp}-{out}__{corner}__t{temp:g}__v{vdd:g}{'__tuned' if tuned else ''}.json")
+            f"{short}__{inp}-{out}__{corner}__t{temp:g}__v{vdd:g}{'__tuned' if tuned else ''}"
+            f"{'__sfit' if sfit else ''}.json")
+
+
+def add_stage_fit(dm, run_dir, loads=FIT_LOADS, slews=SLEWS):
+    """Fit the stage model (stagefit.py) and store it in dm.stage_fit (in place). The start
+    point is the folded device models at the folded widths (W_fold)."""
+    from .stagefit import stage_fit
+    c = read_cell(dm.cell)
+    f = fold(c, dm.input_pin, dm.output_pin)
+    from ..device.api import get_model
+    starts = []
+    for side in ("nmos", "pmos"):
+        d = getattr(dm, side)
+        m = get_model(d["device"], dm.corner, dm.temp, w=d["w_finger"], l=d["L"])
+        starts.append(m.scaled(W=d.get("W_fold", d["W_eff"])))
+    _, _, rec = stage_fit(c, f, dm.corner, dm.temp, run_dir, float(dm.vdd), starts[0], starts[1],
+                          slews, loads)
+    dm.stage_fit = rec
+    return dm
 
 
 def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False, tune=True,
-                 vdd=None):
+                 vdd=None, stage_fit=False):
     """DriverModel of `cell` (e.g. 'buf_8' or 'sky130_fd_sc_hd__buf_8') at corner/temp/vdd
     (vdd None: the device family's nominal, 1.8 V; the kit's corner supplies are tt 1.80,
     ss 1.60, ff 1.95 V).
     Runs one ngspice characterisation (cached as JSON under the run root). tune: scale W_eff of
     the nMOS/pMOS so the behavioural driver's fall/rise 50% delays match the transistor-level
     cell at the reference load C_REF and the middle slew (nmos/pmos['W_fold'] keep the folded
-    widths; `tuning` records the scales). tune=False keeps the folded widths."""
+    widths; `tuning` records the scales). tune=False keeps the folded widths.
+    stage_fit: also fit the stage model (stagefit.py, dm.stage_fit / dm.stage_models()); the
+    folded/tuned widths and nmos_model()/pmos_model() are the same with or without it."""
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
@@ -227,7 +260,7 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
         raise HushwireError(f"vdd {vdd!r}: not a number (V)") from None
     if not 0.5 <= vdd <= 2.2:
         raise HushwireError(f"vdd {vdd:g} V: outside 0.5..2.2 V for the {nominal_vdd(f):g} V devices")
-    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune, vdd)
+    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune, vdd, stage_fit)
     if path.is_file() and not refresh:
         try:
             dm = DriverModel.load(path)
@@ -241,5 +274,7 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
     if tune:
         from .behav import tune_widths
         tune_widths(dm, char, run)
+    if stage_fit:
+        add_stage_fit(dm, run)
     dm.save(path)
     return dm

@@ -1,6 +1,6 @@
 * hushwire folded driver of {cell} ({corner}, {temp} C) as behavioural sources:
 * nth-power eqs (8)-(13) for the folded nMOS/pMOS (B-sources), Cm gate->output, Cd output->ground
-* (eq (15)); the gate net g is the output stage's input ramp, the pin ramp a is only the timing
+* (eq (15); or the output stage's charge table Q(Vg, Vo)); the gate net g is the output stage's input ramp, the pin ramp a is only the timing
 * reference. {note}
 .param vdd={vdd} tr=100p thalf=2n t0={t0} cl=10f
 {funcs}
@@ -12,8 +12,7 @@ Vg g 0 pwl(0 {g0} 1 {g0})
 * eq (9)/(13): pull-down current out of y; eq (8)/(12): pull-up current into y
 Bn y 0 I = idn(v(g), v(y))
 Bp vpwr y I = idp(v(vpwr) - v(g), v(vpwr) - v(y))
-Cm g y {cm:.6g}
-Cd y 0 {cd:.6g}
+{cap_lines}
 Cl y 0 {{cl}}
 
 .control

@@ -1,0 +1,310 @@
+"""Stage fit: nth-power parameters fitted to the output stage's own current surface.
+
+The folded driver (driver.py) binds the folded widths (fold.py: fingers add, series stacks as
+1/W_eff = sum 1/W) to the device fits of `device.api.get_model`, which are fitted on one
+transistor and anchored at Id(VDD, VDD). Measured limits of that (reports/cell_fit.md): the
+device fit is 7-15 % low at Vgs = 0.9 V, and the stack rule misses a 2-stack's current by
+16-40 %. The stage fit keeps the folded widths as the reported folding rule and, as an
+additional model, fits the six nth-power parameters (eqs (8)-(13), `device.nthpower.NthPower`,
+W = W_fold) directly to the cell's pull-down and pull-up networks:
+
+  * reference surface: ngspice DC current of the pull-down network alone (all output-stage
+    nMOS, stacks included, side inputs at their sensitising values) on a Vg x Vo grid
+    (STEP volts), and the same for the pull-up network (templates/cell_stage_fit.sp);
+  * weights: the switching trajectory. The transistor-level cell is run at the fitting load(s)
+    (FIT_LOADS, default the internal-ramp table's reference load C_REF, which the report leaves
+    out of 'worst') for each input slew of SLEWS; each output edge gives a path (Vg(t), Vo(t))
+    of the output stage. An output edge's time is t = integral C dV / I, so a relative current
+    error e(t) along the path shifts the edge by about -integral e dt: each path point gets
+    weight dt (from the gate's first move to the output's 20 % crossing, points with current
+    >= FLOOR of Id(VDD, VDD)), each edge normalised to total weight 1. A small uniform weight
+    GRID_WEIGHT over the grid points above the floor keeps the model sane off the paths.
+  * fit: least squares on sqrt(w) * (I_model - I_spice) / I_spice over B, n, K, m, Vt, lam
+    (lmfit), started from the device fit.
+
+Charge table (non-linear Cm/Cd): the same session measures the whole output stage's AC
+transcapacitances on a Q_STEP grid (Cdd = dQ/dVo with the output driven, Cdg = -dQ/dVg with the
+gate driven) and integrates them into the output node's charge Q(Vg, Vo) (charge_table). The
+behavioural deck can then replace the constant Cm/Cd (charge-averaged over a fixed path, which
+over-counts the output's own capacitance, e.g. inv_2: Cm + Cd = 1.47 fF against Cdd ~ 1.0-1.2
+fF along the falling edge) by a charge source I = dQ(Vg, Vo)/dt (behav.cap_lines).
+
+No kit Liberty number enters; everything is this module's own ngspice run.
+"""
+import re
+from pathlib import Path
+
+import lmfit
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from .. import kit
+from ..errors import HushwireError, SpiceError
+from ..device.nthpower import NthPower
+from ..spice.runner import render_file, run_template, template_path
+from .caps import (FREQ, HI, LO, T0, _explain_model_failure, cell_pins, ramp_time, stage_lines,
+                   window)
+from .netlist import RAIL_HI, RAIL_LO
+
+STEP = 0.025                 # V, DC grid step of the network sweeps
+Q_STEP = 0.1                 # V, grid step of the AC caps behind the charge table Q(Vg, Vo)
+FLOOR = 0.01                 # fraction of Id(VDD, VDD) below which points carry no weight
+GRID_WEIGHT = 0.1            # total weight of the uniform grid term (paths: 1 per edge)
+METHOD = ("nth-power eqs (8)-(13) fitted (lmfit least squares on the relative current error) to "
+          "the ngspice DC current of the output stage's pull-down / pull-up network alone "
+          "(stacks and side inputs included, Vg x Vo grid step {step:g} V), weighted by the time "
+          "the transistor-level switching trajectory spends at each point (loads {loads} fF, "
+          "input slews {slews} ps; gate's first move to the output's 20 % crossing) plus "
+          "{gw:g} uniform weight over the grid; W = folded W_eff")
+
+
+def network_lines(cell, folded, typ):
+    """Instance lines of the output stage's `typ` network alone: gate net -> g{typ},
+    output -> o{typ}, static side nets -> shi/slo, internal nodes prefixed."""
+    names = set(folded.stage_fets)
+    ren = {folded.output_pin: f"o{typ}", folded.stage_input: f"g{typ}", RAIL_HI: "vpwr",
+           "VPB": "vpwr", RAIL_LO: "0", "VNB": "0"}
+    for net, v in folded.static_nets.items():
+        ren[net] = "shi" if v else "slo"
+    lines = []
+    for f in cell.fets:
+        if f.name not in names or f.type != typ:
+            continue
+        for net in (f.d, f.s):
+            ren.setdefault(net, f"{typ}_" + net.replace("#", "h"))
+        lines.append(f.line(ren).replace(f"X{f.name} ", f"X{typ.upper()}{f.name} ", 1))
+    if not lines:
+        raise HushwireError(f"{cell.name}: output stage has no {typ}fet; cannot stage-fit")
+    return "\n".join(lines)
+
+
+def _gate_node(folded):
+    return "a" if not folded.multi_stage else f"x1.{folded.stage_input}"
+
+
+def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
+    """One ngspice session: the two network surfaces and the trajectories.
+    Returns {'v': grid, 'In': [vg, vo] pull-down current, 'Ip': [vsg, vsd] pull-up current
+    magnitude, 'paths': [{'edge', 'slew_in', 'load', 't', 'vg', 'vo'}]}."""
+    run_dir = Path(run_dir)
+    nstep = int(round(vdd / STEP))
+    step = vdd / nstep
+    cases = [(s, c) for s in slews for c in loads]
+    blocks = []
+    for k, (s, c) in enumerate(cases):
+        th = window(folded, cell, s, c, corner, temp)
+        blocks.append(render_file(template_path("cell", "cell_stage_fit_case.sp"), k=k,
+                                  tr=ramp_time(s), cl=c, th=th, tstop=2 * th + 2 * T0,
+                                  tmax=th / 2000, gnode=_gate_node(folded)))
+    try:
+        nq = int(round(vdd / Q_STEP))
+        qv = [f"{x:.6g}" for x in np.linspace(0, vdd, nq + 1)]
+        deck, log = run_template(
+            template_path("cell", "cell_stage_fit.sp"), run_dir,
+            deck_name=f"stagefit_{cell.name.split('__')[-1]}_{corner}_{temp:g}_{vdd:g}V.sp",
+            cell=cell.name, cellname=cell.name, inpin=folded.input_pin, outpin=folded.output_pin,
+            corner=corner, temp=f"{temp:g}", lib_line=kit.lib_line(corner),
+            cell_spice=cell.source, vdd=vdd, t0=f"{T0:g}", cell_pins=cell_pins(cell, folded),
+            n_lines=network_lines(cell, folded, "n"), p_lines=network_lines(cell, folded, "p"),
+            stage_lines=stage_lines(cell, folded), q_grid=" ".join(qv), freq=FREQ,
+            vend=f"{vdd + step / 2:.10g}", step=f"{step:.10g}", cases="\n".join(blocks))
+    except SpiceError as e:
+        _explain_model_failure(e, cell, corner, temp)
+        raise
+    v = np.linspace(0, vdd, nstep + 1)
+    surf = {}
+    for typ in ("n", "p"):
+        d = np.loadtxt(deck.parent / f"stage_{typ}.txt", ndmin=2)
+        if d.shape[0] != (nstep + 1) ** 2:
+            raise SpiceError(deck, f"stage_{typ}.txt: {d.shape[0]} rows, expected {(nstep + 1) ** 2}")
+        x = d[:, 0].reshape(nstep + 1, nstep + 1)
+        if not np.allclose(x[0], v, atol=1e-6):
+            raise SpiceError(deck, f"stage_{typ}.txt: Vo scale not as swept")
+        surf[typ] = d[:, 1].reshape(nstep + 1, nstep + 1)       # [vg, vo]
+    # i(von) flows into the source's + node from the network: pull-down current = -i(von);
+    # the pull-up network pushes current into op: i(vop) > 0 ... magnitude either way, sign checked
+    i_n = -surf["n"]
+    i_p = surf["p"]
+    if i_n[-1, -1] <= 0 or i_p[0, 0] <= 0:
+        raise SpiceError(deck, f"stage sweep: unexpected current signs (In(VDD,VDD) = "
+                               f"{i_n[-1, -1]:g} A, Ip(0,0) = {i_p[0, 0]:g} A)")
+    # pull-up in magnitudes: Vsg = VDD - Vg, Vsd = VDD - Vo; flip both axes onto the v grid
+    ip_mag = i_p[::-1, ::-1]
+    paths = []
+    out_rises_first = not folded.inverting
+    for k, (s, c) in enumerate(cases):
+        d = np.loadtxt(deck.parent / f"traj_{k}.txt", ndmin=2)    # wr_singlescale: t vg vo
+        if d.shape[1] != 3:
+            raise SpiceError(deck, f"traj_{k}.txt: {d.shape[1]} columns, expected 3")
+        t, w = d[:, 0], {"vg": d[:, 1], "vo": d[:, 2]}
+        th = window(folded, cell, s, c, corner, temp)
+        tmid = T0 + th
+        for first, sel in ((True, t <= tmid), (False, t > tmid)):
+            rising = out_rises_first if first else not out_rises_first
+            paths.append(_path(t[sel], w["vg"][sel], w["vo"][sel], rising, vdd, s, c, deck))
+    qc = {}
+    for m in _QC_RE.finditer(log):
+        x = [float(y) for y in m.group(2).split()]
+        qc.setdefault((round(x[0], 6), round(x[1], 6)), {})[m.group(1)] = x[2]
+    qc = {k: (d["QM"], d["QT"]) for k, d in qc.items() if len(d) == 2}
+    qgrid = [round(float(x), 6) for x in qv]
+    if len(qc) != len(qgrid) ** 2:
+        raise SpiceError(deck, f"stage caps: {len(qc)} of {len(qgrid) ** 2} grid points")
+    cdg = np.array([[qc[(g, o)][0] for o in qgrid] for g in qgrid])
+    cdd = np.array([[qc[(g, o)][1] for o in qgrid] for g in qgrid])
+    return {"v": v, "In": np.maximum(i_n, 0.0), "Ip": np.maximum(ip_mag, 0.0), "paths": paths,
+            "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd}
+
+
+_QC_RE = re.compile(r"^(QM|QT)\s+(.*)$", re.M)
+
+
+def charge_table(v, cdg, cdd):
+    """Output-node charge Q(Vg, Vo) (C) on the grid v from the AC transcapacitances:
+    dQ/dVo = Cdd, dQ/dVg = -Cdg (trapezoid along each grid edge), least squares over all edges
+    with Q(0, 0) = 0. Returns (Q, relative rms of the edge residuals: how far the measured pair
+    is from one charge function)."""
+    n = len(v)
+    idx = np.arange(n * n).reshape(n, n)
+    rows, rhs = [], []
+    for i in range(n):
+        for j in range(n):
+            if j + 1 < n:
+                rows.append((idx[i, j + 1], idx[i, j]))
+                rhs.append((v[j + 1] - v[j]) * 0.5 * (cdd[i, j] + cdd[i, j + 1]))
+            if i + 1 < n:
+                rows.append((idx[i + 1, j], idx[i, j]))
+                rhs.append(-(v[i + 1] - v[i]) * 0.5 * (cdg[i, j] + cdg[i + 1, j]))
+    a = np.zeros((len(rows) + 1, n * n))
+    for k, (p, q) in enumerate(rows):
+        a[k, p], a[k, q] = 1.0, -1.0
+    a[-1, 0] = 1.0
+    b = np.concatenate([rhs, [0.0]])
+    q, *_ = np.linalg.lstsq(a, b, rcond=None)
+    res = a[:-1] @ q - b[:-1]
+    rel = float(np.sqrt(np.mean(res ** 2)) / np.sqrt(np.mean(b[:-1] ** 2)))
+    return q.reshape(n, n), rel
+
+
+def _path(t, vg, vo, rising, vdd, slew, load, deck):
+    """Trajectory of one output edge: from the gate's first 1 % move to the output's 20 % (fall)
+    / 80 % (rise) crossing -- the part that sets the 50 % delay and most of the 20-80 % slew."""
+    g0 = vg[0]
+    moved = np.nonzero(np.abs(vg - g0) > 0.01 * vdd)[0]
+    if rising:
+        end = np.nonzero(vo >= HI * vdd)[0]
+    else:
+        end = np.nonzero(vo <= LO * vdd)[0]
+    if not moved.size or not end.size:
+        raise SpiceError(deck, f"stage fit trajectory ({slew:g} s, {load:g} F): the gate or the "
+                               "output did not switch in the window")
+    i0, i1 = moved[0], end[0]
+    if i1 <= i0 + 2:
+        raise SpiceError(deck, "stage fit trajectory too short")
+    return {"edge": "rise" if rising else "fall", "slew_in": slew, "load": load,
+            "t": t[i0:i1 + 1], "vg": vg[i0:i1 + 1], "vo": vo[i0:i1 + 1]}
+
+
+def fit_points(meas, typ, vdd):
+    """(vgs, vds, I_spice, weight, edges) of the fit for the pull-down ('n') or pull-up ('p'):
+    the points of the edges this network drives, weight dt, each edge normalised to 1."""
+    v = meas["v"]
+    surf = meas["In"] if typ == "n" else meas["Ip"]
+    imax = float(surf[-1, -1])
+    interp = RegularGridInterpolator((v, v), surf)
+    xs, ys, ws = [], [], []
+    edge = "fall" if typ == "n" else "rise"
+    npaths = 0
+    for p in meas["paths"]:
+        if p["edge"] != edge:
+            continue
+        vgs = p["vg"] if typ == "n" else vdd - p["vg"]
+        vds = p["vo"] if typ == "n" else vdd - p["vo"]
+        vgs, vds = np.clip(vgs, 0, vdd), np.clip(vds, 0, vdd)
+        dt = np.gradient(p["t"])
+        i = interp(np.column_stack([vgs, vds]))
+        keep = i >= FLOOR * imax
+        if keep.sum() < 3:
+            continue
+        npaths += 1
+        xs.append(vgs[keep])
+        ys.append(vds[keep])
+        ws.append(dt[keep] / dt[keep].sum())
+    if not npaths:
+        raise HushwireError(f"stage fit ({typ}): no trajectory points above the current floor")
+    g, o = np.meshgrid(v, v, indexing="ij")
+    sel = (surf >= FLOOR * imax) & (o > 0)
+    xs.append(g[sel])
+    ys.append(o[sel])
+    ws.append(np.full(sel.sum(), GRID_WEIGHT / sel.sum()))
+    vgs, vds, w = np.concatenate(xs), np.concatenate(ys), np.concatenate(ws)
+    return vgs, vds, interp(np.column_stack([vgs, vds])), w, npaths
+
+
+def fit_network(meas, typ, start: NthPower, vdd):
+    """NthPower (W = start.W) fitted to one network's surface with trajectory weights."""
+    vgs, vds, iref, w, npaths = fit_points(meas, typ, vdd)
+    sw = np.sqrt(w)
+
+    def build(p):
+        d = start.as_dict()
+        d.update(p.valuesdict())
+        d["B"] = float(np.exp(d.pop("lnB")))
+        return NthPower(**d)
+
+    def resid(p):
+        with np.errstate(invalid="ignore", divide="ignore"):
+            return sw * (build(p).ids(vgs, vds) - iref) / iref
+
+    p = lmfit.Parameters()
+    p.add("lnB", value=float(np.log(start.B)))
+    p.add("n", value=start.n, min=0.5, max=2.5)
+    p.add("K", value=start.K, min=1e-3, max=10)
+    p.add("m", value=max(start.m, 0.2), min=0.05, max=2.0)
+    p.add("Vt", value=start.Vt, min=0.0, max=min(1.2, 0.8 * vdd))
+    p.add("lam", value=start.lam, min=-0.5, max=2.0)
+    r = lmfit.minimize(resid, p, method="least_squares")
+    model = build(r.params)
+    e0 = (start.ids(vgs, vds) - iref) / iref
+    e1 = (model.ids(vgs, vds) - iref) / iref
+    info = {"points": int(vgs.size), "edges": npaths,
+            "weighted_rms_start": float(np.sqrt(np.sum(w * e0 ** 2) / w.sum())),
+            "weighted_rms": float(np.sqrt(np.sum(w * e1 ** 2) / w.sum())),
+            "Id_vdd_spice_A": float((meas["In"] if typ == "n" else meas["Ip"])[-1, -1])}
+    return model, info
+
+
+def id_errors(meas, nm, pm, vgs=(0.9, 1.2, 1.5, 1.8)):
+    """Relative current error (model - ngspice)/ngspice of nm/pm against the network surfaces
+    at Vds = VDD for the given Vgs (the same points as behav.id_errors)."""
+    v = meas["v"]
+    vdd = float(v[-1])
+    out = {"n": {}, "p": {}}
+    for typ, m, surf in (("n", nm, meas["In"]), ("p", pm, meas["Ip"])):
+        for g in vgs:
+            i = int(np.argmin(abs(v - g)))
+            out[typ][float(v[i])] = float((m.ids(v[i], vdd) - surf[i, -1]) / surf[i, -1])
+    return out
+
+
+def stage_fit(cell, folded, corner, temp, run_dir, vdd, start_n, start_p, slews, loads):
+    """Measure and fit both networks. start_n/start_p: the folded device models (W = W_fold).
+    Returns (nmos NthPower, pmos NthPower, record dict for DriverModel.stage_fit)."""
+    meas = measure(cell, folded, corner, temp, slews, loads, run_dir, vdd)
+    nm, ni = fit_network(meas, "n", start_n, vdd)
+    pm, pi = fit_network(meas, "p", start_p, vdd)
+    rec = {"method": METHOD.format(step=meas["step"], gw=GRID_WEIGHT,
+                                   loads=", ".join(f"{c * 1e15:g}" for c in loads),
+                                   slews=", ".join(f"{s * 1e12:g}" for s in slews)),
+           "fit_loads": list(loads), "fit_slews": list(slews),
+           "nmos": nm.as_dict(), "pmos": pm.as_dict(), "nmos_fit": ni, "pmos_fit": pi,
+           "id_errors_folded": id_errors(meas, start_n, start_p),
+           "id_errors": id_errors(meas, nm, pm), "deck": meas["deck"]}
+    q, rel = charge_table(meas["qv"], meas["Cdg"], meas["Cdd"])
+    rec["charge"] = {"method": "output-node charge Q(Vg, Vo) of the whole output stage alone: "
+                               f"AC Cdd (= dQ/dVo) and Cdg (= -dQ/dVg) at {FREQ:g} Hz on a "
+                               f"{Q_STEP:g} V grid, integrated (least squares over the grid "
+                               "edges, Q(0,0) = 0)",
+                     "v": meas["qv"].tolist(), "Q": q.tolist(), "edge_residual_rel": rel,
+                     "Cdg": meas["Cdg"].tolist(), "Cdd": meas["Cdd"].tolist()}
+    return nm, pm, rec

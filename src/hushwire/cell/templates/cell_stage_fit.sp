@@ -1,0 +1,63 @@
+* hushwire stage fit: {cell} arc {inpin}->{outpin}, corner {corner}, {temp} C
+* (1) DC current of the output stage's pull-down network alone (gate gn, output on) and of its
+*     pull-up network alone (gate gp, output op) on a Vg x Vo grid; stacks and side inputs
+*     (at their sensitising values: shi/slo) included
+* (2) AC small-signal caps of the whole output stage alone (gate sg, output so) on a finer
+*     Vg x Vo grid: Cdg = Im I(Vo)/w (gate driven), Cdd = -Im I(Vo)/w (output driven); their
+*     integral is the output node's charge table Q(Vg, Vo)
+* (3) transistor-level cell at the fitting load(s): waveforms of the output stage's gate net and
+*     of the output (the switching trajectory that weights the fit)
+{lib_line}
+.include "{cell_spice}"
+.temp {temp}
+.param vdd={vdd} tr=100p thalf=2n t0={t0} cl=10f
+.option reltol=1e-4
+Vdd vpwr 0 {{vdd}}
+Vhi shi 0 {{vdd}}
+Vlo slo 0 0
+
+* ---- full cell, switching pin driven by a ramp, side pins static ----
+Vin a 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {{vdd}} {{t0+thalf}} {{vdd}} {{t0+thalf+tr}} 0)
+X1 {cell_pins} {cellname}
+Cl y 0 {{cl}}
+
+* ---- pull-down network alone ----
+Vgn gn 0 0
+Von on 0 0
+{n_lines}
+* ---- pull-up network alone ----
+Vgp gp 0 0
+Vop op 0 0
+{p_lines}
+* ---- whole output stage alone (caps) ----
+Vsg sg 0 dc 0 ac 0
+Vso so 0 dc 0 ac 0
+{stage_lines}
+
+.control
+set noaskquit
+set wr_singlescale
+dc von 0 {vend} {step} vgn 0 {vend} {step}
+wrdata stage_n.txt i(von)
+dc vop 0 {vend} {step} vgp 0 {vend} {step}
+wrdata stage_p.txt i(vop)
+foreach vgv {q_grid}
+foreach vov {q_grid}
+alter vsg dc = $vgv
+alter vso dc = $vov
+op
+alter @vsg[acmag] = 1
+alter @vso[acmag] = 0
+ac lin 1 {freq:g} {freq:g}
+let cm = imag(i(vso))/(2*pi*{freq:g})
+echo "QM $vgv $vov $&cm"
+alter @vsg[acmag] = 0
+alter @vso[acmag] = 1
+ac lin 1 {freq:g} {freq:g}
+let ct = -imag(i(vso))/(2*pi*{freq:g})
+echo "QT $vgv $vov $&ct"
+end
+end
+{cases}
+.endc
+.end
