@@ -12,6 +12,10 @@ Rule (written down, applied per arc):
    on any of cell_rise/cell_fall/rise_transition/fall_transition), that midpoint's slew (or load)
    becomes a new index point. Its row/column is already simulated in step 2; only the crossing
    points of new slews and new loads are new.
+   The refinement's own error measure divides by max(|simulated|, FLOOR): a delay that passes
+   through zero (an inverter with a slow ramp and almost no load switches when the ramp crosses
+   50 %) has no meaningful relative error and would otherwise eat every index point. The check
+   against direct ngspice is NOT changed by this: it stays relative, and reports such points.
 4. Repeat until no edge midpoint misses or an axis holds `max_points` values (then the worst edge
    error left is reported, not hidden).
 
@@ -25,6 +29,7 @@ import numpy as np
 from .char import job_comb_arc
 
 QUANTS = (2, 3, 4, 5)       # RES columns: d_r, d_f, s_r, s_f
+FLOOR = 10e-12              # s; refinement criterion only (see rule 3 above)
 
 
 def _mid(v):
@@ -70,7 +75,8 @@ NAMES = ("d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall")
 
 
 def _err(ref, val):
-    return float(np.max(np.abs(np.asarray(val) / np.asarray(ref) - 1)))
+    ref = np.asarray(ref)
+    return float(np.max(np.abs(np.asarray(val) - ref) / np.maximum(np.abs(ref), FLOOR)))
 
 
 def _worst(cache, slews, loads, T, pts):
@@ -79,7 +85,7 @@ def _worst(cache, slews, loads, T, pts):
     for s, l in pts:
         ref = np.asarray(cache[_key(s, l)][:4])
         val = _interp(slews, loads, T, s, l)
-        e = np.abs(val / ref - 1)
+        e = np.abs(val - ref) / np.maximum(np.abs(ref), FLOOR)
         k = int(np.argmax(e))
         if e[k] > best[0]:
             best = (float(e[k]), s, l, NAMES[k], float(ref[k]), float(val[k]))
