@@ -29,6 +29,15 @@ NOTES = """## Method (what the numbers mean)
 - Decks: `src/hushwire/liberty/templates/*.sp`; every (slew, load) point of an arc runs inside ONE
   ngspice session (`alter` of the input PULSE and the load in a `.control` loop), so a 7x7 arc
   costs one model load; arcs run in parallel processes (`ProcessPoolExecutor`).
+- Transient step: combinational decks cap the step at 3 ps, flop decks at 10 ps. (Until
+  2026-12-16 the cap grew with the input ramp, up to 93 ps at 1.6 ns; buf_4's fall_transition
+  between index points was then 40 % off for that reason alone; reports/liberty_flop.md for the
+  flop decks.)
+- Index refinement (`--refine TOL`, liberty/refine.py): per arc, edge midpoints (between two
+  slews at an index load, or two loads at an index slew) are simulated; where the bilinear table
+  misses one by more than TOL (relative to max(|value|, 10 ps)), that slew/load becomes an index
+  point; repeated up to 14 points per axis. Each table carries its own index_1/index_2 and a
+  comment with the rounds, size and the worst edge error left.
 - Thresholds: delay 50 % -> 50 %, transition 20-80 %, `slew_derate_from_library` 1; inputs are
   linear ramps whose 20-80 % time is the index slew.
 - Index (ours, not the kit's): `full` slews 0.015 0.04 0.1 0.22 0.45 0.9 1.6 ns; loads = fractions
@@ -66,7 +75,10 @@ def read_library_header(lib):
 def _direct_job(args):
     lib, cell, pin, side, when, corner, temp, vdd, slews, loads, rd = args
     d = direct_arc(cell, pin, side, corner, temp, vdd, slews, loads, run_dir=rd)
-    err = check_arc(lib, cell, pin, d, slews, loads, when=when)
+    det = {}
+    err = check_arc(lib, cell, pin, d, slews, loads, when=when, detail=det)
+    err["detail"] = det
+    err["size"] = (len(slews) + 1, len(loads) + 1)
     return cell, pin, when, err
 
 
@@ -167,20 +179,32 @@ def main(argv=None):
         res, npts = direct_checks(a.direct, a.jobs)
         md += [f"## Direct ngspice at points between the index points ({Path(a.direct).name})", "",
                f"Each combinational arc re-simulated at the geometric midpoints between "
-               f"neighbouring index points ({npts} points per arc, never characterised); our "
-               "table interpolated bilinearly there. Bound: worst <= 5 % (not widened).", "",
-               "| cell | pin | when | cell_rise | cell_fall | rise_transition | fall_transition | sense ok |",
-               "|---|---|---|---|---|---|---|---|"]
-        worst = 0.0
+               f"neighbouring index points of its own table (centre midpoints: between two "
+               "slews AND two loads; never characterised, and never used by the index "
+               "refinement, which looks at edge midpoints only); our table interpolated "
+               "bilinearly there. Bound: worst <= 5 % relative (not widened). In brackets: worst "
+               "over the points whose direct value is >= 10 ps in magnitude (information only).",
+               "",
+               "| cell | pin | when | table | cell_rise | cell_fall | rise_transition | fall_transition | sense ok | worst point |",
+               "|---|---|---|---|---|---|---|---|---|---|"]
+        worst, worst10 = 0.0, 0.0
+        Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
         for cell, pin, when, e in res:
-            md.append(f"| {cellmod.short_name(cell)} | {pin} | {when or '-'} | " +
-                      " | ".join(f"{e[q] * 100:.1f} %" for q in
-                                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
-                      + f" | {e['sense_ok']} |")
-            worst = max([worst] + [e[q] for q in ("cell_rise", "cell_fall", "rise_transition",
-                                                  "fall_transition")])
+            det = e["detail"]
+            qw = max(Q, key=lambda q: e[q])
+            w = det[qw]
+            md.append(f"| {cellmod.short_name(cell)} | {pin} | {when or '-'} | "
+                      f"{e['size'][0]}x{e['size'][1]} | " +
+                      " | ".join(f"{e[q] * 100:.1f} % ({det[q]['worst_ge_10ps'] * 100:.1f} %)"
+                                 for q in Q)
+                      + f" | {e['sense_ok']} | {qw} at {w['slew']:.3g} ns / "
+                      f"{w['load'] * 1e3:.3g} fF: direct {w['direct'] * 1e3:.2f} ps, "
+                      f"table {w['lib'] * 1e3:.2f} ps |")
+            worst = max([worst] + [e[q] for q in Q])
+            worst10 = max([worst10] + [det[q]["worst_ge_10ps"] for q in Q])
         md += ["", f"Worst over all arcs: **{worst * 100:.1f} %** "
-               f"({'meets' if worst <= 0.05 else 'MISSES'} the 5 % bound).", ""]
+               f"({'meets' if worst <= 0.05 else 'MISSES'} the 5 % bound); over points whose "
+               f"direct value is >= 10 ps: {worst10 * 100:.1f} %.", ""]
     md += [NOTES, ""]
     if a.hot:
         md += ["## Hot corners (no kit reference; models extrapolated above 125 C)", ""]

@@ -72,12 +72,14 @@ def _bilinear(i1, i2, v, x1, x2):
     return f(np.stack([X1.ravel(), X2.ravel()], -1)).reshape(X1.shape)
 
 
-def check_arc(lib, cell, pin, direct, slews, loads, when=""):
+def check_arc(lib, cell, pin, direct, slews, loads, when="", detail=None):
     """Relative errors (library interpolated vs direct) per quantity for one arc.
 
     Pairing of the direct run's edges with the Liberty tables follows the arc's timing_sense as
     written in the library; a sense that disagrees with the direct run is reported as
-    'sense_ok': False. Returns dict(quantity -> max |rel err|, 'sense_ok': bool)."""
+    'sense_ok': False. Returns dict(quantity -> max |rel err|, 'sense_ok': bool). If `detail` is
+    a dict it receives, per quantity, the worst point (slew ns, load pF, direct ns, library ns)
+    and the worst |rel err| over points whose direct value is at least 10 ps in magnitude."""
     name = cellmod.full_name(cell)
     ts, cs = lib_units(lib)
     g = read_cells(lib, [name])[name]
@@ -102,4 +104,11 @@ def check_arc(lib, cell, pin, direct, slews, loads, when=""):
         lib_ns = _bilinear(i1, i2, v, x1, x2) * ts / 1e-9
         rel = lib_ns / direct[d] - 1
         out[q] = float(np.max(np.abs(rel)))
+        if detail is not None:
+            k = np.unravel_index(int(np.argmax(np.abs(rel))), rel.shape)
+            big = np.abs(direct[d]) >= 0.010
+            detail[q] = dict(slew=float(slews[k[0]]), load=float(loads[k[1]]),
+                             direct=float(direct[d][k]), lib=float(lib_ns[k]),
+                             worst_ge_10ps=float(np.max(np.abs(rel[big]))) if big.any() else 0.0,
+                             n_lt_10ps=int((~big).sum()), n=int(rel.size))
     return out
