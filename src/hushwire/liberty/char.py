@@ -119,7 +119,8 @@ def _point_of_failure(deck):
         for ln in log.read_text(errors="replace").splitlines():
             if ln.startswith("POINT "):
                 cur = ln.split()[1:3]
-            elif cur and ("failed" in ln.lower() or ln.lower().startswith("error")):
+            elif cur and ("failed" in ln.lower() or "aborted" in ln.lower() or
+                          ln.lower().startswith("error")):
                 return cur
     return cur
 

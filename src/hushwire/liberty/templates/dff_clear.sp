@@ -31,6 +31,7 @@ let tstop = 0
 let tend = 0
 let tmax = 0
 let tqe = 0
+let tsim = 0
 compose slews values {slews}
 compose loads values {loads}
 let const.vsup = {vdd}
@@ -54,7 +55,10 @@ while i < {nslews}
   alter cl = $&ld
   alter @vrb[pulse] = [ 0 $&vsup 100e-12 50e-12 $&tr $&pwr 1 ]
   echo "POINT $&i $&j"
-  tran 1p $&tstop 0 $&tmax
+* the transient runs 10 ps past tstop: ending exactly at tstop aborted with 'timestep too
+* small' at t = tstop (ss 15 ps / 75 fF, dfrtp_1, tt 25 C) after every measurement was taken
+  let const.tsim = tstop + 10e-12
+  tran 1p $&tsim 0 $&tmax
   meas tran d_f trig v(rb) val=$&vth fall=1 targ v(out) val=$&vth td=$&tq cross=1
   meas tran s_f trig v(out) val=$&vlo td=$&tq cross=1 targ v(out) val=$&vhi td=$&tq cross=1
   meas tran v0 find v(out) at=$&tq
