@@ -55,9 +55,10 @@ while i < {nslews}
   alter cl = $&ld
   alter @vrb[pulse] = [ 0 $&vsup 100e-12 50e-12 $&tr $&pwr 1 ]
   echo "POINT $&i $&j"
-* the transient runs 10 ps past tstop: ending exactly at tstop aborted with 'timestep too
-* small' at t = tstop (ss 15 ps / 75 fF, dfrtp_1, tt 25 C) after every measurement was taken
-  let const.tsim = tstop + 10e-12
+* the transient ends 10.37 ps past tstop, off the 10 ps step grid: a stop time that is a whole
+* number of max steps (tstop = 13.375 ns, then 13.385 ns, at 15 ps / 75 fF after a 33 fF point)
+* aborted with 'timestep too small' (timestep 1.25e-23) at the very end, from float rounding
+  let const.tsim = tstop + 10.37e-12
   tran 1p $&tsim 0 $&tmax
   meas tran d_f trig v(rb) val=$&vth fall=1 targ v(out) val=$&vth td=$&tq cross=1
   meas tran s_f trig v(out) val=$&vlo td=$&tq cross=1 targ v(out) val=$&vhi td=$&tq cross=1
