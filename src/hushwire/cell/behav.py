@@ -54,8 +54,18 @@ def iv_sweep(nm, pm, run_dir, vgs=(0.6, 0.9, 1.2, 1.5, 1.8), vd_lo=-0.3, vd_hi=1
 _BEH_RE = re.compile(r"^BEH\s+(.*)$", re.M)
 
 
-def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
-    """PWL (time, volt) pairs of the output stage's gate over both edges of one case."""
+def _extend(t, f):
+    """A measured crossing-time shape extended to 0 and 1 with the end slopes."""
+    t0 = t[0] - (t[1] - t[0]) * f[0] / (f[1] - f[0])
+    t1 = t[-1] + (t[-1] - t[-2]) * (1 - f[-1]) / (f[-1] - f[-2])
+    return np.concatenate([[t0], t, [t1]]), np.concatenate([[0.0], f, [1.0]])
+
+
+def gate_pwl(dm, slew_in, th, gate_rises_first, mode, node=None):
+    """PWL (time, volt) pairs of the output stage's gate over both edges of one case.
+    mode 'node' (diagnostic, multi-stage cells): node = {edge: (times, fracs)} measured on the
+    transistor-level cell's internal node in this very case (not a model: it shows how much
+    of the error is the load dependence of the internal ramp)."""
     tr = ramp_time(slew_in)
     pts = []
     for k, (tin, edge, up) in enumerate(((T0 + tr / 2, None, gate_rises_first),
@@ -63,12 +73,15 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode):
         out_edge = "fall" if up else "rise"          # the output stage inverts
         if mode == "wave":
             t, fr = dm.stage_wave(slew_in, out_edge)
+        elif mode == "node" and node is not None:
+            t, fr = _extend(*node[out_edge])
         elif mode == "linear":
             d, s = dm.stage_ramp(slew_in, out_edge)
             r = ramp_time(s)
             t, fr = np.array([d - r / 2, d + r / 2]), np.array([0.0, 1.0])
         else:
-            raise HushwireError(f"gate waveform mode {mode!r}: use 'wave' or 'linear'")
+            raise HushwireError(f"gate waveform mode {mode!r}: use 'wave' or 'linear' "
+                                f"('node' needs the measured internal node)")
         v = dm.vdd * fr if up else dm.vdd * (1 - fr)
         if k == 0:
             pts.append((0.0, v[0]))
@@ -110,7 +123,7 @@ def cap_lines(dm, charge=None):
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave", charge=None):
+             mode="wave", charge=None, nodes=None):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
     constant Cm/Cd.
@@ -127,7 +140,8 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     for k, (s, c) in enumerate(cases):
         th = windows[k] if windows else 2e-9
         tr = ramp_time(s)
-        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(dm, s, th, gate_rises_first, mode))
+        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(
+            dm, s, th, gate_rises_first, mode, node=nodes[k] if nodes else None))
         blocks.append(render_file(
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
             gate_pwl=pwl, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
@@ -299,7 +313,15 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     res = {"model": dm, "char": char, "id_errors": id_errors(dm, char, nm, pm), "by_mode": {}}
     for mode in modes:
         tag = f"behav_{mode}" + ("_sfit" if stage_fit else "") + ("_q" if charge else "")
-        beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab)
+        nodes = None
+        if mode == "node":
+            if not dm.multi_stage:
+                raise HushwireError(f"{dm.cell}: gate mode 'node' is for multi-stage cells")
+            fr = np.asarray(char["wave_fracs"], float)
+            nodes = [{e: (np.asarray(r["stage"][e]["wave_t"], float), fr) for e in ("rise", "fall")}
+                     for r in char["rows"]]
+        beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab,
+                       nodes=nodes)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

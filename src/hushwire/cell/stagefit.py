@@ -49,6 +49,7 @@ from .netlist import RAIL_HI, RAIL_LO
 STEP = 0.025                 # V, DC grid step of the network sweeps
 Q_STEP = 0.1                 # V, grid step of the AC caps behind the charge table Q(Vg, Vo)
 FLOOR = 0.01                 # fraction of Id(VDD, VDD) below which points carry no weight
+FIGHT = 0.0                  # weight of the fighting-network points (0: off; see fit_points)
 GRID_WEIGHT = 0.1            # total weight of the uniform grid term (paths: 1 per edge)
 METHOD = ("nth-power eqs (8)-(13) fitted (lmfit least squares on the relative current error) to "
           "the ngspice DC current of the output stage's pull-down / pull-up network alone "
@@ -205,40 +206,54 @@ def _path(t, vg, vo, rising, vdd, slew, load, deck):
             "t": t[i0:i1 + 1], "vg": vg[i0:i1 + 1], "vo": vo[i0:i1 + 1]}
 
 
-def fit_points(meas, typ, vdd):
+def fit_points(meas, typ, vdd, fight=None):
     """(vgs, vds, I_spice, weight, edges) of the fit for the pull-down ('n') or pull-up ('p'):
-    the points of the edges this network drives, weight dt, each edge normalised to 1."""
+    the points of the edges this network drives, weight dt, each edge normalised to 1; with
+    fight (default FIGHT), also the points of the other edges, where this network fights the
+    driving one, weight dt times its share I_this / (I_drive - I_this) (capped at 1) times fight."""
+    fight = FIGHT if fight is None else fight
     v = meas["v"]
-    surf = meas["In"] if typ == "n" else meas["Ip"]
-    imax = float(surf[-1, -1])
-    interp = RegularGridInterpolator((v, v), surf)
+    surf = {"n": meas["In"], "p": meas["Ip"]}
+    interp = {k: RegularGridInterpolator((v, v), x) for k, x in surf.items()}
+    imax = float(surf[typ][-1, -1])
+    other = "p" if typ == "n" else "n"
     xs, ys, ws = [], [], []
     edge = "fall" if typ == "n" else "rise"
     npaths = 0
+
+    def mag(p, k):
+        a = p["vg"] if k == "n" else vdd - p["vg"]
+        b = p["vo"] if k == "n" else vdd - p["vo"]
+        return np.clip(a, 0, vdd), np.clip(b, 0, vdd)
+
     for p in meas["paths"]:
-        if p["edge"] != edge:
+        if p["edge"] != edge and not fight:
             continue
-        vgs = p["vg"] if typ == "n" else vdd - p["vg"]
-        vds = p["vo"] if typ == "n" else vdd - p["vo"]
-        vgs, vds = np.clip(vgs, 0, vdd), np.clip(vds, 0, vdd)
+        vgs, vds = mag(p, typ)
         dt = np.gradient(p["t"])
-        i = interp(np.column_stack([vgs, vds]))
+        i = interp[typ](np.column_stack([vgs, vds]))
         keep = i >= FLOOR * imax
         if keep.sum() < 3:
             continue
-        npaths += 1
+        if p["edge"] == edge:
+            npaths += 1
+            w = dt / dt[keep].sum()
+        else:
+            i_drive = interp[other](np.column_stack(mag(p, other)))
+            share = np.clip(i / np.maximum(i_drive - i, 1e-30), 0.0, 1.0)
+            w = fight * dt * share / (p["t"][-1] - p["t"][0])
         xs.append(vgs[keep])
         ys.append(vds[keep])
-        ws.append(dt[keep] / dt[keep].sum())
+        ws.append(w[keep])
     if not npaths:
         raise HushwireError(f"stage fit ({typ}): no trajectory points above the current floor")
     g, o = np.meshgrid(v, v, indexing="ij")
-    sel = (surf >= FLOOR * imax) & (o > 0)
+    sel = (surf[typ] >= FLOOR * imax) & (o > 0)
     xs.append(g[sel])
     ys.append(o[sel])
     ws.append(np.full(sel.sum(), GRID_WEIGHT / sel.sum()))
     vgs, vds, w = np.concatenate(xs), np.concatenate(ys), np.concatenate(ws)
-    return vgs, vds, interp(np.column_stack([vgs, vds])), w, npaths
+    return vgs, vds, interp[typ](np.column_stack([vgs, vds])), w, npaths
 
 
 def fit_network(meas, typ, start: NthPower, vdd):
