@@ -17,7 +17,7 @@ from pathlib import Path
 
 from hushwire import kit
 from hushwire.cell.behav import BOUND, LOADS, compare
-from hushwire.cell.driver import C_REF, SLEWS
+from hushwire.cell.driver import C_REF, FIT_LOADS, SLEWS
 from hushwire.cell.reference import kit_pin_capacitance
 from hushwire.fsio import atomic_write_json, atomic_write_text, new_run_dir
 
@@ -31,6 +31,11 @@ def job(cell, corner, temp, root):
         run = Path(root) / f"{cell}_{corner}_{temp:g}"
         r = compare(cell, corner, temp, run, modes=("wave", "linear"))
         rt = compare(cell, corner, temp, run, modes=("wave",), char=r["char"], tune=True)
+        rs = compare(cell, corner, temp, run, modes=("wave",), char=r["char"], stage_fit=True)
+        sf = rs["model"].stage_fit
+        multi = r["model"].multi_stage
+        rq = compare(cell, corner, temp, run, modes=("wave", "node") if multi else ("wave",),
+                     char=r["char"], stage_fit=True, stage_rec=sf, charge=True)
     except Exception as e:                      # reported in the table, never a default value
         return {"cell": cell, "corner": corner, "temp": temp,
                 "error": f"{type(e).__name__}: {e}", "trace": traceback.format_exc()}
@@ -38,10 +43,28 @@ def job(cell, corner, temp, root):
     out = {"cell": cell, "corner": corner, "temp": temp, "seconds": time.time() - t0,
            "model": dm.as_dict(), "id_errors": r["id_errors"],
            "by_mode": r["by_mode"], "tuned": rt["by_mode"]["wave"],
-           "tuning": rt["model"].tuning}
+           "tuning": rt["model"].tuning, "stage": rs["by_mode"]["wave"],
+           "stage_q": rq["by_mode"]["wave"], "stage_q_node": rq["by_mode"].get("node"),
+           "stage_fit": {k: v for k, v in sf.items() if k != "charge"},
+           "charge": {k: sf["charge"][k] for k in ("method", "edge_residual_rel")}}
     if corner == "tt" and temp == 25.0:
         out["cin_kit_liberty"] = kit_pin_capacitance(dm.cell, dm.input_pin)
     return out
+
+
+def _wd(m):
+    return f"{m['worst_delay'] * 100:.1f}% / {m['worst_slew'] * 100:.1f}%"
+
+
+def _wc(rows):
+    wc = worst_case(rows)
+    return f"{wc[0] * 100:+.1f}% {wc[1]} @{wc[2] * 1e12:g} ps/{wc[3] * 1e15:g} fF"
+
+
+def _ide(r, v):
+    e = r["stage_fit"]["id_errors"]
+    near = {k: d[min(d, key=lambda x: abs(float(x) - v))] for k, d in e.items()}
+    return f"{near['n'] * 100:+.0f}% / {near['p'] * 100:+.0f}%"
 
 
 def worst_case(rows):
@@ -93,6 +116,39 @@ def reasons(ok):
     out.append("- Cm and Cd are constants (charge-averaged AC values); the real gate-drain "
                "charge is strongly non-linear (Cdg at Vo = 0 and Vo = VDD differ, see "
                "caps in the run's results.json), which shows at the lightest loads.")
+    st = [r for r in ok if "stage_q" in r]
+    if st:
+        rms_n = [r["stage_fit"]["nmos_fit"]["weighted_rms"] for r in st]
+        rms_p = [r["stage_fit"]["pmos_fit"]["weighted_rms"] for r in st]
+        rms0 = [r["stage_fit"][f"{k}_fit"]["weighted_rms_start"] for r in st for k in ("nmos", "pmos")]
+        res = [r["charge"]["edge_residual_rel"] for r in st]
+        out.append(f"- Stage fit: on the trajectory-weighted points the fitted nth-power current "
+                   f"leaves a weighted rms error of {min(rms_n) * 100:.1f}-{max(rms_n) * 100:.1f}% "
+                   f"(nMOS network) and {min(rms_p) * 100:.1f}-{max(rms_p) * 100:.1f}% (pMOS) "
+                   f"against the network's ngspice current (the folded device model: "
+                   f"{min(rms0) * 100:.1f}-{max(rms0) * 100:.1f}% on the same points); that "
+                   "residual is the nth-power form's own limit (one Vt/n/K/m set cannot follow "
+                   "both the mid-Vgs saturation current and the full-Vgs linear region), and its "
+                   "sign flips between light and heavy loads.")
+        out.append(f"- Charge table: the AC pair (Cdd, -Cdg) integrates to one charge function "
+                   f"Q(Vg, Vo) with edge residuals {min(res) * 100:.1f}-{max(res) * 100:.1f}% "
+                   "(rms, relative). The constant Cm + Cd over-count the output's own "
+                   "capacitance (Cm is averaged over Vg at a fixed Vo, Cd along another path), "
+                   "which is why the stage fit with constant caps still errs +10-30% at 1-3 fF; "
+                   "with Q(Vg, Vo) those rows fall to the few-% level.")
+    mq = [r for r in st if r.get("stage_q_node")]
+    if mq:
+        a = [r["stage_q"]["worst_slew"] for r in mq]
+        b = [r["stage_q_node"]["worst_slew"] for r in mq]
+        out.append(f"- Multi-stage cells, slew: with the stage fit + Q(V) their worst slew errors are "
+                   f"{min(a) * 100:.1f}-{max(a) * 100:.1f}% (worst cases at 1 fF or 250 fF, "
+                   "i.e. outside the fit loads). Driving the output stage's gate with the internal "
+                   "node measured on the transistor-level cell in each case (diagnostic column) "
+                   f"gives {min(b) * 100:.1f}-{max(b) * 100:.1f}%, not better: the load dependence "
+                   "of the internal ramp (the 10 fF table) is not the main reason. The residual "
+                   "sits with the output-stage model on edges the fit loads do not reach (the "
+                   "stage fit's trajectory-weighted current residual above, sampled gate shape "
+                   "at 13 levels); it was not isolated further in this run.")
     out.append("- Tuning W at one load moves the error rather than removing it: it fixes the "
                "10 fF delay, but light and heavy loads then err in opposite directions because "
                "the model's current-voltage shape, not its scale, is off.")
@@ -116,6 +172,10 @@ def main():
         for r in res:                      # JSON turned the float keys into strings
             r["id_errors"] = {k: {float(v): e for v, e in d.items()}
                               for k, d in r["id_errors"].items()}
+            if "stage_fit" in r:
+                sf = r["stage_fit"]
+                for key in ("id_errors", "id_errors_folded"):
+                    sf[key] = {k: {float(v): e for v, e in d.items()} for k, d in sf[key].items()}
         print(f"reusing {len(res)} rows of {a.reuse}", file=sys.stderr)
     have = {(r["cell"], r["corner"]) for r in res}
     with ProcessPoolExecutor(a.jobs) as ex:
@@ -152,14 +212,31 @@ def main():
          f"{C_REF * 1e15:g} fF / {sorted(SLEWS)[1] * 1e12:g} ps, then checked on the other loads. "
          "Id err = folded nth-power current vs the output stage's own DC current in ngspice at "
          "Vds = VDD (measured reason).", "",
+         "New columns (stage fit, `hushwire fit-cell CELL --from-netlist --stage-fit`, "
+         "`cell/stagefit.py`): the six nth-power parameters of eqs (8)-(13) fitted, at the folded "
+         "widths, to the ngspice DC current of the cell's own pull-down / pull-up network "
+         "(stacks and side inputs included), weighted by the time the transistor-level switching "
+         "trajectory spends at each (Vg, Vo) point at the fitting loads "
+         f"{', '.join(f'{c * 1e15:g}' for c in FIT_LOADS)} fF (all {len(SLEWS)} slews; "
+         f"{C_REF * 1e15:g} fF is left out of 'worst', 60 fF is not in the load set), so every "
+         "load in 'worst' is one the fit never saw. 'stage fit' keeps the constant Cm/Cd; "
+         "'stage fit + Q(V)' replaces them by the output node's charge table Q(Vg, Vo) of the "
+         "output stage (AC Cdd = dQ/dVo, Cdg = -dQ/dVg on a 0.1 V grid from ngspice, integrated) "
+         "as a charge-based non-linear source. Stage Id err = stage-fit current vs the network's "
+         "own ngspice current at Vds = VDD. The last column is a diagnostic, not a model: the "
+         "multi-stage cells' output-stage gate driven by the internal node measured on the "
+         "transistor-level cell in that very case (instead of the 10 fF table), which isolates "
+         "the load dependence of the internal ramp.", "",
          "| cell | corner | W_n / W_p (um) | Cm / Cd (fF) | Cin (fF) [kit Lib] | folded: worst delay / slew "
          "| folded worst case | linear: delay / slew | tuned (x_n, x_p): delay / slew "
-         "| Id err n/p @Vgs 0.9 V | @1.8 V |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| Id err n/p @Vgs 0.9 V | @1.8 V | stage fit: delay / slew "
+         "| **stage fit + Q(V): delay / slew** | stage fit + Q(V) worst case "
+         "| stage Id err n/p @0.9 V | @1.8 V | diag.: stage fit + Q(V), gate = node measured at that load |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         if "error" in r:
             L.append(f"| {r['cell']} | {r['corner']}/{r['temp']:g} C | FAILED: {r['error'].split(' (deck ')[0][:300]} "
-                     "| | | | | | | | |")
+                     "| | | | | | | | | | | | | | |")
             continue
         m, w, lin = r["model"], r["by_mode"]["wave"], r["by_mode"]["linear"]
         wc = worst_case(w["rows"])
@@ -179,16 +256,26 @@ def main():
                  f"| {lin['worst_delay'] * 100:.1f}% / {lin['worst_slew'] * 100:.1f}% "
                  f"| ({tg['scale_n']:.2f}, {tg['scale_p']:.2f}) {tu['worst_delay'] * 100:.1f}% / "
                  f"{tu['worst_slew'] * 100:.1f}% "
-                 f"| {idn * 100:+.0f}% / {idp * 100:+.0f}% | {idn2 * 100:+.0f}% / {idp2 * 100:+.0f}% |")
+                 f"| {idn * 100:+.0f}% / {idp * 100:+.0f}% | {idn2 * 100:+.0f}% / {idp2 * 100:+.0f}% "
+                 f"| {_wd(r['stage'])} | **{_wd(r['stage_q'])}** | {_wc(r['stage_q']['rows'])} "
+                 f"| {_ide(r, 0.9)} | {_ide(r, 1.8)} "
+                 f"| {_wd(r['stage_q_node']) if r.get('stage_q_node') else 'single stage'} |")
     ok = [r for r in res if "error" not in r]
     if ok:
         wd = max(r["by_mode"]["wave"]["worst_delay"] for r in ok)
         ws = max(r["by_mode"]["wave"]["worst_slew"] for r in ok)
         td = max(r["tuned"]["worst_delay"] for r in ok)
         ts = max(r["tuned"]["worst_slew"] for r in ok)
+        sd = max(r["stage"]["worst_delay"] for r in ok)
+        ss = max(r["stage"]["worst_slew"] for r in ok)
+        qd = max(r["stage_q"]["worst_delay"] for r in ok)
+        qs = max(r["stage_q"]["worst_slew"] for r in ok)
+        nq = sum(r["stage_q"]["worst"] <= BOUND for r in ok)
         L += ["", f"Over all cells and both corners: folded worst delay error {wd * 100:.1f}%, "
-              f"slew {ws * 100:.1f}%; tuned worst delay {td * 100:.1f}%, slew {ts * 100:.1f}% "
-              f"(target {BOUND * 100:.0f}%).", ""]
+              f"slew {ws * 100:.1f}%; tuned worst delay {td * 100:.1f}%, slew {ts * 100:.1f}%; "
+              f"stage fit worst delay {sd * 100:.1f}%, slew {ss * 100:.1f}%; stage fit + Q(V) "
+              f"worst delay {qd * 100:.1f}%, slew {qs * 100:.1f}% ({nq} of {len(ok)} cell/corner "
+              f"rows within {BOUND * 100:.0f}% on both) (target {BOUND * 100:.0f}%).", ""]
         L += reasons(ok)
     atomic_write_text(a.out, "\n".join(L) + "\n")
     print(f"wrote {a.out}; rows in {root / 'results.json'}", file=sys.stderr)
