@@ -11,33 +11,12 @@ from dataclasses import dataclass, field
 
 from .. import kit
 from ..errors import HushwireError
-
-LIB = "sky130_fd_sc_hd"
-POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
+from ..kitcells import (LIB, POWER_PINS, Transistor, full_name, parse_subckt,  # noqa: F401
+                        short_name, subckts)
 
 # The issue's sample (kit cell names without the library prefix).
 SAMPLE = ("inv_1", "inv_2", "buf_1", "buf_4", "buf_8", "clkbuf_16", "bufbuf_8", "nand2_1",
           "nand2_4", "nor2_1", "xor2_1", "dlygate4sd3_1", "dfrtp_1")
-
-
-def full_name(cell):
-    return cell if cell.startswith(LIB + "__") else f"{LIB}__{cell}"
-
-
-def short_name(cell):
-    return cell.split("__", 1)[1] if "__" in cell else cell
-
-
-@dataclass
-class Transistor:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: float   # um
-    l: float   # um
 
 
 @dataclass
@@ -54,57 +33,6 @@ class Cell:
     @property
     def short(self):
         return short_name(self.name)
-
-
-_NUM_RE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
-_SUFFIX = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "k": 1e3, "f": 1e-15}
-
-
-def _num(text):
-    m = _NUM_RE.match(text)
-    if not m:
-        raise HushwireError(f"cell netlist: cannot read number '{text}'")
-    suf = m.group(2).lower()
-    if suf.startswith("meg"):
-        mult = 1e6
-    else:
-        mult = _SUFFIX.get(suf[:1], None)
-        if mult is None:
-            raise HushwireError(f"cell netlist: unknown unit suffix in '{text}'")
-    return float(m.group(1)) * mult
-
-
-@functools.lru_cache(maxsize=2)
-def _spice_subckts(path):
-    text = open(path).read()
-    out = {}
-    for m in re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends[^\n]*$", text, re.M | re.S | re.I):
-        out[m.group(1)] = m.group(0)
-    return out
-
-
-def parse_subckt(text, name="(cell)"):
-    """Ports and transistors of a subckt text; W/L in micrometres."""
-    lines = text.splitlines()
-    head = lines[0].split()
-    ports = head[2:]
-    trs = []
-    for ln in lines[1:]:
-        s = ln.strip()
-        if not s or s.startswith("*") or s.lower().startswith(".ends"):
-            continue
-        tok = s.split()
-        if tok[0][0].upper() != "X" or len(tok) < 6:
-            raise HushwireError(f"{name}: netlist line not understood: '{s}'")
-        params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
-        try:
-            # the kit's models set .option scale=1u, so w=650000u (0.65 scaled units) is 0.65 um
-            w = _num(params["w"])
-            l = _num(params["l"])
-        except KeyError:
-            raise HushwireError(f"{name}: transistor '{tok[0]}' lacks w or l") from None
-        trs.append(Transistor(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], w, l))
-    return ports, trs
 
 
 @functools.lru_cache(maxsize=2)
@@ -173,7 +101,7 @@ def sequential_roles(name):
 def load_cell(cell):
     """A Cell for a kit cell name (with or without the library prefix). Unknown -> error."""
     name = full_name(cell)
-    subs = _spice_subckts(str(kit.cell_spice(LIB)))
+    subs = subckts(str(kit.cell_spice(LIB)))
     if name not in subs:
         raise HushwireError(f"unknown cell '{cell}': no subckt {name} in {kit.cell_spice(LIB)}")
     text = subs[name]

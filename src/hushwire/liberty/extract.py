@@ -19,6 +19,7 @@ from pathlib import Path
 from .. import kit
 from ..errors import HushwireError
 from ..fsio import atomic_write_text
+from ..kitcells import spice_number
 from . import cells as cellmod
 
 MAGIC = os.environ.get("HUSHWIRE_MAGIC", "magic")
@@ -54,7 +55,7 @@ def split_subckt(text, name):
         if kind == "X":
             devs.append(s)
         elif kind == "C" and len(tok) == 4:
-            caps.append((tok[1], tok[2], cellmod._num(tok[3])))
+            caps.append((tok[1], tok[2], spice_number(tok[3])))
         else:
             raise HushwireError(f"extracted netlist of {name}: line not understood: '{s}'")
     return ports, devs, caps
