@@ -36,7 +36,7 @@ NOTES = """## Method (what the numbers mean)
 - Index refinement (`--refine TOL`, liberty/refine.py): per arc, edge midpoints (between two
   slews at an index load, or two loads at an index slew) are simulated; where the bilinear table
   misses one by more than TOL (relative to max(|value|, 10 ps)), that slew/load becomes an index
-  point; repeated up to 14 points per axis. Each table carries its own index_1/index_2 and a
+  point; repeated up to 20 points per axis (`--refine-max`). Each table carries its own index_1/index_2 and a
   comment with the rounds, size and the worst edge error left.
 - Thresholds: delay 50 % -> 50 %, transition 20-80 %, `slew_derate_from_library` 1; inputs are
   linear ramps whose 20-80 % time is the index slew.

@@ -402,7 +402,7 @@ def _nodes(cell, mapping):
 
 def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=None,
                  netlists=None, progress=True, run_dir=None, stats=None, netlist="plain",
-                 refine=None, refine_max=14):
+                 refine=None, refine_max=20):
     """Characterise `cells` (kit names, short or full) at (corner, temp C, vdd V) and write a
     Liberty file (atomically; default name like the kit's, in a new run folder). Returns the
     path. `refine` (relative tolerance, e.g. 0.03) inserts index points per combinational arc

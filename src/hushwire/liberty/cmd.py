@@ -19,8 +19,8 @@ def register(sub):
     p.add_argument("--refine", type=float, default=None, metavar="TOL",
                    help="per combinational arc, insert index points where the table misses "
                    "simulated edge midpoints by more than TOL (relative, e.g. 0.03)")
-    p.add_argument("--refine-max", type=int, default=14,
-                   help="most index points per axis after refinement (default 14)")
+    p.add_argument("--refine-max", type=int, default=20,
+                   help="most index points per axis after refinement (default 20)")
     p.set_defaults(func=run)
 
     c = sub.add_parser("lib-compare", help="compare a hushwire Liberty with the kit's at the "
