@@ -67,6 +67,40 @@ def _ide(r, v):
     return f"{near['n'] * 100:+.0f}% / {near['p'] * 100:+.0f}%"
 
 
+# One-off diagnostic (decks run by hand on buf_4 tt/25 C, 60 ps / 1 fF, in runs/; not rerun by
+# this script): kept verbatim so that regenerating the report does not drop the measured reason.
+BUF4_DIAG = [
+    "  - buf_4 tt/25 C, 60 ps/1 fF, falling output (-15.6%): the gate drive, not the output "
+    "stage. Along the transistor-level cell's own (Vg, Vo) trajectory, over the 20-80% window, "
+    "the stage fit's DC current integrates to 3.416 fC vs 3.435 fC for the network's ngspice DC "
+    "grid, and the Q(V) charge current to -2.391 fC vs -2.387 fC (cell terminal current minus "
+    "that DC current): the output-stage model is within 0.6%. The internal node at 1 fF takes "
+    "23.2 ps from 0.95 to 1.10 V, against 13.9 ps at 10 fF: the fast output edge couples back "
+    "through the output stage's gate-drain charge onto the weakly driven internal node "
+    "(Miller). The 10 fF gate table is an ideal voltage source and has no such feedback. The "
+    "same transistor-level output stage gives a fall slew of 15.0 ps (-16.7%) when driven by "
+    "the 10 fF gate voltage, and 18.56 ps (+3.1%) when driven by the 10 fF pre-driver terminal "
+    "current (rise: 13.20 ps -7.4% vs 14.67 ps +2.9%). The cell's values are 18.00 / 14.26 ps.",
+    "  - buf_4, rising output at 1 fF: the pull-up fit. Along the 1 fF trajectory the stage "
+    "fit's pull-up DC current integrates to 3.103 fC vs 3.386 fC (-8.4%, charge current "
+    "+0.9%). At 1 fF the output rises while Vsg is still only 1.44-1.59 V (gate 0.21-0.36 V), "
+    "a region that the fit loads' trajectories (gate at 0.05-0.15 V at 10 fF) barely weight.",
+    "  - Tried, not adopted: gate mode 'drive' (behav.py, `compare(..., modes=(\"drive\",), "
+    "stage_fit=True, charge=True)`) drives the gate node with a current instead of a voltage. "
+    "The current is what the 10 fF gate waveform feeds into the output stage's gate charge "
+    "Qg(Vg, Vo) (a new AC table from the stage-fit deck, edge residual 0.14%), cut back in the "
+    "pre-driver's linear region. On buf_4 tt/25 C all fall slews come within 5.6% (1 fF: "
+    "+4.2 ... +4.4%), but the rise slews read +11 ... +13% at 1-3 fF (the pull-up fit above, "
+    "no longer offset) and +10 ... +17% at 100-250 fF, so worst slew is 17.1% vs 15.6%. The "
+    "100-250 fF rise error comes from the gate node floating once the table current ends: the "
+    "slow output's Miller charge lifts it from 0.007 V to 0.044 V within 300 ps, where the "
+    "real pre-driver holds it in its linear region. A 10 kOhm hold resistor to the table level "
+    "brings buf_4's 250 fF rows to +0.9% rise / -4.2% fall slew. It is not used because the "
+    "value is not derived (it would be the pre-driver's on-resistance, gated to its linear "
+    "region).",
+]
+
+
 def worst_case(rows):
     best = None
     for r in rows:
@@ -140,15 +174,25 @@ def reasons(ok):
     if mq:
         a = [r["stage_q"]["worst_slew"] for r in mq]
         b = [r["stage_q_node"]["worst_slew"] for r in mq]
+        def light(r, key, edge):
+            return [x[f"err_slew_{edge}"] for x in r[key]["rows"] if x["load"] < 2e-15]
+        tt = [r for r in mq if r["corner"] == "tt"]
+        fw = [v for r in tt for v in light(r, "stage_q", "fall")]
+        fn = [v for r in tt for v in light(r, "stage_q_node", "fall")]
+        rn = [v for r in tt for v in light(r, "stage_q_node", "rise")]
         out.append(f"- Multi-stage cells, slew: with the stage fit + Q(V) their worst slew errors are "
                    f"{min(a) * 100:.1f}-{max(a) * 100:.1f}% (worst cases at 1 fF or 250 fF, "
                    "i.e. outside the fit loads). Driving the output stage's gate with the internal "
                    "node measured on the transistor-level cell in each case (diagnostic column) "
-                   f"gives {min(b) * 100:.1f}-{max(b) * 100:.1f}%, not better: the load dependence "
-                   "of the internal ramp (the 10 fF table) is not the main reason. The residual "
-                   "sits with the output-stage model on edges the fit loads do not reach (the "
-                   "stage fit's trajectory-weighted current residual above, sampled gate shape "
-                   "at 13 levels); it was not isolated further in this run.")
+                   f"gives {min(b) * 100:.1f}-{max(b) * 100:.1f}%. That is no better overall, "
+                   "because it removes one error and uncovers another of opposite sign. At "
+                   "tt/25 C and 1 fF the falling-output slew errors go from "
+                   f"{min(fw) * 100:+.1f} ... {max(fw) * 100:+.1f}% (10 fF gate table) to "
+                   f"{min(fn) * 100:+.1f} ... {max(fn) * 100:+.1f}% (measured node), while the "
+                   f"rising-output ones read {min(rn) * 100:+.1f} ... {max(rn) * 100:+.1f}% with "
+                   "the measured node. The 10 fF table hides that second error because its "
+                   "gate sits lower.")
+        out.extend(BUF4_DIAG)
     out.append("- Tuning W at one load moves the error rather than removing it: it fixes the "
                "10 fF delay, but light and heavy loads then err in opposite directions because "
                "the model's current-voltage shape, not its scale, is off.")

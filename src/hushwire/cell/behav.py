@@ -10,6 +10,7 @@ characterisation (caps.py). No kit model is loaded in that deck.
 """
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -97,12 +98,8 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode, node=None):
     return out
 
 
-def cap_lines(dm, charge=None):
-    """The output stage's capacitance lines of the behavioural deck: constant Cm (gate->out) and
-    Cd (out->gnd) of dm, or, with charge = a stage-fit charge table ({'v', 'Q'}), a charge-based
-    non-linear source (templates/cell_behav_qcap.sp)."""
-    if charge is None:
-        return f"Cm g y {dm.Cm:.6g}\nCd y 0 {dm.Cd:.6g}"
+def _q_expr(charge):
+    """The bilinear charge table {'v', 'Q'} (C) as an ngspice expression of v(g), v(y) in fC."""
     from scipy.interpolate import RegularGridInterpolator
     v = np.asarray(charge["v"], float)
     q = np.asarray(charge["Q"], float) * 1e15          # fC
@@ -118,15 +115,51 @@ def cap_lines(dm, charge=None):
         row = f(np.column_stack([np.full(ko.size, vg), ko]))
         pw = ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(ko, row))
         terms.append(f"qhat((v(g) - {vg:.6g}) / {h:.6g}) * pwl(v(y), {pw})")
-    return render_file(template_path("cell", "cell_behav_qcap.sp"),
-                       qexpr=" +\n+ ".join(terms)).rstrip("\n")
+    return " +\n+ ".join(terms)
+
+
+def cap_lines(dm, charge=None, gate_charge=None):
+    """The output stage's capacitance lines of the behavioural deck: constant Cm (gate->out) and
+    Cd (out->gnd) of dm, or, with charge = a stage-fit charge table ({'v', 'Q'}), a charge-based
+    non-linear source (templates/cell_behav_qcap.sp); gate_charge (stage fit's Qg table) adds
+    the gate node's charge source (templates/cell_behav_qgate.sp, gate mode 'drive')."""
+    if charge is None:
+        return f"Cm g y {dm.Cm:.6g}\nCd y 0 {dm.Cd:.6g}"
+    out = render_file(template_path("cell", "cell_behav_qcap.sp"),
+                      qexpr=_q_expr(charge)).rstrip("\n")
+    if gate_charge is not None:
+        out += "\n" + render_file(template_path("cell", "cell_behav_qgate.sp"),
+                                  qexpr=_q_expr(gate_charge)).rstrip("\n")
+    return out
+
+
+def _drive_pwl(t, i, tol=2e-3):
+    """(time, current) pairs of a recorded gate current, thinned: piecewise-linear within tol
+    of the peak |i| (greedy: extend each segment while every skipped sample stays within)."""
+    tol = tol * max(np.max(np.abs(i)), 1e-30)
+    keep, a = [0], 0
+    while a < len(t) - 1:
+        b = a + 1
+        while b + 1 < len(t):
+            c = b + 1
+            seg = slice(a + 1, c)
+            lin = i[a] + (i[c] - i[a]) * (t[seg] - t[a]) / (t[c] - t[a])
+            if np.max(np.abs(lin - i[seg])) > tol:
+                break
+            b = c
+        keep.append(b)
+        a = b
+    return [(float(t[k]), float(i[k])) for k in keep]
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave", charge=None, nodes=None):
+             mode="wave", charge=None, nodes=None, gate_charge=None):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
-    constant Cm/Cd.
+    constant Cm/Cd. mode 'drive' (multi-stage cells; needs charge and gate_charge): the gate
+    node is driven by a current, not a voltage: the current the 'wave' gate waveform feeds into
+    the gate charge Qg(Vg, Vo) at the table's load C_REF (same slew, same window), so at other
+    loads the output's Miller coupling acts back on the gate as in the cell.
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
     nm = nmodel or dm.nmos_model()
     pm = pmodel or dm.pmos_model()
@@ -135,24 +168,49 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     e1 = "rise" if out_rises_first else "fall"
     e2 = "fall" if out_rises_first else "rise"
     vdd = float(dm.vdd)
+    g0 = 0 if gate_rises_first else vdd
+    drive = mode == "drive"
+    if drive:
+        if not dm.multi_stage:
+            raise HushwireError(f"{dm.cell}: gate mode 'drive' is for multi-stage cells")
+        if charge is None or gate_charge is None:
+            raise HushwireError(f"{dm.cell}: gate mode 'drive' needs the stage fit's charge "
+                                f"tables (charge and gate_charge)")
+        simulate(dm, [(s, C_REF) for s, _ in cases], run_dir, nm, pm, windows,
+                 tag=tag + "_ref", mode="wave", charge=charge, nodes=None,
+                 gate_charge=gate_charge)
+        gate_lines = render_file(template_path("cell", "cell_behav_drive.sp"), g0=g0, vdd=vdd)
+    else:
+        gate_lines = f"Vg g 0 pwl(0 {g0} 1 {g0})"
     o1, o2 = _edge_levels(out_rises_first, vdd), _edge_levels(not out_rises_first, vdd)
     blocks = []
+    short = f"{tag}_{dm.cell.split('__')[-1]}"
     for k, (s, c) in enumerate(cases):
         th = windows[k] if windows else 2e-9
         tr = ramp_time(s)
         pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(
-            dm, s, th, gate_rises_first, mode, node=nodes[k] if nodes else None))
+            dm, s, th, gate_rises_first, "wave" if drive else mode,
+            node=nodes[k] if nodes else None))
+        if drive:
+            d = np.loadtxt(Path(run_dir) / f"{tag}_ref_{dm.cell.split('__')[-1]}_ig_{k}.txt",
+                           ndmin=2)
+            # wrdata: t, i(vg); the source feeds -i(vg) into the gate node
+            ip = " ".join(f"{t:.6g} {i:.6g}" for t, i in _drive_pwl(d[:, 0], -d[:, 1]))
+            alter = f"alter @vgt[pwl] = [ {pwl} ]\nalter @ipre[pwl] = [ {ip} ]"
+        else:
+            alter = f"alter @vg[pwl] = [ {pwl} ]"
+        post = (f"wrdata {short}_ig_{k}.txt i(vg)" if gate_charge is not None and not drive
+                else "")
         blocks.append(render_file(
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
-            gate_pwl=pwl, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
+            gate_alter=alter, post=post, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
             o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
     deck, log = run_template(
         template_path("cell", "cell_behav.sp"), run_dir,
         deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}_{vdd:g}V.sp",
         cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=vdd,
-        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), g0=0 if gate_rises_first else vdd,
-        g1=vdd if gate_rises_first else 0, cap_lines=cap_lines(dm, charge),
-        cases="\n".join(blocks))
+        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), gate_lines=gate_lines,
+        cap_lines=cap_lines(dm, charge, gate_charge), cases="\n".join(blocks))
     got = {}
     for m in _BEH_RE.finditer(log):
         v = [float(x) for x in m.group(1).split()]
@@ -320,8 +378,14 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
             fr = np.asarray(char["wave_fracs"], float)
             nodes = [{e: (np.asarray(r["stage"][e]["wave_t"], float), fr) for e in ("rise", "fall")}
                      for r in char["rows"]]
+        gq = None
+        if mode == "drive":
+            if not charge or "gate_charge" not in dm.stage_fit:
+                raise HushwireError(f"{dm.cell}: gate mode 'drive' needs the stage fit's gate "
+                                    f"charge table (charge=True, a fresh stage fit)")
+            gq = dm.stage_fit["gate_charge"]
         beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab,
-                       nodes=nodes)
+                       nodes=nodes, gate_charge=gq)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

@@ -147,17 +147,20 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
     for m in _QC_RE.finditer(log):
         x = [float(y) for y in m.group(2).split()]
         qc.setdefault((round(x[0], 6), round(x[1], 6)), {})[m.group(1)] = x[2]
-    qc = {k: (d["QM"], d["QT"]) for k, d in qc.items() if len(d) == 2}
+    qc = {k: (d["QM"], d["QT"], d["QGG"], d["QGO"]) for k, d in qc.items() if len(d) == 4}
     qgrid = [round(float(x), 6) for x in qv]
     if len(qc) != len(qgrid) ** 2:
         raise SpiceError(deck, f"stage caps: {len(qc)} of {len(qgrid) ** 2} grid points")
     cdg = np.array([[qc[(g, o)][0] for o in qgrid] for g in qgrid])
     cdd = np.array([[qc[(g, o)][1] for o in qgrid] for g in qgrid])
+    cgg = np.array([[qc[(g, o)][2] for o in qgrid] for g in qgrid])
+    cgo = np.array([[qc[(g, o)][3] for o in qgrid] for g in qgrid])
     return {"v": v, "In": np.maximum(i_n, 0.0), "Ip": np.maximum(ip_mag, 0.0), "paths": paths,
-            "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd}
+            "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd,
+            "Cgg": cgg, "Cgo": cgo}
 
 
-_QC_RE = re.compile(r"^(QM|QT)\s+(.*)$", re.M)
+_QC_RE = re.compile(r"^(QM|QT|QGG|QGO)\s+(.*)$", re.M)
 
 
 def charge_table(v, cdg, cdd):
@@ -322,4 +325,11 @@ def stage_fit(cell, folded, corner, temp, run_dir, vdd, start_n, start_p, slews,
                                "edges, Q(0,0) = 0)",
                      "v": meas["qv"].tolist(), "Q": q.tolist(), "edge_residual_rel": rel,
                      "Cdg": meas["Cdg"].tolist(), "Cdd": meas["Cdd"].tolist()}
+    # the gate node's charge Qg(Vg, Vo) of the same stage (dQg/dVg = Cgg, dQg/dVo = Cgo): the
+    # load the pre-driver current sees in the behavioural deck's current-driven gate (behav.py)
+    qg, relg = charge_table(meas["qv"], -meas["Cgg"], meas["Cgo"])
+    rec["gate_charge"] = {"method": "gate-node charge Qg(Vg, Vo) of the whole output stage alone: "
+                                    f"AC dQg/dVg and dQg/dVo at {FREQ:g} Hz on a {Q_STEP:g} V "
+                                    "grid, integrated like Q (Qg(0,0) = 0)",
+                          "v": meas["qv"].tolist(), "Q": qg.tolist(), "edge_residual_rel": relg}
     return nm, pm, rec

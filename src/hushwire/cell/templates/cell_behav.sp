@@ -7,8 +7,10 @@
 
 Vdd vpwr 0 {{vdd}}
 Va a 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {{vdd}} {{t0+thalf}} {{vdd}} {{t0+thalf+tr}} 0)
-* gate: placeholder PWL, replaced per case (alter @vg[pwl]) by the modelled stage-input waveform
-Vg g 0 pwl(0 {g0} 1 {g0})
+* gate: placeholder PWLs, replaced per case (alter) by the modelled stage-input waveform (Vg) or,
+* gate mode 'drive', by the pre-driver current into the gate node (Ipre; Vgt through 1 Mohm only
+* sets the rest levels)
+{gate_lines}
 * eq (9)/(13): pull-down current out of y; eq (8)/(12): pull-up current into y
 Bn y 0 I = idn(v(g), v(y))
 Bp vpwr y I = idp(v(vpwr) - v(g), v(vpwr) - v(y))

@@ -4,7 +4,8 @@
 *     (at their sensitising values: shi/slo) included
 * (2) AC small-signal caps of the whole output stage alone (gate sg, output so) on a finer
 *     Vg x Vo grid: Cdg = Im I(Vo)/w (gate driven), Cdd = -Im I(Vo)/w (output driven); their
-*     integral is the output node's charge table Q(Vg, Vo)
+*     integral is the output node's charge table Q(Vg, Vo); likewise the gate node's
+*     dQg/dVg = -Im I(Vsg)/w (gate driven), dQg/dVo = -Im I(Vsg)/w (output driven): Qg(Vg, Vo)
 * (3) transistor-level cell at the fitting load(s): waveforms of the output stage's gate net and
 *     of the output (the switching trajectory that weights the fit)
 {lib_line}
@@ -51,11 +52,15 @@ alter @vso[acmag] = 0
 ac lin 1 {freq:g} {freq:g}
 let cm = imag(i(vso))/(2*pi*{freq:g})
 echo "QM $vgv $vov $&cm"
+let ggc = -imag(i(vsg))/(2*pi*{freq:g})
+echo "QGG $vgv $vov $&ggc"
 alter @vsg[acmag] = 0
 alter @vso[acmag] = 1
 ac lin 1 {freq:g} {freq:g}
 let ct = -imag(i(vso))/(2*pi*{freq:g})
 echo "QT $vgv $vov $&ct"
+let goc = -imag(i(vsg))/(2*pi*{freq:g})
+echo "QGO $vgv $vov $&goc"
 end
 end
 {cases}
