@@ -169,3 +169,8 @@ with no warning (`liberty/checks.py sta_read`); every file and cell carries the 
   cell_fall falls to 3.6 % and recovery/removal to 35/87 ps (reports/liberty_flop.md).
   Pin capacitance with extracted netlists: median 5.2 % (plain 13.3 %).
 - ss/100 and ff/-40 libraries hold the 7 combinational cells at 5x5 (not the full sample).
+- Throughput (`python bench/liberty_throughput.py --cells inv_1,nand2_1,xor2_1 --index 5x5 -j 2`,
+  2026-12-16 06:05 UTC, load average 7.6 on 8 cores): 5.89 arcs per minute per core; model load
+  3.38 s per deck (median of 3), i.e. 47.4 % of deck time loading models, 52.6 % simulating
+  (session 1, load average ~40: 2.48 arcs/min/core, 79.7 % loading). The refined 7x7 sample
+  (13 cells, 29 decks) took 10 min wall at -j 3-4 on the shared machine.
