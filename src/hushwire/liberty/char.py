@@ -180,6 +180,12 @@ def job_comb_arc(job):
                loads=_fmt(job["loads"], 1e-12), npts=len(pts),
                pts_i=_fmt([p[0] for p in pts], 1), pts_j=_fmt([p[1] for p in pts], 1))
     rows = _rows(log, "RES", 17)
+    for i, j, tl, tstop in _rows(log, "TEND", 4):
+        if tl < tstop * (1 - 1e-6):
+            raise HushwireError(
+                f"cell {job['cell_short']} arc {job['arc']} at point slew="
+                f"{job['slews'][int(i)]:g} ns, load={job['loads'][int(j)]:g} pF: transient "
+                f"stopped at {tl:.4g} s of {tstop:.4g} s (deck {job['dir']}/{job['deck']})")
     if len(rows) != len(pts):
         raise HushwireError(f"cell {job['cell_short']} arc {job['arc']}: {len(rows)} of "
                             f"{len(pts)} points measured (deck {job['dir']}/{job['deck']})")

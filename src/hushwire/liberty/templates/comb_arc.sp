@@ -34,6 +34,7 @@ let tend = 0
 let tmax = 0
 let per = 0
 let win = 0
+let tl = 0
 compose slews values {slews}
 compose loads values {loads}
 compose ptsi values {pts_i}
@@ -75,6 +76,10 @@ while k < {npts}
   meas tran il1 find i(vdd) at=$&tf0
   meas tran il2 find i(vdd) at=$&tend
   let const.win = tf0 - t0
+* last simulated time: the caller checks that the transient reached tstop (a .control loop
+* goes on after an aborted transient, and meas would read the truncated plot)
+  let const.tl = time[length(time)-1]
+  echo "TEND $&i $&j $&tl $&tstop"
   echo "RES $&i $&j $&d_r $&d_f $&s_r $&s_f $&v0 $&v_r $&v_f $&q_r $&q_f $&e_r $&e_f $&il0 $&il1 $&il2 $&win"
   let const.k = k + 1
 end
