@@ -284,3 +284,18 @@ def test_failed_point_names_cell_arc_point(tmp_path):
         characterize("inv_1", "tt", 25, 1.8, tmp_path / "x.lib", index="small",
                      run_dir=tmp_path / "run", netlists={"inv_1": net}, progress=False)
     assert not (tmp_path / "x.lib").exists()
+
+
+def test_truncated_transient_is_an_error_naming_the_point():
+    """A .control loop goes on after an aborted transient; the per-point end time must expose it
+    (log lines as the decks print them; the second point stopped 2 ns early)."""
+    from hushwire.liberty.char import _check_tend
+    job = dict(cell_short="inv_1", arc="A->Y", slews=(0.02, 0.5), loads=(0.001,), dir="/d",
+               deck="x.sp")
+    good = "TEND 0 0 4.1E-09 4.1E-09\nTEND 1 0 9.0E-09 9.0E-09\n"
+    _check_tend(job, good, 2)
+    bad = "TEND 0 0 4.1E-09 4.1E-09\nTEND 1 0 7.0E-09 9.0E-09\n"
+    with pytest.raises(HushwireError, match=r"slew=0.5 ns, load=0.001 pF: transient stopped"):
+        _check_tend(job, bad, 2)
+    with pytest.raises(HushwireError, match="1 of 2 points"):
+        _check_tend(job, good.splitlines()[0], 2)

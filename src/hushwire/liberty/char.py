@@ -168,6 +168,21 @@ def _tset(job):
     return dict(tset0="1.5e-9", tset_k=f"{60e-9 / 1e-12 / job['wp_out']:.6g}")
 
 
+def _check_tend(job, log, npts):
+    """Every point must report that its transient reached the stop time (a .control loop goes
+    on after an aborted transient, and meas would then read the truncated plot)."""
+    tend = _rows(log, "TEND", 4)
+    if len(tend) != npts:
+        raise HushwireError(f"cell {job['cell_short']} arc {job['arc']}: {len(tend)} of {npts} "
+                            f"points report their end time (deck {job['dir']}/{job['deck']})")
+    for i, j, tl, tstop in tend:
+        if tl < tstop * (1 - 1e-6):
+            raise HushwireError(
+                f"cell {job['cell_short']} arc {job['arc']} at point slew="
+                f"{job['slews'][int(i)]:g} ns, load={job['loads'][int(j)]:g} pF: transient "
+                f"stopped at {tl:.4g} s of {tstop:.4g} s (deck {job['dir']}/{job['deck']})")
+
+
 def job_comb_arc(job):
     t0 = time.time()
     side = "\n".join(f"vs_{p} side_{p} 0 {v * job['vdd']:g}" for p, v in job["side"].items())
@@ -180,12 +195,7 @@ def job_comb_arc(job):
                loads=_fmt(job["loads"], 1e-12), npts=len(pts),
                pts_i=_fmt([p[0] for p in pts], 1), pts_j=_fmt([p[1] for p in pts], 1))
     rows = _rows(log, "RES", 17)
-    for i, j, tl, tstop in _rows(log, "TEND", 4):
-        if tl < tstop * (1 - 1e-6):
-            raise HushwireError(
-                f"cell {job['cell_short']} arc {job['arc']} at point slew="
-                f"{job['slews'][int(i)]:g} ns, load={job['loads'][int(j)]:g} pF: transient "
-                f"stopped at {tl:.4g} s of {tstop:.4g} s (deck {job['dir']}/{job['deck']})")
+    _check_tend(job, log, len(pts))
     if len(rows) != len(pts):
         raise HushwireError(f"cell {job['cell_short']} arc {job['arc']}: {len(rows)} of "
                             f"{len(pts)} points measured (deck {job['dir']}/{job['deck']})")
@@ -210,6 +220,7 @@ def job_dff_clkq(job):
                data=job["data"], slews=_fmt(job["slews"], 1e-9),
                loads=_fmt(job["loads"], 1e-12), nslews=len(job["slews"]),
                nloads=len(job["loads"]))
+    _check_tend(job, log, len(job["slews"]) * len(job["loads"]))
     return dict(rows=_rows(log, "RES", 20), seconds=time.time() - t0)
 
 
@@ -220,6 +231,7 @@ def job_dff_clear(job):
                out=job["out"], async_pin=job["async_pin"], data=job["data"],
                slews=_fmt(job["slews"], 1e-9), loads=_fmt(job["loads"], 1e-12),
                nslews=len(job["slews"]), nloads=len(job["loads"]))
+    _check_tend(job, log, len(job["slews"]) * len(job["loads"]))
     return dict(rows=_rows(log, "RES", 8), seconds=time.time() - t0)
 
 

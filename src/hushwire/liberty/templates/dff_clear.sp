@@ -30,6 +30,7 @@ let pwr = 0
 let tstop = 0
 let tend = 0
 let tmax = 0
+let tl = 0
 let tqe = 0
 let tsim = 0
 compose slews values {slews}
@@ -67,6 +68,9 @@ while i < {nslews}
   let const.tqe = tq + tr + 100e-12
   meas tran q_f integ i(vrb) from=$&tq to=$&tqe
   meas tran q_r integ i(vrb) from=50e-12 to=300e-12
+* last simulated time, checked by the caller against the stop time
+  let const.tl = time[length(time)-1]
+  echo "TEND $&i $&j $&tl $&tsim"
   echo "RES $&i $&j $&d_f $&s_f $&v0 $&v_f $&q_f $&q_r"
   let const.j = j + 1
  end

@@ -35,6 +35,7 @@ let pwc = 0
 let tstop = 0
 let tend = 0
 let tmax = 0
+let tl = 0
 let tw = 0
 let tce = 0
 let tde = 0
@@ -100,6 +101,9 @@ while i < {nslews}
   meas tran il2 find i(vdd) at=$&tend
   let const.win1 = tc2s - tcs
   let const.win2 = tstop - tc2s
+* last simulated time, checked by the caller against the stop time
+  let const.tl = time[length(time)-1]
+  echo "TEND $&i $&j $&tl $&tstop"
   echo "RES $&i $&j $&d_r $&d_f $&s_r $&s_f $&v0 $&v_r $&v_f $&q_r $&q_d $&e_r $&e_f $&il0 $&il1 $&il2 $&win1 $&win2 $&q_cf $&q_dr"
   let const.j = j + 1
  end
