@@ -98,6 +98,22 @@ BUF4_DIAG = [
     "brings buf_4's 250 fF rows to +0.9% rise / -4.2% fall slew. It is not used because the "
     "value is not derived (it would be the pre-driver's on-resistance, gated to its linear "
     "region).",
+    '  - Tried, not adopted (both at tt/25 C on buf_4 / buf_8; worst delay / slew over the lo'
+    "ad set without 10 fF; /tmp scripts calling `compare`). (1) Gate mode 'drive_hold' (behav"
+    ".py, templates/cell_behav_hold.sp): 'drive' plus, once the 10 fF table gate is within 1%"
+    " of a rail, the gate node held to that rail through the pre-driver's own on-resistance, "
+    'measured on the transistor-level cell (stagefit.predriver_rout, templates/cell_predrv_ro'
+    'ut.sp: Re Z of the gate net at 1 kHz, AC current into it, input static): buf_4 1401 ohm '
+    'to 0 / 4167 ohm to VDD, buf_8 467 / 1389 ohm. buf_4: 4.9% / 15.6% (stage fit + Q(V)) -> '
+    "4.8% / 13.3% ('drive' 4.7% / 17.1%); the 100-250 fF rise slews go from +10 ... +17% to -"
+    '1.4 ... -1.6%, the +8 ... +13% rise slews at 1-3 fF (pull-up fit) remain. buf_8: 3.9% / '
+    '10.7% -> 4.6% / 12.7% (rise slew +9.6 ... +12.6% at 1-3 fF, fall slew -7.4% at 250 fF). '
+    "(2) A 0.5 fF fitting load added to the stage fit's trajectories (fit loads 0.5, 10, 60 f"
+    "F): with the 'wave' gate buf_4 4.9% / 15.6% -> 4.9% / 14.3%, buf_8 3.9% / 10.7% -> 3.8% "
+    "/ 10.8%; with 'drive_hold' buf_4 5.5% / 10.1% (1-3 fF rise slews +8 ... +10%, 250 fF fal"
+    'l delay -5.5%), buf_8 5.0% / 9.9%. Each variant makes the worst delay or the worst slew '
+    "of one of the two cells worse, so the report's main column stays 'wave' with fit loads 1"
+    '0, 60 fF; the full table (ss/150 C included) was not rerun for them.',
 ]
 
 

@@ -153,13 +153,16 @@ def _drive_pwl(t, i, tol=2e-3):
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave", charge=None, nodes=None, gate_charge=None):
+             mode="wave", charge=None, nodes=None, gate_charge=None, rout=None):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
     constant Cm/Cd. mode 'drive' (multi-stage cells; needs charge and gate_charge): the gate
     node is driven by a current, not a voltage: the current the 'wave' gate waveform feeds into
     the gate charge Qg(Vg, Vo) at the table's load C_REF (same slew, same window), so at other
-    loads the output's Miller coupling acts back on the gate as in the cell.
+    loads the output's Miller coupling acts back on the gate as in the cell. mode 'drive_hold':
+    'drive' plus, once the table gate is at a rail, the pre-driver's measured on-resistance
+    rout ({'low', 'high'} ohm, stagefit.predriver_rout) from the gate node to that rail
+    (templates/cell_behav_hold.sp).
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
     nm = nmodel or dm.nmos_model()
     pm = pmodel or dm.pmos_model()
@@ -169,7 +172,7 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     e2 = "fall" if out_rises_first else "rise"
     vdd = float(dm.vdd)
     g0 = 0 if gate_rises_first else vdd
-    drive = mode == "drive"
+    drive = mode in ("drive", "drive_hold")
     if drive:
         if not dm.multi_stage:
             raise HushwireError(f"{dm.cell}: gate mode 'drive' is for multi-stage cells")
@@ -180,6 +183,13 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
                  tag=tag + "_ref", mode="wave", charge=charge, nodes=None,
                  gate_charge=gate_charge)
         gate_lines = render_file(template_path("cell", "cell_behav_drive.sp"), g0=g0, vdd=vdd)
+        if mode == "drive_hold":
+            if not rout:
+                raise HushwireError(f"{dm.cell}: gate mode 'drive_hold' needs the pre-driver's "
+                                    f"on-resistance (rout)")
+            gate_lines += render_file(template_path("cell", "cell_behav_hold.sp"), vdd=vdd,
+                                      rlo=rout["low"], rhi=rout["high"], vlo=0.01 * vdd,
+                                      vhi=0.99 * vdd)
     else:
         gate_lines = f"Vg g 0 pwl(0 {g0} 1 {g0})"
     o1, o2 = _edge_levels(out_rises_first, vdd), _edge_levels(not out_rises_first, vdd)
@@ -379,13 +389,19 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
             nodes = [{e: (np.asarray(r["stage"][e]["wave_t"], float), fr) for e in ("rise", "fall")}
                      for r in char["rows"]]
         gq = None
-        if mode == "drive":
+        rout = None
+        if mode in ("drive", "drive_hold"):
             if not charge or "gate_charge" not in dm.stage_fit:
                 raise HushwireError(f"{dm.cell}: gate mode 'drive' needs the stage fit's gate "
                                     f"charge table (charge=True, a fresh stage fit)")
             gq = dm.stage_fit["gate_charge"]
+        if mode == "drive_hold":
+            if "predriver_rout" not in dm.stage_fit:
+                from .stagefit import predriver_rout
+                dm.stage_fit["predriver_rout"] = predriver_rout(c, f, corner, temp, run_dir, vdd)
+            rout = dm.stage_fit["predriver_rout"]
         beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab,
-                       nodes=nodes, gate_charge=gq)
+                       nodes=nodes, gate_charge=gq, rout=rout)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

@@ -333,3 +333,54 @@ def stage_fit(cell, folded, corner, temp, run_dir, vdd, start_n, start_p, slews,
                                     "grid, integrated like Q (Qg(0,0) = 0)",
                           "v": meas["qv"].tolist(), "Q": qg.tolist(), "edge_residual_rel": relg}
     return nm, pm, rec
+
+
+ROUT_FREQ = 1e3              # Hz, AC frequency of the pre-driver resistance deck
+_ROUT_RE = re.compile(r"^(RDC|RAC)\s+(.*)$", re.M)
+
+
+def predriver_rout(cell, folded, corner, temp, run_dir, vdd):
+    """Small-signal output resistance of a multi-stage cell's pre-driver at each rail, from the
+    transistor-level cell in ngspice (templates/cell_predrv_rout.sp): switching pin static at 0
+    and at VDD, AC current into the output stage's gate net. Returns {'low': R (ohm) with the
+    gate net at 0 (pre-driver pull-down on), 'high': R with it at VDD, 'method'}."""
+    if not folded.multi_stage:
+        raise HushwireError(f"{cell.name}: pre-driver resistance is for multi-stage cells")
+    gnode = _gate_node(folded)
+    try:
+        deck, log = run_template(
+            template_path("cell", "cell_predrv_rout.sp"), Path(run_dir),
+            deck_name=f"predrv_rout_{cell.name.split('__')[-1]}_{corner}_{temp:g}_{vdd:g}V.sp",
+            cell=cell.name, cellname=cell.name, inpin=folded.input_pin,
+            outpin=folded.output_pin, corner=corner, temp=f"{temp:g}",
+            lib_line=kit.lib_line(corner), cell_spice=cell.source, vdd=vdd,
+            cell_pins=cell_pins(cell, folded), gnode=gnode, freq=ROUT_FREQ)
+    except SpiceError as e:
+        _explain_model_failure(e, cell, corner, temp)
+        raise
+    dc, ac = {}, {}
+    for m in _ROUT_RE.finditer(log):
+        x = [float(y) for y in m.group(2).split()]
+        (dc if m.group(1) == "RDC" else ac)[round(x[0], 6)] = x[1:]
+    if len(dc) != 2 or len(ac) != 2:
+        raise SpiceError(deck, f"pre-driver resistance: {len(dc)} op / {len(ac)} ac results, "
+                               "expected 2 each")
+    out = {}
+    for vin, (vg,) in dc.items():
+        if vg < 0.05 * vdd:
+            key = "low"
+        elif vg > 0.95 * vdd:
+            key = "high"
+        else:
+            raise SpiceError(deck, f"pre-driver resistance: gate net at {vg:g} V with the "
+                                   f"input at {vin:g} V is not at a rail")
+        zr = ac[vin][0]
+        if not zr > 0:
+            raise SpiceError(deck, f"pre-driver resistance: Re Z = {zr:g} ohm at {vin:g} V")
+        out[key] = zr
+    if set(out) != {"low", "high"}:
+        raise SpiceError(deck, "pre-driver resistance: both input levels left the gate net "
+                               "at the same rail")
+    out["method"] = (f"Re Z of the output stage's gate net at {ROUT_FREQ:g} Hz, AC current "
+                     "into it, transistor-level cell with the switching pin at 0 and at VDD")
+    return out
