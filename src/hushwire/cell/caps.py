@@ -162,7 +162,9 @@ _MODEL_RE2 = re.compile(r"model (\S+) of device instance (\S+)")
 
 
 def _explain_model_failure(err, cell, corner, temp):
-    """A kit model that fails BSIM4's parameter check (seen above 125 C) -> one clear line."""
+    """A kit model that fails BSIM4's parameter check -> one clear line. Seen: ss section,
+    pfet_01v8_hvt W 0.42 / L 0.5 (Dsub < 0) at 25, 85, 100 and 150 C alike: a model-card fault,
+    not a temperature effect."""
     log = Path(err.deck).with_suffix(".log")
     text = log.read_text() if log.is_file() else ""
     if "parameter checking" not in text:

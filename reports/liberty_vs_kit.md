@@ -144,7 +144,7 @@ with no warning (`liberty/checks.py sta_read`); every file and cell carries the 
 | library | cells | wall | note |
 |---|---|---|---|
 | `sky130_fd_sc_hd__tt_150C_1v80.lib` | 13 | 12 min (-j 2, shared) | |
-| `sky130_fd_sc_hd__ss_150C_1v60.lib` | 12 | 8 min (-j 3) | dlygate4sd3_1 refused: the kit's pfet_01v8_hvt (W 0.42, L 0.5) fails ngspice's BSIM4 check at 150 C (Dsub < 0) |
+| `sky130_fd_sc_hd__ss_150C_1v60.lib` | 12 | 8 min (-j 3) | dlygate4sd3_1 refused: the kit's ss-section pfet_01v8_hvt (W 0.42, L 0.5) fails ngspice's BSIM4 check (Dsub < 0) at every temperature tried (25, 85, 100, 150 C) — a model-card fault of the ss section, not the 150 C extrapolation |
 | `sky130_fd_sc_hd__ff_150C_1v95.lib` | 13 | ~9 min (-j 3) | dfrtp_1 included (the refusal of session 1 was the flop decks' ramp-scaled step, reports/liberty_flop.md) |
 
 ## Findings (written by hand after the run above, 2026-12-16)

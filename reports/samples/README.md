@@ -7,10 +7,12 @@ from hushwire's own ngspice runs (kit transistor netlists, `combined/sky130.lib.
 (7x7 refined up to 10x10 where edge midpoints missed by more than 3 %; the comment above each
 timing group gives the size and the worst edge error left).
 
-The issue's sample also names `dlygate4sd3_1`; at ss/150 C it has no result: the kit's
-`pfet_01v8_hvt` bin it uses (W = 0.42, L = 0.5) fails ngspice's BSIM4 parameter check at 150 C
-("Fatal: Dsub = -0.139631 is negative"), so `hushwire lib` refuses the cell instead of writing a
-guess. The same cell characterises at tt/150 C and ff/150 C.
+The issue's sample also names `dlygate4sd3_1`; at ss it has no result: in the kit's ss section the
+`pfet_01v8_hvt` bin it uses (W = 0.42, L = 0.5) fails ngspice's BSIM4 parameter check
+("Fatal: Dsub = -0.139631 is negative") at every temperature tried (25, 85, 100, 150 C; measured
+2026-12-16 with `hushwire lib --cells dlygate4sd3_1 --corner ss --temp T --vdd 1.6 --index small`),
+so `hushwire lib` refuses the cell instead of writing a guess. It is a fault of the ss model card,
+not of the 150 C extrapolation; the same cell characterises at tt/150 C and ff/150 C.
 
 150 C extrapolates the kit's models; the file says so in its header and in every cell. It is a
 sample to look at; the landing check regenerates its libraries from scratch and never reads this
