@@ -114,6 +114,10 @@ BUF4_DIAG = [
     'l delay -5.5%), buf_8 5.0% / 9.9%. Each variant makes the worst delay or the worst slew '
     "of one of the two cells worse, so the report's main column stays 'wave' with fit loads 1"
     '0, 60 fF; the full table (ss/150 C included) was not rerun for them.',
+    "- dlygate4sd3_1 at ss: the FAILED row is the kit's ss-section pfet_01v8_hvt card "
+    "(W 0.42 / L 0.5, Dsub < 0), which fails ngspice's BSIM4 check at 25, 85, 100 and 150 C "
+    "alike (`hushwire lib --cells dlygate4sd3_1 --corner ss --temp T --vdd 1.6 --index small`, "
+    "2026-12-16): a model-card fault, not the 150 C extrapolation the row's note mentions.",
 ]
 
 

@@ -46,3 +46,4 @@ Over all cells and both corners: folded worst delay error 64.0%, slew 41.0%; tun
   - Tried, not adopted: gate mode 'drive' (behav.py, `compare(..., modes=("drive",), stage_fit=True, charge=True)`) drives the gate node with a current instead of a voltage. The current is what the 10 fF gate waveform feeds into the output stage's gate charge Qg(Vg, Vo) (a new AC table from the stage-fit deck, edge residual 0.14%), cut back in the pre-driver's linear region. On buf_4 tt/25 C all fall slews come within 5.6% (1 fF: +4.2 ... +4.4%), but the rise slews read +11 ... +13% at 1-3 fF (the pull-up fit above, no longer offset) and +10 ... +17% at 100-250 fF, so worst slew is 17.1% vs 15.6%. The 100-250 fF rise error comes from the gate node floating once the table current ends: the slow output's Miller charge lifts it from 0.007 V to 0.044 V within 300 ps, where the real pre-driver holds it in its linear region. A 10 kOhm hold resistor to the table level brings buf_4's 250 fF rows to +0.9% rise / -4.2% fall slew. It is not used because the value is not derived (it would be the pre-driver's on-resistance, gated to its linear region).
   - Tried, not adopted (both at tt/25 C on buf_4 / buf_8; worst delay / slew over the load set without 10 fF; /tmp scripts calling `compare`). (1) Gate mode 'drive_hold' (behav.py, templates/cell_behav_hold.sp): 'drive' plus, once the 10 fF table gate is within 1% of a rail, the gate node held to that rail through the pre-driver's own on-resistance, measured on the transistor-level cell (stagefit.predriver_rout, templates/cell_predrv_rout.sp: Re Z of the gate net at 1 kHz, AC current into it, input static): buf_4 1401 ohm to 0 / 4167 ohm to VDD, buf_8 467 / 1389 ohm. buf_4: 4.9% / 15.6% (stage fit + Q(V)) -> 4.8% / 13.3% ('drive' 4.7% / 17.1%); the 100-250 fF rise slews go from +10 ... +17% to -1.4 ... -1.6%, the +8 ... +13% rise slews at 1-3 fF (pull-up fit) remain. buf_8: 3.9% / 10.7% -> 4.6% / 12.7% (rise slew +9.6 ... +12.6% at 1-3 fF, fall slew -7.4% at 250 fF). (2) A 0.5 fF fitting load added to the stage fit's trajectories (fit loads 0.5, 10, 60 fF): with the 'wave' gate buf_4 4.9% / 15.6% -> 4.9% / 14.3%, buf_8 3.9% / 10.7% -> 3.8% / 10.8%; with 'drive_hold' buf_4 5.5% / 10.1% (1-3 fF rise slews +8 ... +10%, 250 fF fall delay -5.5%), buf_8 5.0% / 9.9%. Each variant makes the worst delay or the worst slew of one of the two cells worse, so the report's main column stays 'wave' with fit loads 10, 60 fF; the full table (ss/150 C included) was not rerun for them.
 - Tuning W at one load moves the error rather than removing it: it fixes the 10 fF delay, but light and heavy loads then err in opposite directions because the model's current-voltage shape, not its scale, is off.
+- dlygate4sd3_1 at ss: the FAILED row is the kit's ss-section pfet_01v8_hvt card (W 0.42 / L 0.5, Dsub < 0), which fails ngspice's BSIM4 check at 25, 85, 100 and 150 C alike (`hushwire lib --cells dlygate4sd3_1 --corner ss --temp T --vdd 1.6 --index small`, 2026-12-16): a model-card fault, not the 150 C extrapolation the row's note mentions.
