@@ -74,22 +74,14 @@ def _interp(slews, loads, T, s, l):
 NAMES = ("d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall")
 
 
-def _err(ref, val):
-    ref = np.asarray(ref)
-    return float(np.max(np.abs(np.asarray(val) - ref) / np.maximum(np.abs(ref), FLOOR)))
-
-
-def _worst(cache, slews, loads, T, pts):
-    """(error, slew, load, quantity, simulated, interpolated) of the worst edge midpoint."""
-    best = (0.0, None, None, None, None, None)
-    for s, l in pts:
-        ref = np.asarray(cache[_key(s, l)][:4])
-        val = _interp(slews, loads, T, s, l)
-        e = np.abs(val - ref) / np.maximum(np.abs(ref), FLOOR)
-        k = int(np.argmax(e))
-        if e[k] > best[0]:
-            best = (float(e[k]), s, l, NAMES[k], float(ref[k]), float(val[k]))
-    return best
+def _point_err(cache, slews, loads, T, s, l):
+    """(error, quantity index, simulated s, interpolated s) at one point; error relative to
+    max(|simulated|, FLOOR)."""
+    ref = np.asarray(cache[_key(s, l)][:4])
+    val = _interp(slews, loads, T, s, l)
+    e = np.abs(val - ref) / np.maximum(np.abs(ref), FLOOR)
+    k = int(np.argmax(e))
+    return float(e[k]), k, float(ref[k]), float(val[k])
 
 
 def refine_arc(job):
@@ -105,20 +97,19 @@ def refine_arc(job):
         sm, lm = _mid(slews), _mid(loads)
         edge = [(s, l) for s in sm for l in loads] + [(s, l) for s in slews for l in lm]
         _simulate(job, edge, cache, f"edge{it}")
-        es = {s: max(_err(cache[_key(s, l)][:4], _interp(slews, loads, T, s, l))
-                     for l in loads) for s in sm}
-        el = {l: max(_err(cache[_key(s, l)][:4], _interp(slews, loads, T, s, l))
-                     for s in slews) for l in lm}
-        worst = max(list(es.values()) + list(el.values()))
+        err = {pt: _point_err(cache, slews, loads, T, *pt) for pt in edge}
+        es = {s: max(err[(s, l)][0] for l in loads) for s in sm}
+        el = {l: max(err[(s, l)][0] for s in slews) for l in lm}
+        (ws, wl), (worst, wk, wref, wval) = max(err.items(), key=lambda kv: kv[1][0])
         add_s = sorted((s for s in sm if es[s] > tol), key=lambda s: -es[s])
         add_l = sorted((l for l in lm if el[l] > tol), key=lambda l: -el[l])
         add_s = add_s[:max(0, nmax - len(slews))]
         add_l = add_l[:max(0, nmax - len(loads))]
-        w = _worst(cache, slews, loads, T, edge)
         log.append(dict(iteration=it, n_slews=len(slews), n_loads=len(loads),
                         worst_edge_err=worst, add_slews=len(add_s), add_loads=len(add_l),
-                        worst_at=dict(slew_ns=w[1], load_pf=w[2], quantity=w[3],
-                                      simulated_ns=w[4], interpolated_ns=w[5])))
+                        worst_at=dict(slew_ns=float(ws), load_pf=float(wl),
+                                      quantity=NAMES[wk], simulated_s=wref,
+                                      interpolated_s=wval)))
         if not add_s and not add_l:
             break
         slews, loads = sorted(slews + add_s), sorted(loads + add_l)
