@@ -100,6 +100,17 @@ def subckts(path):
     return out
 
 
+
+def ports(cell, path=None):
+    """Port order of a kit cell's .subckt line (full name), from the kit's cell SPICE netlist
+    (default kit.cell_spice()). Error naming the cell and the file when it is not there."""
+    from . import kit
+    path = str(path or kit.cell_spice())
+    text = subckts(path).get(cell)
+    if text is None:
+        raise HushwireError(f"cell {cell} not in {path}")
+    return _logical_lines(text)[0].split()[2:]
+
 def _logical_lines(text):
     """Lines with SPICE '+' continuations joined, stripped."""
     out = []

@@ -147,13 +147,8 @@ def run(line, length_m, nseg, drivers, inputs, loads, t_stop, run_dir, mode="lad
 # ------------------------------------------------------------------ proof 2: kit cells
 def subckt_pins(cell):
     """Pin order of a kit standard cell's .subckt line."""
-    from .. import kit
-    path = kit.cell_spice()
-    with open(path) as f:
-        for line in f:
-            if line.lower().startswith(".subckt ") and line.split()[1] == cell:
-                return line.split()[2:]
-    raise HushwireError(f"cell {cell} not found in {path}")
+    from ..kitcells import ports
+    return ports(cell)
 
 
 def cell_cards(cell, pins, in_node, out_node, sup_node, name):

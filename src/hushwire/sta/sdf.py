@@ -8,7 +8,7 @@ ngspice (kit cells, the SPEF's RC network with its coupling capacitors kept).
 import time
 from pathlib import Path
 
-from .. import kit
+from .. import kit, kitcells
 from ..errors import HushwireError
 from ..fsio import atomic_write_json, atomic_write_text
 from ..spice.runner import read_meas, render_file, run_template, template_path
@@ -18,11 +18,7 @@ MODES = {"q": "quiet", "i": "in-phase", "o": "out-of-phase"}
 
 
 def _ports(cell):
-    with open(kit.cell_spice()) as f:
-        for line in f:
-            if line.lower().startswith(".subckt") and line.split()[1] == cell:
-                return line.split()[2:]
-    raise HushwireError(f"cell {cell} not in {kit.cell_spice()}")
+    return kitcells.ports(cell)
 
 
 def _inst(name, cell, a, x, ports):
