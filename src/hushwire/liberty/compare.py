@@ -5,6 +5,7 @@ combinational arcs, the same timing_sense) is interpolated BILINEARLY at OUR ind
 (only points inside the kit's index range; no extrapolation). Relative error = ours/kit - 1.
 Constraints (setup/hold/...) are compared as absolute differences in ps (they cross zero).
 """
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +21,12 @@ MPW_SLEW = 0.04   # ns, the slew hushwire measures min_pulse_width at (char.Inde
 
 
 def kit_lib_for(ours):
-    stem = Path(ours).stem
-    corner = stem.split("__", 1)[1] if "__" in stem else stem
+    """The kit Liberty of the same corner: taken from our library's name
+    (`library ("sky130_fd_sc_hd__ss_100C_1v60")`), so any output file name works."""
+    head = Path(ours).read_text(errors="replace")[:8000]
+    m = re.search(r'^\s*library\s*\(\s*"?([\w.]+?)"?\s*\)', head, re.M)
+    name = m.group(1) if m else Path(ours).stem
+    corner = name.split("__", 1)[1] if "__" in name else name
     return kit.cell_liberty(corner)
 
 
