@@ -135,6 +135,16 @@ def output_pmos_width(cell):
     return w
 
 
+def arc_pmos_width(cell, pin):
+    """pMOS width (um) that pulls the output up when `pin` switches alone: the output pMOS gated
+    by `pin` (one of a parallel pull-up, e.g. nand2), or all output pMOS when `pin` does not gate
+    the output stage directly (multi-stage cells). Sets the arc's settle-time allowance."""
+    out = cell.outputs[0]
+    on_out = [t for t in cell.transistors if "pfet" in t.model and out in (t.d, t.s)]
+    own = sum(t.w for t in on_out if t.g == pin)
+    return own if own > 0 else output_pmos_width(cell)
+
+
 def parse_cells(text):
     """'--cells' text: comma list of kit names or the word 'sample'."""
     items = [s.strip() for s in str(text).split(",") if s.strip()]

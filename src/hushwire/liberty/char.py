@@ -164,7 +164,9 @@ def job_static(job):
 
 
 def _tset(job):
-    # settle time allowance: 1.5 ns plus 60 ns/pF per um of output pMOS (generous RC bound)
+    # settle time allowance: 1.5 ns plus 60 ns/pF per um of the output pMOS that pulls up when
+    # this arc's pin switches alone (cells.arc_pmos_width: one pMOS of nand2's parallel pair;
+    # the pair's total left nand2_1 at 1.53 of 1.60 V at ss/-40 C, 20 ps / 0.3 pF)
     return dict(tset0="1.5e-9", tset_k=f"{60e-9 / 1e-12 / job['wp_out']:.6g}")
 
 
@@ -495,6 +497,7 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
             ajobs.append(dict(common, type="comb" if refine is None else "comb_refine",
                               key=(c.short, "comb", k), arc=arc,
                               deck=f"{c.short}__{p}_{k}.sp", pin=p, side=side,
+                              wp_out=cellmod.arc_pmos_width(c, p),
                               when=when_text(side), nodes=_nodes(c, mapping),
                               refine_tol=refine, refine_max=refine_max))
     res = run_jobs(ajobs, workers, progress)

@@ -44,7 +44,7 @@ def direct_arc(cell, pin, side, corner, temp, vdd, slews, loads, run_dir=None, n
     mapping = {c.outputs[0]: "out", pin: "in", **{q: f"side_{q}" for q in side}}
     job = dict(type="comb", corner=corner, temp=float(temp), vdd=float(vdd), dir=str(run_dir),
                cell=c.name, cell_short=c.short, netlist=net,
-               wp_out=cellmod.output_pmos_width(c), slews=tuple(slews), loads=tuple(loads),
+               wp_out=cellmod.arc_pmos_width(c, pin), slews=tuple(slews), loads=tuple(loads),
                out=c.outputs[0], arc=f"{pin}->{c.outputs[0]} (direct)",
                deck=f"{c.short}__{pin}_direct.sp", pin=pin, side=side, when="",
                nodes=_nodes(c, mapping))
