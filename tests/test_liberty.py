@@ -299,3 +299,23 @@ def test_truncated_transient_is_an_error_naming_the_point():
         _check_tend(job, bad, 2)
     with pytest.raises(HushwireError, match="1 of 2 points"):
         _check_tend(job, good.splitlines()[0], 2)
+
+
+def test_cold_slow_corner_settles_on_one_pmos_of_a_parallel_pullup(tmp_path, record_property):
+    """nand2_1 A->Y at ss/-40 C/1.60 V, 20 ps / 0.3 pF (the 5x5 index's heaviest load): only A's
+    pMOS pulls up. The settle window sized on both parallel pMOS left the output at 1.53 of
+    1.60 V (refused); sized on the switching pMOS it settles. Checked against the closed form
+    of a settled RC-like edge: the 20-80 % rise time must leave room for 4 of them in the
+    window, and the output must have reached the rails within 2 % (direct_arc's settle check)."""
+    c = cellmod.load_cell("nand2_1")
+    assert cellmod.arc_pmos_width(c, "A") == pytest.approx(0.5 * cellmod.output_pmos_width(c))
+    d = direct_arc("nand2_1", "A", {"B": 1}, "ss", -40, 1.60, (0.02,), (0.3,),
+                   run_dir=tmp_path)
+    s_rise = d["s_in_rise"][0, 0]                      # ns, output rise 20-80 %
+    window = 1.5 + 60 / cellmod.arc_pmos_width(c, "A") * 0.3 + 3 * 0.02
+    record_property("nand2_1_ss_n40_rise_transition_ns", float(s_rise))
+    assert 0 < 4 * s_rise < window, (s_rise, window)
+    # nand2 A->Y is inverting: output high, low after A rises, high again, each within 2 %
+    assert d["sense"] == "negative_unate"
+    v = d["v_settled"][0]
+    assert np.all(np.abs(v - np.array([1.60, 0.0, 1.60])) < 0.02 * 1.60), v

@@ -16,7 +16,7 @@ from .. import kit
 from ..errors import HushwireError
 from ..fsio import new_run_dir
 from . import cells as cellmod
-from .char import _netlist_file, _nodes, job_comb_arc
+from .char import _check_settled, _netlist_file, _nodes, job_comb_arc
 from .reader import read_cells, read_library
 
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
@@ -61,6 +61,10 @@ def direct_arc(cell, pin, side, corner, temp, vdd, slews, loads, run_dir=None, n
     if len(senses) != 1:
         raise HushwireError(f"{c.short} {pin}: direct runs disagree on the output direction")
     out["sense"] = senses.pop()
+    # the reference must have settled too (same 2 % check as the characterisation)
+    lo, hi = (0, 1) if out["sense"] == "positive_unate" else (1, 0)
+    _check_settled(c, job["arc"], rows, [(6, lo), (7, hi), (8, lo)], float(vdd), slews, loads)
+    out["v_settled"] = np.array([[r[6], r[7], r[8]] for r in rows])
     return out
 
 
