@@ -136,13 +136,32 @@ def output_pmos_width(cell):
 
 
 def arc_pmos_width(cell, pin):
-    """pMOS width (um) that pulls the output up when `pin` switches alone: the output pMOS gated
-    by `pin` (one of a parallel pull-up, e.g. nand2), or all output pMOS when `pin` does not gate
-    the output stage directly (multi-stage cells). Sets the arc's settle-time allowance."""
-    out = cell.outputs[0]
-    on_out = [t for t in cell.transistors if "pfet" in t.model and out in (t.d, t.s)]
-    own = sum(t.w for t in on_out if t.g == pin)
-    return own if own > 0 else output_pmos_width(cell)
+    """Effective pMOS width (um) that pulls the output up when `pin` switches alone: the pull-up
+    paths from the output to VPWR that pass through a pMOS gated by `pin`, each path folded as a
+    series stack (1/W = sum 1/Wi), paths added (nand2: one pMOS of the parallel pair; nor2: the
+    two-high stack, W/2). When `pin` gates no pull-up device (multi-stage cells: the output
+    stage is driven by an internal node) it is the total output pMOS width. Sets the arc's
+    settle-time allowance; capped at the total output pMOS width."""
+    out, total = cell.outputs[0], output_pmos_width(cell)
+    pf = [t for t in cell.transistors if "pfet" in t.model]
+    rail = "VPWR"
+    w_sum = 0.0
+
+    def walk(net, used, inv_w, has_pin):
+        nonlocal w_sum
+        if net == rail:
+            if has_pin and inv_w > 0:
+                w_sum += 1.0 / inv_w
+            return
+        for k, t in enumerate(pf):
+            if k in used or net not in (t.d, t.s):
+                continue
+            nxt = t.s if net == t.d else t.d
+            walk(nxt, used | {k}, inv_w + 1.0 / t.w, has_pin or t.g == pin)
+
+    if len(pf) <= 24:      # small combinational cells; larger ones take the total
+        walk(out, frozenset(), 0.0, False)
+    return min(w_sum, total) if w_sum > 0 else total
 
 
 def parse_cells(text):

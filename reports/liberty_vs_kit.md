@@ -159,6 +159,7 @@ Worst over all arcs: **35.7 %** (MISSES the 5 % bound); over points whose direct
   on the pulse width at 0.04 ns ramps.
 - internal_power: supply energy per edge minus leakage x window, minus C_load*vdd^2 for rising
   outputs (pJ).
+- The ss/100 C medians that miss 25 % are attributed in reports/liberty_corner_step.md (`python bench/liberty_corner_step.py`): our ss/tt slow-down is 12-17 % smaller than the kit Liberty's on every cell (corner step), while the ss 100/-40 C temperature step agrees within -5 ... +1 %; the multi-stage buffers add a netlist offset (-15 ... -35 % at tt too).
 - Relative errors of delays explode where the kit's delay is near zero (slow input, tiny load):
   see the 'worst' column; medians are the figure of merit asked for.
 
