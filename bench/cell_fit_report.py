@@ -17,7 +17,7 @@ from pathlib import Path
 
 from hushwire import kit
 from hushwire.cell.behav import BOUND, LOADS, compare
-from hushwire.cell.driver import C_REF, FIT_LOADS, SLEWS
+from hushwire.cell.driver import C_REF, CASCADE_FIT_LOADS, FIT_LOADS, SLEWS
 from hushwire.cell.reference import kit_pin_capacitance
 from hushwire.fsio import atomic_write_json, atomic_write_text, new_run_dir
 
@@ -36,6 +36,11 @@ def job(cell, corner, temp, root):
         multi = r["model"].multi_stage
         rq = compare(cell, corner, temp, run, modes=("wave", "node") if multi else ("wave",),
                      char=r["char"], stage_fit=True, stage_rec=sf, charge=True)
+        # cascade model: stage fit + Q(V) at the bracketing fit loads; multi-stage cells with
+        # the pre-driver as its own stage-fitted stage (gate mode 'cascade')
+        rc = compare(cell, corner, temp, run, modes=("cascade",) if multi else ("wave",),
+                     char=r["char"], stage_fit=True, charge=True, fit_loads=CASCADE_FIT_LOADS)
+        csf = rc["model"].stage_fit
     except Exception as e:                      # reported in the table, never a default value
         return {"cell": cell, "corner": corner, "temp": temp,
                 "error": f"{type(e).__name__}: {e}", "trace": traceback.format_exc()}
@@ -46,7 +51,14 @@ def job(cell, corner, temp, root):
            "tuning": rt["model"].tuning, "stage": rs["by_mode"]["wave"],
            "stage_q": rq["by_mode"]["wave"], "stage_q_node": rq["by_mode"].get("node"),
            "stage_fit": {k: v for k, v in sf.items() if k != "charge"},
-           "charge": {k: sf["charge"][k] for k in ("method", "edge_residual_rel")}}
+           "charge": {k: sf["charge"][k] for k in ("method", "edge_residual_rel")},
+           "cascade": rc["by_mode"]["cascade" if multi else "wave"],
+           "cascade_fit": {"fit_loads": csf["fit_loads"], "id_errors": csf["id_errors"],
+                           "nmos_fit": csf["nmos_fit"], "pmos_fit": csf["pmos_fit"],
+                           "pre": ({k: v for k, v in csf["cascade"].items() if k != "charge"}
+                                   | {"charge_edge_residual_rel":
+                                      csf["cascade"]["charge"]["edge_residual_rel"]})
+                           if multi else None}}
     if corner == "tt" and temp == 25.0:
         out["cin_kit_liberty"] = kit_pin_capacitance(dm.cell, dm.input_pin)
     return out
@@ -61,8 +73,15 @@ def _wc(rows):
     return f"{wc[0] * 100:+.1f}% {wc[1]} @{wc[2] * 1e12:g} ps/{wc[3] * 1e15:g} fF"
 
 
-def _ide(r, v):
-    e = r["stage_fit"]["id_errors"]
+def _pre(r):
+    p = r["cascade_fit"]["pre"]
+    if not p:
+        return "single stage (stage fit + Q(V) at these fit loads)"
+    return f"{p['nmos_fit']['weighted_rms'] * 100:.1f}% / {p['pmos_fit']['weighted_rms'] * 100:.1f}%"
+
+
+def _ide(r, v, key="stage_fit"):
+    e = r[key]["id_errors"]
     near = {k: d[min(d, key=lambda x: abs(float(x) - v))] for k, d in e.items()}
     return f"{near['n'] * 100:+.0f}% / {near['p'] * 100:+.0f}%"
 
@@ -118,6 +137,22 @@ BUF4_DIAG = [
     "(W 0.42 / L 0.5, Dsub < 0), which fails ngspice's BSIM4 check at 25, 85, 100 and 150 C "
     "alike (`hushwire lib --cells dlygate4sd3_1 --corner ss --temp T --vdd 1.6 --index small`, "
     "2026-12-16): a model-card fault, not the 150 C extrapolation the row's note mentions.",
+]
+
+
+# Hand-run split of the cascade's two ingredients (tt/25 C, full load set without 10 fF,
+# /tmp scripts calling `compare`, 2026-12-16; not rerun by this script)
+CASCADE_DIAG = [
+    "  - Which ingredient does what (tt/25 C, buf_4 / buf_8, worst delay / slew): stage fit + "
+    "Q(V) with the 10 fF gate table, fit loads 10/60 fF: 4.9% / 15.6% and 3.9% / 10.7%; same "
+    "with fit loads 0.5/10/60/500 fF: 5.9% / 14.8% and 5.8% / 12.1% (the bracketing loads alone "
+    "make it worse: they remove the pull-up fit error that offset the gate table's missing "
+    "Miller feedback); cascade, fit loads 10/60 fF: 5.3% / 7.7% and 5.5% / 8.0% (falling "
+    "output at 1 fF: -15.6% -> +0.4%; left: rise slew +5.5 ... +7.7% at 1 fF, the pull-up fit "
+    "at Vsg 1.44-1.59 V, and the 250 fF fall -5.3% delay / -5.9% slew, the output stage's "
+    "nMOS fit +19% at Vgs = Vds = VDD where the 10/60 fF trajectories do not go); cascade, "
+    "fit loads 0.5/10/60/500 fF: 3.5% / 4.3% and 3.4% / 5.2%. Only these two fit-load sets "
+    "were tried with the cascade.",
 ]
 
 
@@ -213,6 +248,24 @@ def reasons(ok):
                    "the measured node. The 10 fF table hides that second error because its "
                    "gate sits lower.")
         out.extend(BUF4_DIAG)
+    mc = [r for r in ok if r.get("cascade_fit", {}).get("pre")]
+    if mc:
+        cw = [r["cascade"]["worst_slew"] for r in mc]
+        cdl = [r["cascade"]["worst_delay"] for r in mc]
+        qw = [r["stage_q"]["worst_slew"] for r in mc]
+        prn = [r["cascade_fit"]["pre"]["nmos_fit"]["weighted_rms"] for r in mc]
+        prp = [r["cascade_fit"]["pre"]["pmos_fit"]["weighted_rms"] for r in mc]
+        prq = [r["cascade_fit"]["pre"]["charge_edge_residual_rel"] for r in mc]
+        out.append(f"- Cascade (multi-stage cells, {len(mc)} cell/corner rows): worst slew "
+                   f"{min(cw) * 100:.1f}-{max(cw) * 100:.1f}% (stage fit + Q(V) with the 10 fF "
+                   f"gate table: {min(qw) * 100:.1f}-{max(qw) * 100:.1f}%), worst delay "
+                   f"{min(cdl) * 100:.1f}-{max(cdl) * 100:.1f}%. The pre-driver's stage fit "
+                   f"leaves a weighted rms error of {min(prn) * 100:.1f}-{max(prn) * 100:.1f}% "
+                   f"(nMOS) / {min(prp) * 100:.1f}-{max(prp) * 100:.1f}% (pMOS) against its "
+                   f"networks' ngspice current; its charge table Qp has edge residuals "
+                   f"{min(prq) * 100:.1f}-{max(prq) * 100:.1f}%. Worst cases per row are in "
+                   "the 'cascade worst case' column.")
+        out.extend(CASCADE_DIAG)
     out.append("- Tuning W at one load moves the error rather than removing it: it fixes the "
                "10 fF delay, but light and heavy loads then err in opposite directions because "
                "the model's current-voltage shape, not its scale, is off.")
@@ -291,16 +344,38 @@ def main():
          "multi-stage cells' output-stage gate driven by the internal node measured on the "
          "transistor-level cell in that very case (instead of the 10 fF table), which isolates "
          "the load dependence of the internal ramp.", "",
+         "Newest columns (cascade, `compare(..., modes=(\"cascade\",), stage_fit=True, "
+         "charge=True, fit_loads=driver.CASCADE_FIT_LOADS)`, `stagefit.predriver_fit`, "
+         "templates/cell_behav_cascade.sp): multi-stage cells as a cascade of two stage-fitted "
+         "nth-power stages. The pre-driver (the stage whose diffusions drive the output stage's "
+         "gate net, folded by the same rule) gets its own stage fit (its own networks' ngspice DC "
+         "grid, weighted on its own switching trajectory in the transistor-level cell) and drives "
+         "the output stage's gate node, which no source holds: it is loaded by the output "
+         "stage's gate charge Qg(Vg, Vo) (AC table of the stage-fit deck) and by the pre-driver's "
+         "own output charge Qp(Vgp, Vg) (AC on the pre-driver alone), so the Miller feedback of the "
+         "output onto that node and the pre-driver's hold in its linear region come out of the "
+         "model; no resistor, no time-shaped current. The pre-driver's gate is the input pin "
+         "(buf_4, buf_8, clkbuf_16) or an earlier internal net (bufbuf_8, dlygate4sd3_1), "
+         "which stays a voltage table measured at 10 fF. Both stage fits (output stage and "
+         "pre-driver) use the fit loads "
+         f"{', '.join(f'{c * 1e15:g}' for c in CASCADE_FIT_LOADS)} fF: the earlier 10 and 60 fF "
+         "plus one load a factor of two outside each end of the checked set, so the fitted "
+         "trajectories bracket every checked one (10 fF is still left out of 'worst', the "
+         "others are not in the load set). Single-stage cells (inv_2, nand2_4) have no "
+         "pre-driver: their cascade column is the stage fit + Q(V) at these fit loads.", "",
          "| cell | corner | W_n / W_p (um) | Cm / Cd (fF) | Cin (fF) [kit Lib] | folded: worst delay / slew "
          "| folded worst case | linear: delay / slew | tuned (x_n, x_p): delay / slew "
          "| Id err n/p @Vgs 0.9 V | @1.8 V | stage fit: delay / slew "
-         "| **stage fit + Q(V): delay / slew** | stage fit + Q(V) worst case "
-         "| stage Id err n/p @0.9 V | @1.8 V | diag.: stage fit + Q(V), gate = node measured at that load |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| stage fit + Q(V): delay / slew | stage fit + Q(V) worst case "
+         "| stage Id err n/p @0.9 V | @1.8 V | diag.: stage fit + Q(V), gate = node measured at that load "
+         "| **cascade + Q(V), fit loads " + "/".join(f"{c * 1e15:g}" for c in CASCADE_FIT_LOADS)
+         + " fF: delay / slew** | cascade worst case | cascade stage Id err n/p @1.8 V "
+         "| pre-driver fit rms n/p |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         if "error" in r:
             L.append(f"| {r['cell']} | {r['corner']}/{r['temp']:g} C | FAILED: {r['error'].split(' (deck ')[0][:300]} "
-                     "| | | | | | | | | | | | | | |")
+                     "| | | | | | | | | | | | | | | | | | |")
             continue
         m, w, lin = r["model"], r["by_mode"]["wave"], r["by_mode"]["linear"]
         wc = worst_case(w["rows"])
@@ -321,9 +396,11 @@ def main():
                  f"| ({tg['scale_n']:.2f}, {tg['scale_p']:.2f}) {tu['worst_delay'] * 100:.1f}% / "
                  f"{tu['worst_slew'] * 100:.1f}% "
                  f"| {idn * 100:+.0f}% / {idp * 100:+.0f}% | {idn2 * 100:+.0f}% / {idp2 * 100:+.0f}% "
-                 f"| {_wd(r['stage'])} | **{_wd(r['stage_q'])}** | {_wc(r['stage_q']['rows'])} "
+                 f"| {_wd(r['stage'])} | {_wd(r['stage_q'])} | {_wc(r['stage_q']['rows'])} "
                  f"| {_ide(r, 0.9)} | {_ide(r, 1.8)} "
-                 f"| {_wd(r['stage_q_node']) if r.get('stage_q_node') else 'single stage'} |")
+                 f"| {_wd(r['stage_q_node']) if r.get('stage_q_node') else 'single stage'} "
+                 f"| **{_wd(r['cascade'])}** | {_wc(r['cascade']['rows'])} "
+                 f"| {_ide(r, 1.8, 'cascade_fit')} | {_pre(r)} |")
     ok = [r for r in res if "error" not in r]
     if ok:
         wd = max(r["by_mode"]["wave"]["worst_delay"] for r in ok)
@@ -335,11 +412,17 @@ def main():
         qd = max(r["stage_q"]["worst_delay"] for r in ok)
         qs = max(r["stage_q"]["worst_slew"] for r in ok)
         nq = sum(r["stage_q"]["worst"] <= BOUND for r in ok)
+        cd = max(r["cascade"]["worst_delay"] for r in ok)
+        cs = max(r["cascade"]["worst_slew"] for r in ok)
+        nc = sum(r["cascade"]["worst"] <= BOUND for r in ok)
         L += ["", f"Over all cells and both corners: folded worst delay error {wd * 100:.1f}%, "
               f"slew {ws * 100:.1f}%; tuned worst delay {td * 100:.1f}%, slew {ts * 100:.1f}%; "
               f"stage fit worst delay {sd * 100:.1f}%, slew {ss * 100:.1f}%; stage fit + Q(V) "
               f"worst delay {qd * 100:.1f}%, slew {qs * 100:.1f}% ({nq} of {len(ok)} cell/corner "
-              f"rows within {BOUND * 100:.0f}% on both) (target {BOUND * 100:.0f}%).", ""]
+              f"rows within {BOUND * 100:.0f}% on both); cascade + Q(V) at fit loads "
+              f"{'/'.join(f'{c * 1e15:g}' for c in CASCADE_FIT_LOADS)} fF worst delay "
+              f"{cd * 100:.1f}%, slew {cs * 100:.1f}% ({nc} of {len(ok)} rows within "
+              f"{BOUND * 100:.0f}% on both) (target {BOUND * 100:.0f}%).", ""]
         L += reasons(ok)
     atomic_write_text(a.out, "\n".join(L) + "\n")
     print(f"wrote {a.out}; rows in {root / 'results.json'}", file=sys.stderr)

@@ -16,6 +16,7 @@ import numpy as np
 
 from .. import kit
 from ..errors import HushwireError, SpiceError
+from ..device.nthpower import NthPower
 from ..spice.runner import read_wrdata, render_file, run_template, template_path
 from .caps import HI, LO, T0, _edge_levels, characterize, ramp_time, window
 from .driver import C_REF, SLEWS, build_model
@@ -26,11 +27,13 @@ from .netlist import read_cell
 # reported, but left out of the "untuned" worst figure.
 LOADS = (1e-15, 3e-15, 10e-15, 30e-15, 100e-15, 250e-15)
 BOUND = 0.05
+Q_EXT = 5            # extra charge-table rows (0.5 V) beyond the rails for a free gate node
 
 
-def nth_funcs(nm, pm):
-    """The .func block of the nth-power equations for an nMOS and a pMOS NthPower."""
-    return render_file(template_path("cell", "cell_nth_funcs.sp"),
+def nth_funcs(nm, pm, s=""):
+    """The .func block of the nth-power equations for an nMOS and a pMOS NthPower (function
+    names idn{s}, idp{s}, ...)."""
+    return render_file(template_path("cell", "cell_nth_funcs.sp"), s=s,
                        bn=f"{nm.B:.9g}", nn=f"{nm.n:.9g}", kn=f"{nm.K:.9g}", mn=f"{nm.m:.9g}",
                        vtn=f"{nm.Vt:.9g}", lamn=f"{nm.lam:.9g}", wln=f"{nm.W / nm.L:.9g}",
                        bp=f"{pm.B:.9g}", np=f"{pm.n:.9g}", kp=f"{pm.K:.9g}", mp=f"{pm.m:.9g}",
@@ -98,8 +101,42 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode, node=None):
     return out
 
 
-def _q_expr(charge):
-    """The bilinear charge table {'v', 'Q'} (C) as an ngspice expression of v(g), v(y) in fC."""
+def _wave_interp(slews, wave_t, fracs, slew_in):
+    """(times, fractions 0..1) of a tabulated node shape (crossing times of fracs per input
+    slew) at slew_in: linear in ln(slew), clamped, extended to 0 and 1 with the end slopes."""
+    x = np.log(np.asarray(slews, float))
+    xi = np.clip(np.log(float(slew_in)), x[0], x[-1])
+    w = np.asarray(wave_t, float)
+    t = np.array([np.interp(xi, x, w[:, j]) for j in range(w.shape[1])])
+    return _extend(t, np.asarray(fracs, float))
+
+
+def pre_gate_pwl(gw, vdd, slew_in, th):
+    """PWL (time, volt) of the cascade pre-driver's gate net over both edges of one case, from
+    the table stagefit.predriver_fit measured at its reference load (gw = rec['gate_wave'])."""
+    tr = ramp_time(slew_in)
+    order = gw["order"]                 # output edges of the first (rising) and second input edge
+    pts = []
+    for k, (tin, key) in enumerate(((T0 + tr / 2, order[0]), (T0 + th + tr / 2, order[1]))):
+        up = gw["first_rises"] if k == 0 else not gw["first_rises"]
+        t, fr = _wave_interp(gw["slew_in"], gw[key], gw["fracs"], slew_in)
+        v = vdd * fr if up else vdd * (1 - fr)
+        if k == 0:
+            pts.append((0.0, v[0]))
+        pts.extend(zip(tin + t, v))
+    out, last = [], -1.0
+    for t, v in pts:
+        t = max(t, last + 1e-15)
+        out.append((t, v))
+        last = t
+    return out
+
+
+def _q_expr(charge, gnode="g", onode="y", ext=0):
+    """The bilinear charge table {'v', 'Q'} (C) as an ngspice expression of v(gnode), v(onode)
+    in fC. ext: extra hat rows beyond each end of the Vg axis (linear extension of the table),
+    for a gate node that is not a voltage source and can overshoot the rails (the sum of
+    hats falls to zero one step beyond the last row)."""
     from scipy.interpolate import RegularGridInterpolator
     v = np.asarray(charge["v"], float)
     q = np.asarray(charge["Q"], float) * 1e15          # fC
@@ -107,18 +144,19 @@ def _q_expr(charge):
     # knots shifted by half a step, so the rest points (Vg, Vo = 0 or VDD) sit inside a segment,
     # never on a slope change (a kink at the operating point stalls ngspice's time steps);
     # values from the bilinear table, linearly extended beyond it
-    k = np.arange(v[0] - h / 2, v[-1] + h, h)
-    ko = np.concatenate([[v[0] - 0.5], k, [v[-1] + 0.5]])
+    kv = np.arange(v[0] - h / 2, v[-1] + h, h)
+    ko = np.concatenate([[v[0] - 0.5], kv, [v[-1] + 0.5]])
+    k = np.arange(v[0] - h / 2 - ext * h, v[-1] + h + ext * h * (1 - 1e-9), h)
     f = RegularGridInterpolator((v, v), q, bounds_error=False, fill_value=None)
     terms = []
     for vg in k:
         row = f(np.column_stack([np.full(ko.size, vg), ko]))
         pw = ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(ko, row))
-        terms.append(f"qhat((v(g) - {vg:.6g}) / {h:.6g}) * pwl(v(y), {pw})")
+        terms.append(f"qhat((v({gnode}) - {vg:.6g}) / {h:.6g}) * pwl(v({onode}), {pw})")
     return " +\n+ ".join(terms)
 
 
-def cap_lines(dm, charge=None, gate_charge=None):
+def cap_lines(dm, charge=None, gate_charge=None, ext=0):
     """The output stage's capacitance lines of the behavioural deck: constant Cm (gate->out) and
     Cd (out->gnd) of dm, or, with charge = a stage-fit charge table ({'v', 'Q'}), a charge-based
     non-linear source (templates/cell_behav_qcap.sp); gate_charge (stage fit's Qg table) adds
@@ -126,10 +164,10 @@ def cap_lines(dm, charge=None, gate_charge=None):
     if charge is None:
         return f"Cm g y {dm.Cm:.6g}\nCd y 0 {dm.Cd:.6g}"
     out = render_file(template_path("cell", "cell_behav_qcap.sp"),
-                      qexpr=_q_expr(charge)).rstrip("\n")
+                      qexpr=_q_expr(charge, ext=ext)).rstrip("\n")
     if gate_charge is not None:
         out += "\n" + render_file(template_path("cell", "cell_behav_qgate.sp"),
-                                  qexpr=_q_expr(gate_charge)).rstrip("\n")
+                                  qexpr=_q_expr(gate_charge, ext=ext)).rstrip("\n")
     return out
 
 
@@ -153,7 +191,7 @@ def _drive_pwl(t, i, tol=2e-3):
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave", charge=None, nodes=None, gate_charge=None, rout=None):
+             mode="wave", charge=None, nodes=None, gate_charge=None, rout=None, cascade=None):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
     constant Cm/Cd. mode 'drive' (multi-stage cells; needs charge and gate_charge): the gate
@@ -162,7 +200,11 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     loads the output's Miller coupling acts back on the gate as in the cell. mode 'drive_hold':
     'drive' plus, once the table gate is at a rail, the pre-driver's measured on-resistance
     rout ({'low', 'high'} ohm, stagefit.predriver_rout) from the gate node to that rail
-    (templates/cell_behav_hold.sp).
+    (templates/cell_behav_hold.sp). mode 'cascade' (multi-stage cells; needs charge,
+    gate_charge and cascade = stagefit.predriver_fit's record): the gate node g is the output of
+    the stage-fitted pre-driver (templates/cell_behav_cascade.sp), loaded by Qg(Vg, Vo) and the
+    pre-driver's own charge Qp; the pre-driver's gate is the input pin, or an earlier internal
+    net given by its table at the reference load (pre_gate_pwl).
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
     nm = nmodel or dm.nmos_model()
     pm = pmodel or dm.pmos_model()
@@ -190,6 +232,21 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
             gate_lines += render_file(template_path("cell", "cell_behav_hold.sp"), vdd=vdd,
                                       rlo=rout["low"], rhi=rout["high"], vlo=0.01 * vdd,
                                       vhi=0.99 * vdd)
+    elif mode == "cascade":
+        if not dm.multi_stage:
+            raise HushwireError(f"{dm.cell}: gate mode 'cascade' is for multi-stage cells")
+        if charge is None or gate_charge is None or not cascade:
+            raise HushwireError(f"{dm.cell}: gate mode 'cascade' needs the stage fit's charge "
+                                f"tables and the pre-driver fit (stagefit.predriver_fit)")
+        gw = cascade.get("gate_wave")
+        if cascade["gate_is_input"]:
+            gp, gp_line = "a", "* pre-driver gate = the input pin a"
+        else:
+            g0p = 0 if gw["first_rises"] else vdd
+            gp, gp_line = "gp", f"Vgp gp 0 pwl(0 {g0p} 1 {g0p})"
+        gate_lines = render_file(template_path("cell", "cell_behav_cascade.sp"), gp=gp,
+                                 gp_line=gp_line,
+                                 qexpr=_q_expr(cascade["charge"], gnode=gp, onode="g"))
     else:
         gate_lines = f"Vg g 0 pwl(0 {g0} 1 {g0})"
     o1, o2 = _edge_levels(out_rises_first, vdd), _edge_levels(not out_rises_first, vdd)
@@ -198,6 +255,17 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     for k, (s, c) in enumerate(cases):
         th = windows[k] if windows else 2e-9
         tr = ramp_time(s)
+        if mode == "cascade":
+            if cascade["gate_is_input"]:
+                alter = ""
+            else:
+                pp = " ".join(f"{t:.6g} {v:.6g}" for t, v in pre_gate_pwl(gw, vdd, s, th))
+                alter = f"alter @vgp[pwl] = [ {pp} ]"
+            blocks.append(render_file(
+                template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
+                gate_alter=alter, post="", tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
+                o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
+            continue
         pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in gate_pwl(
             dm, s, th, gate_rises_first, "wave" if drive else mode,
             node=nodes[k] if nodes else None))
@@ -219,8 +287,11 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
         template_path("cell", "cell_behav.sp"), run_dir,
         deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}_{vdd:g}V.sp",
         cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=vdd,
-        t0=f"{T0:g}", funcs=nth_funcs(nm, pm), gate_lines=gate_lines,
-        cap_lines=cap_lines(dm, charge, gate_charge), cases="\n".join(blocks))
+        t0=f"{T0:g}", funcs=nth_funcs(nm, pm) + ("\n" + nth_funcs(
+            NthPower.from_dict(cascade["nmos"]), NthPower.from_dict(cascade["pmos"]), s="_pre")
+            if mode == "cascade" else ""), gate_lines=gate_lines,
+        cap_lines=cap_lines(dm, charge, gate_charge, ext=Q_EXT if mode == "cascade" else 0),
+        cases="\n".join(blocks))
     got = {}
     for m in _BEH_RE.finditer(log):
         v = [float(x) for x in m.group(1).split()]
@@ -390,6 +461,19 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
                      for r in char["rows"]]
         gq = None
         rout = None
+        casc = None
+        if mode == "cascade":
+            if not charge or "gate_charge" not in dm.stage_fit:
+                raise HushwireError(f"{dm.cell}: gate mode 'cascade' needs the stage fit's gate "
+                                    f"charge table (charge=True, a fresh stage fit)")
+            if "cascade" not in dm.stage_fit:
+                from .driver import FIT_LOADS
+                from .stagefit import predriver_fit
+                dm.stage_fit["cascade"] = predriver_fit(
+                    c, f, corner, temp, run_dir, vdd, SLEWS,
+                    dm.stage_fit.get("fit_loads") or FIT_LOADS, C_REF)
+            casc = dm.stage_fit["cascade"]
+            gq = dm.stage_fit["gate_charge"]
         if mode in ("drive", "drive_hold"):
             if not charge or "gate_charge" not in dm.stage_fit:
                 raise HushwireError(f"{dm.cell}: gate mode 'drive' needs the stage fit's gate "
@@ -401,7 +485,7 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
                 dm.stage_fit["predriver_rout"] = predriver_rout(c, f, corner, temp, run_dir, vdd)
             rout = dm.stage_fit["predriver_rout"]
         beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab,
-                       nodes=nodes, gate_charge=gq, rout=rout)
+                       nodes=nodes, gate_charge=gq, rout=rout, cascade=casc)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

@@ -40,6 +40,12 @@ C_REF = 10e-15                          # reference load of the table and of Cin
 # loads whose switching trajectories weight the stage fit (stagefit.py); none of them is in the
 # report's evaluation set other than C_REF, which 'worst' leaves out
 FIT_LOADS = (C_REF, 60e-15)
+# fit loads of the cascade model (stagefit.predriver_fit, behav gate mode 'cascade'): the two
+# above plus one load a factor of two below the lightest and one a factor of two above the
+# heaviest load of the report's check set (1 ... 250 fF), so the fitted trajectories bracket
+# every checked one (the light-load pull-up region at Vsg 1.4-1.6 V and the full-Vgs
+# saturation region of heavy loads); none of them is in the check set but C_REF
+CASCADE_FIT_LOADS = (0.5e-15, C_REF, 60e-15, 500e-15)
 CAP_METHOD = ("AC small-signal at 100 MHz on the output stage alone (Cm = Im I(out)/w with the "
               "gate driven, Cm+Cd = -Im I(out)/w with the output driven), averaged over the "
               "voltage swing of each output edge; Cin from the input-source charge per edge "

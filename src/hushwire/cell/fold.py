@@ -175,6 +175,21 @@ def fold(cell, input_pin=None, output_pin=None):
     """Fold the output stage of `cell` (name or Cell) for the arc input_pin -> output_pin."""
     c = read_cell(cell) if isinstance(cell, str) else cell
     inp, out = pick_pins(c, input_pin, output_pin)
+    return _fold_at(c, inp, out)
+
+
+def fold_predriver(cell, folded):
+    """The pre-driver of a multi-stage cell folded by the same rule: the stage whose diffusions
+    drive the output stage's gate net (folded.stage_input), for the same arc and side inputs.
+    Its output_pin is that internal net, its stage_input the pre-driver's own gate net (the
+    input pin, or an earlier internal net: multi_stage)."""
+    c = read_cell(cell) if isinstance(cell, str) else cell
+    if not folded.multi_stage:
+        raise HushwireError(f"cell {c.name}: single-stage arc, no pre-driver")
+    return _fold_at(c, folded.input_pin, folded.stage_input)
+
+
+def _fold_at(c, inp, out):
     side, inverting, v0, v1 = side_values(c, inp, out)
     stage = stage_fets(c, out)
     gnets = sorted({f.g for f in stage})

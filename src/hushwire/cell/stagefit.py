@@ -83,11 +83,17 @@ def _gate_node(folded):
     return "a" if not folded.multi_stage else f"x1.{folded.stage_input}"
 
 
-def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
+def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd, stage=None):
     """One ngspice session: the two network surfaces and the trajectories.
+    stage: the folded stage to measure (default the output stage, folded; fold.fold_predriver
+    gives a multi-stage cell's pre-driver, whose 'output' is the output stage's gate net).
     Returns {'v': grid, 'In': [vg, vo] pull-down current, 'Ip': [vsg, vsd] pull-up current
-    magnitude, 'paths': [{'edge', 'slew_in', 'load', 't', 'vg', 'vo'}]}."""
+    magnitude, 'paths': [{'edge', 'slew_in', 'load', 't', 'vg', 'vo'}], 'raw': the whole
+    trajectories [(slew, load, t, vg, vo)]}."""
     run_dir = Path(run_dir)
+    st = stage or folded
+    onode = "y" if st is folded else f"x1.{st.output_pin}"
+    tag = "stagefit" if st is folded else "stagefit_pre"
     nstep = int(round(vdd / STEP))
     step = vdd / nstep
     cases = [(s, c) for s in slews for c in loads]
@@ -96,18 +102,18 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
         th = window(folded, cell, s, c, corner, temp)
         blocks.append(render_file(template_path("cell", "cell_stage_fit_case.sp"), k=k,
                                   tr=ramp_time(s), cl=c, th=th, tstop=2 * th + 2 * T0,
-                                  tmax=th / 2000, gnode=_gate_node(folded)))
+                                  tmax=th / 2000, gnode=_gate_node(st), onode=onode))
     try:
         nq = int(round(vdd / Q_STEP))
         qv = [f"{x:.6g}" for x in np.linspace(0, vdd, nq + 1)]
         deck, log = run_template(
             template_path("cell", "cell_stage_fit.sp"), run_dir,
-            deck_name=f"stagefit_{cell.name.split('__')[-1]}_{corner}_{temp:g}_{vdd:g}V.sp",
+            deck_name=f"{tag}_{cell.name.split('__')[-1]}_{corner}_{temp:g}_{vdd:g}V.sp",
             cell=cell.name, cellname=cell.name, inpin=folded.input_pin, outpin=folded.output_pin,
             corner=corner, temp=f"{temp:g}", lib_line=kit.lib_line(corner),
             cell_spice=cell.source, vdd=vdd, t0=f"{T0:g}", cell_pins=cell_pins(cell, folded),
-            n_lines=network_lines(cell, folded, "n"), p_lines=network_lines(cell, folded, "p"),
-            stage_lines=stage_lines(cell, folded), q_grid=" ".join(qv), freq=FREQ,
+            n_lines=network_lines(cell, st, "n"), p_lines=network_lines(cell, st, "p"),
+            stage_lines=stage_lines(cell, st), q_grid=" ".join(qv), freq=FREQ,
             vend=f"{vdd + step / 2:.10g}", step=f"{step:.10g}", cases="\n".join(blocks))
     except SpiceError as e:
         _explain_model_failure(e, cell, corner, temp)
@@ -131,13 +137,14 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
                                f"{i_n[-1, -1]:g} A, Ip(0,0) = {i_p[0, 0]:g} A)")
     # pull-up in magnitudes: Vsg = VDD - Vg, Vsd = VDD - Vo; flip both axes onto the v grid
     ip_mag = i_p[::-1, ::-1]
-    paths = []
-    out_rises_first = not folded.inverting
+    paths, raw = [], []
+    out_rises_first = not st.inverting
     for k, (s, c) in enumerate(cases):
         d = np.loadtxt(deck.parent / f"traj_{k}.txt", ndmin=2)    # wr_singlescale: t vg vo
         if d.shape[1] != 3:
             raise SpiceError(deck, f"traj_{k}.txt: {d.shape[1]} columns, expected 3")
         t, w = d[:, 0], {"vg": d[:, 1], "vo": d[:, 2]}
+        raw.append((s, c, t, w["vg"], w["vo"]))
         th = window(folded, cell, s, c, corner, temp)
         tmid = T0 + th
         for first, sel in ((True, t <= tmid), (False, t > tmid)):
@@ -156,7 +163,7 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd):
     cgg = np.array([[qc[(g, o)][2] for o in qgrid] for g in qgrid])
     cgo = np.array([[qc[(g, o)][3] for o in qgrid] for g in qgrid])
     return {"v": v, "In": np.maximum(i_n, 0.0), "Ip": np.maximum(ip_mag, 0.0), "paths": paths,
-            "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd,
+            "raw": raw, "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd,
             "Cgg": cgg, "Cgo": cgo}
 
 
@@ -384,3 +391,79 @@ def predriver_rout(cell, folded, corner, temp, run_dir, vdd):
     out["method"] = (f"Re Z of the output stage's gate net at {ROUT_FREQ:g} Hz, AC current "
                      "into it, transistor-level cell with the switching pin at 0 and at VDD")
     return out
+
+
+# ---- cascade: the pre-driver as its own stage-fitted nth-power stage -------------------------
+
+def _crossings(t, v, fracs, rising, vdd):
+    """Times at which v first crosses each fraction of the 0..vdd swing in the edge's direction
+    (linear interpolation between samples)."""
+    f = v / vdd if rising else 1 - v / vdd
+    out = []
+    for x in fracs:
+        k = np.nonzero(f >= x)[0]
+        if not k.size or k[0] == 0:
+            raise HushwireError(f"pre-driver gate wave: no crossing of {x:g} of the swing")
+        i = k[0]
+        out.append(float(t[i - 1] + (t[i] - t[i - 1]) * (x - f[i - 1]) / (f[i] - f[i - 1])))
+    return out
+
+
+def predriver_fit(cell, folded, corner, temp, run_dir, vdd, slews, loads, ref_load):
+    """Cascade model of a multi-stage cell: the pre-driver (fold.fold_predriver: the stage that
+    drives the output stage's gate net) stage-fitted like the output stage (its own networks'
+    ngspice DC grid, weights from its own switching trajectory in the transistor-level cell at
+    the fit loads), plus its output-node charge table Qp(Vgp, Vx) (AC, the pre-driver alone).
+    If the pre-driver's gate is itself an internal net (an earlier stage), that net stays a
+    voltage table: its shape measured on the transistor-level cell at ref_load (fractions
+    caps.WAVE_FRACS, times from the input's 50 % point, per input slew and output edge).
+    Returns the record for DriverModel.stage_fit['cascade']."""
+    from ..device.api import get_model
+    from .caps import WAVE_FRACS
+    from .fold import fold_predriver
+    pre = fold_predriver(cell, folded)
+    starts = []
+    for side in ("nmos", "pmos"):
+        d = getattr(pre, side)
+        m = get_model(d["device"], corner, temp, w=d["w_finger"], l=d["L"])
+        starts.append(m.scaled(W=d["W_eff"]))
+    meas = measure(cell, folded, corner, temp, slews, loads, run_dir, vdd, stage=pre)
+    nm, ni = fit_network(meas, "n", starts[0], vdd)
+    pm, pi = fit_network(meas, "p", starts[1], vdd)
+    q, rel = charge_table(meas["qv"], meas["Cdg"], meas["Cdd"])
+    rec = {"method": "pre-driver: " + METHOD.format(
+               step=meas["step"], gw=GRID_WEIGHT, loads=", ".join(f"{c * 1e15:g}" for c in loads),
+               slews=", ".join(f"{s * 1e12:g}" for s in slews)).replace(
+               "output stage's", "pre-driver's"),
+           "stage": pre.as_dict(), "gate_is_input": not pre.multi_stage,
+           "nmos": nm.as_dict(), "pmos": pm.as_dict(), "nmos_fit": ni, "pmos_fit": pi,
+           "id_errors_folded": id_errors(meas, starts[0], starts[1]),
+           "id_errors": id_errors(meas, nm, pm), "deck": meas["deck"],
+           "charge": {"method": "pre-driver output-node charge Qp(Vgp, Vx) of the pre-driver "
+                                f"alone: AC at {FREQ:g} Hz on a {Q_STEP:g} V grid, integrated",
+                      "v": meas["qv"].tolist(), "Q": q.tolist(), "edge_residual_rel": rel}}
+    if pre.multi_stage:
+        out_first = "fall" if folded.inverting else "rise"
+        out_second = "rise" if out_first == "fall" else "fall"
+        wav = {out_first: [], out_second: []}
+        used, first_rises = [], None
+        for s, c, t, vg, _ in sorted(meas["raw"], key=lambda x: x[0]):
+            if abs(c - ref_load) > 1e-21:
+                continue
+            th = window(folded, cell, s, c, corner, temp)
+            tr = ramp_time(s)
+            for tin, e, sel in ((T0 + tr / 2, out_first, t <= T0 + th),
+                                (T0 + th + tr / 2, out_second, t > T0 + th)):
+                tt, vv = t[sel], vg[sel]
+                rising = vv[-1] > vv[0]
+                if e == out_first:
+                    first_rises = bool(rising)
+                wav[e].append([x - tin for x in _crossings(tt, vv, WAVE_FRACS, rising, vdd)])
+            used.append(s)
+        if not used:
+            raise HushwireError(f"{cell.name}: pre-driver gate wave needs the fit load "
+                                f"{ref_load:g} F among the stage-fit loads")
+        rec["gate_wave"] = {"slew_in": used, "fracs": list(WAVE_FRACS), "ref_load": ref_load,
+                            "net": pre.stage_input, "first_rises": first_rises,
+                            "order": [out_first, out_second], **wav}
+    return rec

@@ -4,4 +4,4 @@ alterparam cl = {cl:.6g}
 alterparam thalf = {th:.6g}
 reset
 tran 0.5p {tstop:.6g} 0 {tmax:.6g}
-wrdata traj_{k}.txt v({gnode}) v(y)
+wrdata traj_{k}.txt v({gnode}) v({onode})
