@@ -1,5 +1,6 @@
-"""cell.stagefit numerics without ngspice: the charge table and the weighted nth-power fit
-recover known functions (independent reference: the analytic inputs)."""
+"""cell.stagefit: numerics without ngspice (the charge table and the weighted nth-power fit
+recover known functions; independent reference: the analytic inputs), and the cascade model of
+a multi-stage cell against the transistor-level cell in ngspice (slow), with planted faults."""
 import numpy as np
 import pytest
 
@@ -41,3 +42,81 @@ def test_weighted_fit_recovers_known_nthpower_parameters():
         err = (got.ids(g[sel], o[sel]) - surf[sel]) / surf[sel]
     assert np.max(np.abs(err)) < 0.01
     assert info["weighted_rms"] < 0.01 < info["weighted_rms_start"]
+
+
+# ---- cascade model (behav gate mode 'cascade', stagefit.predriver_fit) against the
+# transistor-level cell in ngspice (independent reference: the kit netlist)
+
+CASCADE_LOADS = (1e-15, 10e-15, 30e-15, 250e-15)     # 10 fF (the gate table's load) not in worst
+
+
+def shared_cascade(cell):
+    """compare(cell, tt, 25 C, gate mode 'cascade', fit loads driver.CASCADE_FIT_LOADS) once per
+    session, shared between xdist workers through a file lock in the run root."""
+    import fcntl
+    import os
+    import pickle
+    from pathlib import Path
+
+    from hushwire.cell.behav import compare
+    from hushwire.cell.driver import CASCADE_FIT_LOADS
+    from hushwire.fsio import run_root
+    d = Path(run_root()) / "test-cell-cascade"
+    d.mkdir(parents=True, exist_ok=True)
+    pkl = d / f"{cell}.pkl"
+    with open(d / f"{cell}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if pkl.is_file():
+            return pickle.loads(pkl.read_bytes())
+        r = compare(cell, "tt", 25.0, d / cell, loads=CASCADE_LOADS, modes=("cascade",),
+                    stage_fit=True, charge=True, fit_loads=CASCADE_FIT_LOADS)
+        tmp = pkl.with_suffix(".tmp")
+        tmp.write_bytes(pickle.dumps(r))
+        os.replace(tmp, pkl)
+        return r
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("quantity", ["delay", "slew"])
+def test_cascade_buf4_within_5pct_of_transistor_level(quantity, record_property):
+    """buf_4 tt/25 C as a cascade of stage-fitted nth-power stages (pre-driver driving the
+    output stage's gate node, loaded by Qg(Vg, Vo) and its own charge Qp): bound 5% on every
+    50% delay (or 20-80% slew) of both edges, loads 1, 30, 250 fF (none is a fit load), input
+    slews 20, 60, 150 ps, against the kit netlist in ngspice. Before the cascade (stage fit +
+    Q(V), 10 fF gate table) the slew missed by 15.6% (reports/cell_fit.md)."""
+    from hushwire.cell.behav import BOUND
+    r = shared_cascade("buf_4")
+    w = r[f"worst_{quantity}"]
+    record_property(f"buf_4 cascade worst |err| {quantity}", w)
+    assert w <= BOUND
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("stage", ["output", "pre-driver"])
+def test_cascade_planted_fault_b_times_four_is_caught(stage, tmp_path, record_property):
+    """Planted fault on the cascade: B of the nMOS of the output stage (or of the pre-driver)
+    scaled by four. Value check: |delay error| <= 5% per case on the arc that nMOS drives
+    (output stage nMOS: falling output; pre-driver nMOS pulls the gate node down: rising
+    output), on the cases the nominal cascade passes; every one of them must fail, too fast."""
+    import copy
+
+    from hushwire.cell.behav import BOUND, compare
+    from hushwire.cell.driver import C_REF
+    nominal = shared_cascade("buf_4")
+    edge = "fall" if stage == "output" else "rise"
+    ok = [i for i, row in enumerate(nominal["rows"])
+          if abs(row["load"] - C_REF) > 1e-21 and abs(row[f"err_delay_{edge}"]) <= BOUND]
+    assert len(ok) >= 3, "too few nominal cases within the bound to test the check on"
+    rec = copy.deepcopy(nominal["model"].stage_fit)
+    kw = {}
+    if stage == "output":
+        kw["b_scale"] = {"n": 4.0}
+    else:
+        rec["cascade"]["nmos"]["B"] *= 4.0
+    fault = compare("buf_4", "tt", 25.0, tmp_path, char=nominal["char"], loads=CASCADE_LOADS,
+                    modes=("cascade",), stage_fit=True, stage_rec=rec, charge=True, **kw)
+    errs = [fault["rows"][i][f"err_delay_{edge}"] for i in ok]
+    record_property(f"buf_4 cascade, {stage} nMOS B x4: {edge}-delay |err| (min)",
+                    min(abs(e) for e in errs))
+    assert all(abs(e) > BOUND for e in errs)
+    assert all(e < 0 for e in errs)
