@@ -90,3 +90,139 @@ def test_bad_netlist_option_names_it(tmp_path):
         characterize("inv_1", "tt", 25, 1.8, tmp_path / "x.lib", index="small",
                      run_dir=tmp_path / "run", progress=False, netlist="layout")
     assert not (tmp_path / "x.lib").exists()
+
+
+# ---------------------------------------------------------------------------------------------
+# R+C extraction (extract_cell_rc, --netlist extracted-rc)
+
+STRIP_MAG = """magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< pwell >>
+rect -100 -60 200 190
+<< nmos >>
+rect 0 0 30 130
+<< ndiff >>
+rect -52 0 0 130
+rect 30 0 82 130
+<< poly >>
+rect 0 130 30 200
+rect -10 200 60 270
+<< polycont >>
+rect 8 218 42 252
+<< locali >>
+rect 0 210 {end} 260
+<< labels >>
+flabel locali s {lab} 210 {end} 260 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel pwell s -90 -50 -60 -20 0 FreeSans 200 0 0 0 VNB
+port 2 nsew ground bidirectional
+<< end >>
+"""
+STRIP_W_UM = 0.25          # locali strip width (50 units of 5 nm)
+TOL_STRIP = 0.02           # extracted dR vs sheet resistance x squares
+
+
+def _tech_sheet_ohm(layer_expr):
+    """Sheet resistance (ohm/sq) of the first `resist <layer_expr> <mohm>` line of the kit's
+    Magic tech file (the extraction's own input, read independently here)."""
+    tech = kit.pdk_root() / "libs.tech" / "magic" / "sky130A.tech"
+    m = re.search(rf"^\s*resist\s+{re.escape(layer_expr)}\s+(\d+)", tech.read_text(), re.M)
+    assert m, layer_expr
+    return int(m.group(1)) / 1000.0
+
+
+def _port_to_gate_ohm(rc_text, name, port):
+    """Resistance between `port` and the gate terminal of the single device, by nodal analysis of
+    the R lines."""
+    import numpy as np
+    from hushwire.liberty.extract import split_subckt_rc
+    _, devs, res, _ = split_subckt_rc(rc_text, name)
+    assert len(devs) == 1
+    gate = devs[0].split()[2]
+    nodes, grow = {port}, True                                 # the port's connected part
+    while grow:
+        more = {x for a, b, _ in res if a in nodes or b in nodes for x in (a, b)} - nodes
+        nodes |= more
+        grow = bool(more)
+    res = [t for t in res if t[0] in nodes]
+    nodes = sorted(nodes)
+    assert port in nodes and gate in nodes, (nodes, gate)
+    ix = {n: k for k, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in res:
+        i, j = ix[a], ix[b]
+        g[i, i] += 1 / r
+        g[j, j] += 1 / r
+        g[i, j] -= 1 / r
+        g[j, i] -= 1 / r
+    keep = [k for k in range(len(nodes)) if k != ix[gate]]     # gate grounded
+    cur = np.zeros(len(nodes))
+    cur[ix[port]] = 1.0                                        # 1 A into the port
+    v = np.linalg.solve(g[np.ix_(keep, keep)], cur[keep])
+    return v[keep.index(ix[port])]
+
+
+def test_rc_strip_resistance_matches_sheet_resistance(tmp_path):
+    """A locali strip from port A to a poly contact on one nMOS gate, at two lengths: the
+    difference of Magic's port-to-gate resistance must equal the kit's locali sheet resistance x
+    added squares (contact and poly parts cancel)."""
+    from hushwire.liberty.extract import extract_mag_rc
+    rsh = _tech_sheet_ohm("(allli)/locali")
+    r = {}
+    for end in (2050, 6050):                                   # 10 um and 30 um strips
+        mag = tmp_path / f"strip{end}.mag"
+        mag.write_text(STRIP_MAG.format(end=end, lab=end - 50))
+        out = extract_mag_rc(mag, mag.stem, tmp_path / mag.stem)
+        r[end] = _port_to_gate_ohm(out["rc_text"], mag.stem, "A")
+    expect = rsh * (6050 - 2050) * 0.005 / STRIP_W_UM
+    assert abs((r[6050] - r[2050]) / expect - 1) <= TOL_STRIP, (r, expect)
+
+
+def test_rc_inv_1_devices_resistors_and_caps(tmp_path):
+    """inv_1 R+C: the built-in device check passes (terminals on sub-nodes mapped to their
+    parent nets), there are resistors on A and Y, and the re-attached capacitors sum, per pair of
+    parent nets, to the capacitance-only extraction."""
+    from collections import Counter
+    from hushwire.liberty.extract import extract_cell_rc, parent_net
+    sub, info = extract_cell_rc("inv_1", tmp_path)
+    ports, devs, res, caps = split_subckt_rc_sub(sub)
+    assert ports == cellmod.load_cell("inv_1").ports
+    nets = {x for a, b, _ in info["caps"] for x in (a, b)}
+    rnets = Counter(parent_net(a, nets) for a, _, _ in res)
+    assert rnets["A"] > 0 and rnets["Y"] > 0, rnets
+    assert all(v > 0 for _, _, v in res)
+    want, got = Counter(), Counter()
+    for a, b, c in info["caps"]:
+        want[tuple(sorted((a, b)))] += c
+    for a, b, c in caps:
+        got[tuple(sorted((parent_net(a, nets), parent_net(b, nets))))] += c
+    assert set(want) == set(got)
+    for k in want:
+        assert got[k] == pytest.approx(want[k], rel=1e-4), k
+
+
+def split_subckt_rc_sub(sub):
+    from hushwire.liberty.extract import split_subckt_rc
+    return split_subckt_rc(sub, CELL)
+
+
+RC_SLOWDOWN = (1.03, 1.20)   # buf_4 tt/25 C: median RC/C-only delay ratio (measured 1.090)
+
+
+def test_rc_buf_4_slower_than_c_only(tmp_path):
+    """Adding extresist's resistance (same capacitance) must slow buf_4: the median over the 3x3
+    index of extracted-rc / extracted cell_rise and cell_fall lies within RC_SLOWDOWN (measured
+    1.090 at tt/25 C, 3x3; ss/100 C 5x5: 1.08 cell_rise, 1.06 cell_fall). Both netlists carry the
+    same capacitors; only the resistors differ."""
+    import numpy as np
+    name = "sky130_fd_sc_hd__buf_4"
+    tab = {}
+    for kind in ("extracted", "extracted-rc"):
+        lib = characterize("buf_4", "tt", 25, 1.8, tmp_path / f"{kind}.lib", index="small",
+                           jobs=2, run_dir=tmp_path / kind, progress=False, netlist=kind)
+        t = read_cells(lib, [name])[name].one("pin", "X").one("timing")
+        tab[kind] = np.concatenate([t.table(q)[2].ravel() for q in ("cell_rise", "cell_fall")])
+    ratio = float(np.median(tab["extracted-rc"] / tab["extracted"]))
+    assert RC_SLOWDOWN[0] <= ratio <= RC_SLOWDOWN[1], ratio

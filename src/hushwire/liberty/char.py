@@ -429,8 +429,9 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
     where the table misses simulated edge midpoints (liberty/refine.py), up to `refine_max`
     points per axis. `netlists` maps a short cell name to an edited subckt file (fault studies); `stats`,
     if a dict, receives counts and timings (arcs, decks, wall and summed job seconds).
-    `netlist`: "plain" (the kit's transistor netlists) or "extracted" (Magic layout extraction
-    with parasitic capacitance, see extract.py).
+    `netlist`: "plain" (the kit's transistor netlists), "extracted" (Magic layout extraction
+    with parasitic capacitance) or "extracted-rc" (the same with extresist's wiring, poly and
+    contact resistance; see extract.py).
     """
     from .writer import write_liberty
     kit.check_corner(corner)
@@ -454,11 +455,12 @@ def characterize(cells, corner, temp, vdd, out_path=None, index="full", jobs=Non
     workers = jobs or os.cpu_count() or 1
     base = dict(corner=corner, temp=temp, vdd=vdd, dir=str(run_dir))
     t_start = time.time()
-    if netlist not in ("plain", "extracted"):
-        raise HushwireError(f"--netlist {netlist!r}: choose plain or extracted")
-    if netlist == "extracted":   # Magic-extracted layout netlists (extract.py); explicit wins
+    if netlist not in ("plain", "extracted", "extracted-rc"):
+        raise HushwireError(f"--netlist {netlist!r}: choose plain, extracted or extracted-rc")
+    if netlist in ("extracted", "extracted-rc"):   # Magic layout extractions; explicit wins
         from .extract import extracted_netlists
-        netlists = {**extracted_netlists(cl, run_dir / "extract"), **(netlists or {})}
+        netlists = {**extracted_netlists(cl, run_dir / "extract", rc=netlist == "extracted-rc"),
+                    **(netlists or {})}
 
     # phase 1: static decks
     sjobs = []

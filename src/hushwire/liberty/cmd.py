@@ -13,9 +13,10 @@ def register(sub):
                    help="output .lib (default: kit-style name in a new run folder)")
     p.add_argument("--index", default="full", help="index set: full (7x7), 5x5, small (3x3)")
     p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes")
-    p.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
-                   help="cell netlists: the kit's plain transistor netlists (default) or Magic "
-                   "layout extraction with parasitic capacitance (no resistance)")
+    p.add_argument("--netlist", choices=("plain", "extracted", "extracted-rc"), default="plain",
+                   help="cell netlists: the kit's plain transistor netlists (default), Magic "
+                   "layout extraction with parasitic capacitance (extracted) or with capacitance "
+                   "and extresist's wiring/poly/contact resistance (extracted-rc)")
     p.add_argument("--refine", type=float, default=None, metavar="TOL",
                    help="per combinational arc, insert index points where the table misses "
                    "simulated edge midpoints by more than TOL (relative, e.g. 0.03)")
