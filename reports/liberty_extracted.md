@@ -167,3 +167,107 @@ Signed medians and the devices-only variant: `hushwire.liberty.compare.compare_f
 Test: `python -m pytest -q tests/test_extract.py` (inv_1: devices vs the kit's plain SPICE;
 extracted minus plain pin capacitance within 0.5-2x Magic's input-net capacitance; extracted
 inv_1 A within 10 % of the kit Liberty, measured 5.1 %).
+
+## R+C extraction: `--netlist extracted-rc` (issue 6 follow-up)
+
+Hypothesis tested: the remaining fast bias of the multi-stage buffers at ss/100 C (buf_8 ~-24 %
+extracted, C only) and the dfrtp_1 recovery/removal offsets are missing wiring/poly/contact
+resistance.
+
+Method (extract.py `extract_cell_rc`, templates/extract_cell_rc.tcl): one Magic run writes the
+capacitance-only netlist and, after `ext2sim labels on`, `ext2sim`, `extresist tolerance 1`,
+`extresist all`, `ext2spice extresist on`, `ext2spice rthresh 0`, the R+C netlist. hushwire keeps
+extresist's resistors and the devices on their sub-nodes (device check against the plain netlist
+with each terminal mapped back to its parent net: all sample cells pass). Not kept: Magic's
+capacitors in the R+C file (extresist moves coupling capacitance to the substrate at both ends and
+keeps some couplings too: buf_8 12.1 fF total vs 7.0 fF capacitance-only). Instead every
+capacitance-only capacitor is split over the sub-nodes by extresist's node weights (half from each
+end, tied to the nearest node of the other net), so per-net totals equal `extracted` and only R is
+added. Well nets (VPB, VNB: bulk only) are collapsed to their port (Magic would put up to ~12 kOhm of
+pwell resistance from the label point; taps are outside the cell). Resistors kept: inv_1 9, buf_8
+194, bufbuf_8 225, clkbuf_16 353, dfrtp_1 228. Sheet values come from the tech file (locali
+12.8 Ohm/sq, poly 48.2 Ohm/sq, pdiff/ndiff contacts 585/185 Ohm each, poly contact 152 Ohm): the
+largest pieces are contact and diffusion resistance between the rails/outputs and the device
+terminals (inv_1: VPWR -> pMOS source 265 Ohm, VGND -> nMOS source 167 Ohm, A -> gates 158 +
+158/231 Ohm).
+
+### ss / 100 C / 1.60 V, 5x5: signed median ours/kit - 1 per cell
+
+Delay = cell_rise and cell_fall together, transition = rise and fall together (50 points each).
+
+| cell | arc | quantity | n | plain | extracted | extracted-rc |
+|---|---|---|---|---|---|---|
+| inv_2 | comb | delay | 50 | -14.3 % | -7.8 % | -2.7 % |
+| inv_2 | comb | transition | 50 | -8.7 % | -1.9 % | -0.1 % |
+| inv_2 | pin | capacitance | 1 | -10.0 % | +3.2 % | +3.2 % |
+| buf_1 | comb | delay | 50 | -19.8 % | -6.5 % | -2.2 % |
+| buf_1 | comb | transition | 50 | -21.6 % | -3.7 % | +0.3 % |
+| buf_1 | pin | capacitance | 1 | -22.6 % | +6.2 % | +6.2 % |
+| buf_4 | comb | delay | 50 | -20.4 % | -15.3 % | -7.5 % |
+| buf_4 | comb | transition | 50 | -20.6 % | -14.8 % | -4.9 % |
+| buf_4 | pin | capacitance | 1 | -17.0 % | +4.7 % | +4.7 % |
+| buf_8 | comb | delay | 50 | -26.7 % | -21.9 % | -12.6 % |
+| buf_8 | comb | transition | 50 | -27.0 % | -24.6 % | -12.6 % |
+| buf_8 | pin | capacitance | 1 | -12.3 % | +4.8 % | +4.9 % |
+| clkbuf_16 | comb | delay | 50 | -26.6 % | -20.3 % | -11.9 % |
+| clkbuf_16 | comb | transition | 50 | -35.7 % | -25.7 % | -13.5 % |
+| clkbuf_16 | pin | capacitance | 1 | -10.6 % | +7.4 % | +7.4 % |
+| bufbuf_8 | comb | delay | 50 | -32.5 % | -21.3 % | -13.7 % |
+| bufbuf_8 | comb | transition | 50 | -32.2 % | -26.5 % | -15.3 % |
+| bufbuf_8 | pin | capacitance | 1 | -24.4 % | +6.8 % | +6.8 % |
+
+Resistance alone (extracted-rc / extracted, median over the 25 points; kit not involved):
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_2 | 1.039 | 1.041 | 1.066 | 1.055 |
+| buf_1 | 1.048 | 1.040 | 1.061 | 1.069 |
+| buf_4 | 1.084 | 1.059 | 1.116 | 1.125 |
+| buf_8 | 1.110 | 1.091 | 1.150 | 1.180 |
+| clkbuf_16 | 1.143 | 1.092 | 1.274 | 1.162 |
+| bufbuf_8 | 1.109 | 1.088 | 1.154 | 1.191 |
+
+(tt/25 C 1.80 V, buf_4 3x3: median RC/C delay ratio 1.090, the figure the test bounds.)
+
+Findings (ss/100 C):
+- **R is a real part of the gap, about half of it for the big buffers**: buf_8 delay -21.9 ->
+  -12.6 %, transition -24.6 -> -12.6 %; buf_4 -15.3 -> -7.5 % / -14.8 -> -4.9 %. The effect
+  grows with drive strength (4-5 % on inv_2/buf_1, 9-11 % on buf_8/bufbuf_8 delays, up to 27 % on
+  clkbuf_16 rise transition): the contact/diffusion resistance between rails and wide output
+  devices is a larger fraction of their small on-resistance.
+- Pin capacitance is unchanged by R (same capacitors), as it should be.
+- Small cells (inv_2, buf_1) land within 3 % of the kit on delay and transition with R+C.
+- The big buffers remain 12-15 % fast with R+C: R does not close the whole gap.
+- Cost: the 6-cell ss run took 318 s with R+C vs 78 s C-only and 107 s plain (`-j 3`, shared
+  machine); dfrtp_1 is far slower (see below).
+
+### dfrtp_1, tt / 25 C / 1.80 V: not measured with R+C
+
+Measured here (ours - kit, median of the 4 points inside the kit's index): recovery plain
++145.2 ps, extracted +34.9 ps; removal plain -183.5 ps, extracted -87.3 ps; CLK->Q (ours/kit - 1,
+20 points) cell_rise -24.3 % / +9.6 %, cell_fall -34.9 % / +3.6 %. With R+C the run does not finish: the R+C dfrtp_1 netlist (40 devices,
+228 resistors, 2846 re-attached capacitors) makes each constraint deck (3x3 points x 13 bisection
+transients) exceed the 1800 s job timeout. `RESET_B removal_rising` failed with "simulation
+failed (timed out after 1800 s; deck .../dfrtp_1__removal_rising_rise.sp)"; CLK->Q alone took
+418 s (plain: 24 s). So the hypothesis for the recovery/removal offset (35/87 ps at tt/25
+extracted) is **untested**. Next step: fewer nodes (merge sub-nodes joined by resistors below a
+few ohm, merge the nearest-node capacitor pieces) and re-run.
+
+### Commands
+
+```
+C=inv_2,buf_1,buf_4,buf_8,clkbuf_16,bufbuf_8
+for n in plain extracted extracted-rc; do
+  hushwire lib --cells $C --corner ss --temp 100 --vdd 1.60 --index 5x5 -j 3 --netlist $n \
+      -o runs/rc/ss-$n/sky130_fd_sc_hd__ss_100C_1v60.lib
+  hushwire lib-compare runs/rc/ss-$n/sky130_fd_sc_hd__ss_100C_1v60.lib \
+      --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+done
+```
+Per-cell signed medians: `hushwire.liberty.compare.compare_files(lib)` rows, `rel` grouped by cell
+(cell_rise+cell_fall, rise+fall transition), median. RC/C ratios: `read_cells` tables of the two
+libraries divided point by point. Tests (`python -m pytest -q tests/test_extract.py`): locali
+strip at 10 and 30 um, Magic's port-to-gate resistance difference vs the tech file's 12.8 Ohm/sq x
+80 squares (measured 1024.0 vs 1024 Ohm, 2 % bound); inv_1 R+C device check, resistors on A and
+Y, capacitor totals per net pair equal to the capacitance-only extraction; buf_4 tt/25 3x3 median
+RC/C delay ratio in 1.03-1.20 (measured 1.090).
