@@ -266,6 +266,16 @@ def reasons(ok):
                    f"{min(prq) * 100:.1f}-{max(prq) * 100:.1f}%. Worst cases per row are in "
                    "the 'cascade worst case' column.")
         out.extend(CASCADE_DIAG)
+        miss = [r for r in ok if r["cascade"]["worst"] > BOUND]
+        if miss:
+            out.append("  - Rows of the cascade column still above " f"{BOUND * 100:.0f}%: " +
+                       "; ".join(f"{r['cell']} {r['corner']}/{r['temp']:g} C {_wc(r['cascade']['rows'])}"
+                                 for r in miss) +
+                       ". All sit at 1 fF, model slower than the cell: rising-output slews "
+                       "(the light-load pull-up region measured on buf_4 above, Vsg 1.44-1.59 V; "
+                       "not re-measured per cell) and falling-output delays of the single-stage "
+                       "cells (output switching while the input is mid-ramp). Not attributed "
+                       "further in this run.")
     out.append("- Tuning W at one load moves the error rather than removing it: it fixes the "
                "10 fF delay, but light and heavy loads then err in opposite directions because "
                "the model's current-voltage shape, not its scale, is off.")
