@@ -226,3 +226,82 @@ def test_rc_buf_4_slower_than_c_only(tmp_path):
         tab[kind] = np.concatenate([t.table(q)[2].ravel() for q in ("cell_rise", "cell_fall")])
     ratio = float(np.median(tab["extracted-rc"] / tab["extracted"]))
     assert RC_SLOWDOWN[0] <= ratio <= RC_SLOWDOWN[1], ratio
+
+
+# ---------------------------------------------------------------------------------------------
+# RC reduction (reduce_rc): exact steps on a hand network, then reduced vs unreduced inv_2
+
+def _par(n):
+    from hushwire.liberty.extract import parent_net
+    return parent_net(n, {"A", "Y", "VGND", "VPWR"})
+
+
+def test_reduce_rc_hand_network():
+    """Two gates on A.t1 and A.t2; A -20- A.t1 -0.5 ohm- A.n1 -100- A.n2 -300- A.t2 (gate); A.n2 dangles to A.n3 (50 ohm).
+    Expected by hand: A.n1 merged into A.t1 (0.5 < R_SHORT), A.n2 and A.n3 eliminated: one
+    resistor A.t1-A.t2 of 400 ohm; A.n2's 4 fF to Y split by conductance (1/100 : 1/300 ->
+    3 fF to A.t1, 1 fF to A.t2) after A.n3's 2 fF to Y moved onto A.n2; a cap from A.t2 to a
+    VGND sub-node lands on the VGND port."""
+    from hushwire.liberty.extract import reduce_rc
+    devs = ["X0 Y A.t2 VGND.t1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+            "X1 Y A.t1 VGND.t1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    res = [("A", "A.t1", 20.0), ("A.t1", "A.n1", 0.5), ("A.n1", "A.n2", 100.0),
+           ("A.n2", "A.t2", 300.0), ("A.n2", "A.n3", 50.0), ("VGND", "VGND.t1", 10.0)]
+    caps = [("A.n2", "Y", 4e-15), ("A.n3", "Y", 2e-15), ("A.t2", "VGND.t1", 1e-15),
+            ("A.n1", "Y", 1e-15)]
+    ports = ["A", "VGND", "VPWR", "Y"]
+    d, r, c, st = reduce_rc(devs, res, caps, ports, _par, r_short=1.0)
+    assert st["shorted"] == 1 and st["eliminated"] == 2, st
+    assert sorted(r) == [("A", "A.t1", 20.0), ("A.t1", "A.t2", pytest.approx(400.0)),
+                         ("VGND", "VGND.t1", 10.0)], r
+    got = {(a, b): v for a, b, v in c}
+    assert got == {("A.t1", "Y"): pytest.approx(1e-15 + 4.5e-15),
+                   ("A.t2", "Y"): pytest.approx(1.5e-15),
+                   ("A.t2", "VGND"): pytest.approx(1e-15)}, got
+    assert st["nodes"][1] < st["nodes"][0] and st["resistors"][1] < st["resistors"][0]
+
+
+def test_net_cap_check_refuses_a_drift():
+    """The per-net capacitance check reduce_rc ends with: equal totals pass (pieces moved
+    between sub-nodes of the same nets), a lost 1 fF piece is an error naming the net."""
+    from hushwire.errors import HushwireError
+    from hushwire.liberty.extract import check_net_caps
+    before = [("A.n1", "Y", 1e-15), ("A.t1", "Y", 2e-15), ("A.t1", "VGND", 1e-15)]
+    check_net_caps(before, [("A.t1", "Y", 3e-15), ("A.t1", "VGND", 1e-15)], _par, "ok")
+    with pytest.raises(HushwireError, match="planted: RC reduction changed the capacitance "
+                                            "of net (A|Y)"):
+        check_net_caps(before, [("A.t1", "Y", 2e-15), ("A.t1", "VGND", 1e-15)], _par,
+                       "planted")
+
+
+TOL_REDUCED = 0.01   # reduced vs unreduced R+C, worst table point (measured below)
+CELL_RED = "inv_2"   # small (fast) and every reduction step acts: 2 shorted, 2 eliminated
+
+
+def test_reduced_rc_matches_unreduced(tmp_path):
+    """inv_2 tt/25 C 3x3: the reduced R+C netlist (--netlist extracted-rc) has fewer nodes,
+    resistors and capacitors than the unreduced one, and every cell_rise/cell_fall/transition
+    point agrees with the unreduced netlist's within TOL_REDUCED (buf_4 5x5, runs/rcflop:
+    delay 0.04 %, transition 0.24 % worst; inv_2 3x3 figure in reports/liberty_extracted.md)."""
+    import numpy as np
+    from hushwire.liberty.extract import extract_cell_rc
+    name = cellmod.full_name(CELL_RED)
+    full, info = extract_cell_rc(CELL_RED, tmp_path / "x_full", reduce=False)
+    red, rinfo = extract_cell_rc(CELL_RED, tmp_path / "x_red")
+    assert info["reduction"] is None
+    st = rinfo["reduction"]
+    for k in ("nodes", "resistors", "capacitors"):
+        assert st[k][1] < st[k][0], st
+    tab = {}
+    for kind, text in (("reduced", red), ("full", full)):
+        (tmp_path / f"{kind}.sp").write_text(text)   # explicit netlists: no second extraction
+        lib = characterize(CELL_RED, "tt", 25, 1.8, tmp_path / f"{kind}.lib", index="small",
+                           jobs=2, run_dir=tmp_path / kind, progress=False,
+                           netlists={CELL_RED: tmp_path / f"{kind}.sp"})
+        t = read_cells(lib, [name])[name].one("pin", "Y").one("timing")
+        tab[kind] = {q: t.table(q)[2] for q in ("cell_rise", "cell_fall", "rise_transition",
+                                                 "fall_transition")}
+    worst = {q: float(np.max(np.abs(tab["reduced"][q] / tab["full"][q] - 1)))
+             for q in tab["full"]}
+    print("reduced vs unreduced worst", worst)
+    assert max(worst.values()) <= TOL_REDUCED, worst

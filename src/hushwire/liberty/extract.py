@@ -29,6 +29,15 @@ sub-nodes (``X.t3`` at a device terminal, ``X.n7`` inside the wiring; an interna
     therefore equal the capacitance-only netlist; only the resistance is added.
 Each net's resistor network must connect all its sub-nodes and every port must be a node of the
 netlist, otherwise the cell is refused.
+
+The R+C network is then reduced (``reduce_rc``; the unreduced dfrtp_1 netlist, 228 R and 2846 C,
+made each flop constraint deck exceed the job timeout): resistors below R_SHORT = 1 ohm shorted,
+capacitor ends on supply sub-nodes moved to the supply port, internal degree <= 2 sub-nodes
+eliminated exactly (series R add, their capacitance split by conductance), parallel elements
+combined. Per-net capacitance totals are checked equal to the input (an error otherwise).
+dfrtp_1: nodes 208 -> 167, R 228 -> 176, C 2846 -> 977; buf_4 tt/25 5x5 reduced vs unreduced
+worst delay 0.04 %, transition 0.24 % (R_SHORT = 10 ohm moved dfrtp_1 CLK->Q by 0.25 ps, 1 ohm
+by 0.08 ps; reports/liberty_extracted.md).
 """
 import os
 import re
@@ -322,7 +331,7 @@ def extract_mag_rc(mag, name, run_dir, timeout=120, tolerance=RC_TOLERANCE):
                 res_ext=run_dir / f"{name}.res.ext", c_path=cout, rc_path=rcout)
 
 
-def extract_cell_rc(cell, run_dir, timeout=120, well_r=False):
+def extract_cell_rc(cell, run_dir, timeout=120, well_r=False, reduce=True):
     """Extract one cell with resistance in `run_dir` (see the module docstring).
 
     Returns (subckt text with the plain port order, info) where info holds ``res`` [(a, b, ohm)]
@@ -331,7 +340,9 @@ def extract_cell_rc(cell, run_dir, timeout=120, well_r=False):
     Magic fails, ports or devices differ from the plain netlist's (terminals mapped to their parent
     nets), a port absent from the R+C netlist, a net whose resistors do not connect its
     sub-nodes. `well_r`: keep Magic's well (bulk-only net) resistors instead of collapsing those
-    nets to their port (a diagnostic; not used by --netlist extracted-rc)."""
+    nets to their port (a diagnostic; not used by --netlist extracted-rc). `reduce`: apply
+    reduce_rc (the --netlist extracted-rc default); False keeps the full network (the reference
+    the reduction is checked against); info ``reduction`` holds reduce_rc's stats (or None)."""
     c = cell if isinstance(cell, cellmod.Cell) else cellmod.load_cell(cell)
     mag = mag_path(c.name)
     r = extract_mag_rc(mag, c.name, run_dir, timeout)
@@ -383,11 +394,167 @@ def extract_cell_rc(cell, run_dir, timeout=120, well_r=False):
                                 f"{len(g)} sub-nodes ({where})")
     coords = {n: (v[1], v[2]) for n, v in rn.items()}
     node_caps = distribute_caps(caps, groups, coords)
+    red, note = None, "unreduced"
+    if reduce:
+        devs, res, node_caps, red = reduce_rc(devs, res, node_caps, c.ports, par,
+                                              label=f"cell {c.short} ({where})")
+        note = (f"reduced by reduce_rc (R < {R_SHORT:g} ohm shorted, supply capacitor ends on "
+                f"the supply ports, degree <= 2 internal nodes eliminated): nodes "
+                f"{red['nodes'][0]} -> {red['nodes'][1]}, resistors {red['resistors'][0]} -> "
+                f"{red['resistors'][1]}, capacitors {red['capacitors'][0]} -> "
+                f"{red['capacitors'][1]}")
     body = "\n".join(devs + [f"R{k} {a} {b} {v:.6g}" for k, (a, b, v) in enumerate(res)]
                      + [f"C{k} {a} {b} {v:.6g}" for k, (a, b, v) in enumerate(node_caps)])
     sub = (f"* {c.name}: extracted by hushwire from {mag} with Magic (extresist tolerance "
            f"{RC_TOLERANCE}, rthresh 0: {len(res)} resistors; capacitors of the "
            f"capacitance-only extraction re-attached to the sub-nodes; wells {sorted(wells)} "
-           f"collapsed to their ports)\n"
+           f"collapsed to their ports)\n* {note}\n"
            f".subckt {c.name} {' '.join(c.ports)}\n{body}\n.ends\n")
-    return sub, dict(res=res, caps=caps, node_caps=node_caps, wells=sorted(wells))
+    return sub, dict(res=res, caps=caps, node_caps=node_caps, wells=sorted(wells),
+                     reduction=red)
+
+
+# ---------------------------------------------------------------------------------------------
+# RC network reduction (issue 6: the unreduced dfrtp_1 R+C netlist is too slow to characterise)
+
+R_SHORT = 1.0       # ohm: sub-nodes joined by a resistor below this are merged (see reduce_rc)
+SUPPLY_NETS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def check_net_caps(before, after, par, label):
+    """Error (naming `label` and the net) unless every parent net's capacitance total (capacitors
+    [(a, b, F)] summed on the parent nets of both ends) is the same, within 1e-9 relative, in
+    `after` as in `before`."""
+    tot = [Counter(), Counter()]
+    for k, caps in enumerate((before, after)):
+        for a, b, c in caps:
+            tot[k][par(a)] += c
+            tot[k][par(b)] += c
+    for net in sorted(set(tot[0]) | set(tot[1])):
+        want, got = tot[0][net], tot[1][net]
+        if abs(got - want) > 1e-9 * max(abs(want), 1e-18):
+            raise HushwireError(f"{label}: RC reduction changed the capacitance of net {net} "
+                                f"({want:.6g} -> {got:.6g} F)")
+
+
+def reduce_rc(devs, res, caps, ports, par, r_short=R_SHORT, supplies=SUPPLY_NETS, label="cell"):
+    """Reduce an R+C sub-node netlist; returns (devs, res, caps, stats).
+
+    `devs` device lines (terminals on sub-nodes), `res` [(a, b, ohm)], `caps` [(a, b, F)],
+    `ports` the subckt ports (kept), `par` maps a sub-node to its parent net. Steps, in order
+    (each is exact or has the stated error, none is tuned against the kit):
+      1. short: sub-nodes joined by a resistor < `r_short` are merged (union-find; a port or a
+         device terminal names the merged node; two ports are never merged). Error: the shorted
+         resistance in series with a device path, <= r_short per resistor against device
+         on-resistances of >= ~500 ohm (sky130 hd output devices), i.e. <~0.2 % per resistor.
+      2. supply ends: a capacitor end on a sub-node of a supply net (`supplies`) is moved to that
+         supply's port node (the rails are AC ground; the error is the rail's IR bounce between
+         the port and the sub-node, mV against a 1.6-1.95 V swing). Capacitors that then have
+         both ends on supply ports stay (between ports).
+      3. series / dangling elimination (exact Gaussian elimination of the resistor network, i.e.
+         star-mesh for degree <= 2 where it adds no fill): a sub-node that is no port and no
+         device terminal, with resistors to one neighbour (dangling: its capacitors move to the
+         neighbour) or two (R1 + R2 between the neighbours; each capacitor of the node is split
+         to the neighbours in proportion to their conductance, g1/(g1+g2) and g2/(g1+g2),
+         TICER's rule). Repeated until no such node is left. Exact at DC; the dropped pole is
+         the node's own time constant C_n/(g1+g2) (reported as ``tau_max``).
+      4. parallel resistors combine (conductances add), parallel capacitors add (exact).
+    Every per-net capacitance total (capacitors summed on each parent net, coupling counted on
+    both) is checked against the input: a relative drift > 1e-9 is an error (naming `label`),
+    as is a resistor network that no longer connects a net's remaining sub-nodes."""
+    ports = list(ports)
+    term = {x for d in devs for x in d.split()[1:5]}
+    keep = set(ports) | term
+    caps_in = list(caps)
+    n0 = len({x for a, b, _ in res for x in (a, b)} | {x for a, b, _ in caps for x in (a, b)}
+             | term)
+    r0, c0 = len(res), len(caps)
+
+    # 1. short merge
+    rep = {}
+
+    def find(a):
+        rep.setdefault(a, a)
+        while rep[a] != a:
+            rep[a] = rep[rep[a]]
+            a = rep[a]
+        return a
+    rank = lambda n: (n not in ports, n not in term, n)   # noqa: E731  (port < terminal < other)
+    shorted = 0
+    for a, b, r in sorted(res, key=lambda t: t[2]):
+        if r >= r_short:
+            break
+        ra, rb = find(a), find(b)
+        if ra == rb or (ra in ports and rb in ports):
+            continue
+        if par(ra) != par(rb):
+            raise HushwireError(f"{label}: resistor {a}-{b} joins two nets")
+        lo, hi = sorted((ra, rb), key=rank)
+        rep[hi] = lo
+        shorted += 1
+    m = lambda n: find(n)   # noqa: E731
+    devs = [_map_device_line(d, m) for d in devs]
+    res = [(m(a), m(b), r) for a, b, r in res if m(a) != m(b)]
+    # 2. supply ends of capacitors to the supply port
+    sup = {p for p in ports if p in supplies}
+    s = lambda n: par(n) if par(n) in sup else m(n)   # noqa: E731
+    caps = [(s(a), s(b), c) for a, b, c in caps]
+    if any(a == b for a, b, _ in caps):
+        raise HushwireError(f"{label}: capacitor with both ends on one node after merging")
+
+    # resistor graph as conductances {a: {b: g}}
+    g = {}
+    for a, b, r in res:
+        if r <= 0:
+            raise HushwireError(f"{label}: resistor {a}-{b} of {r} ohm")
+        g.setdefault(a, Counter())[b] += 1.0 / r
+        g.setdefault(b, Counter())[a] += 1.0 / r
+    # node -> Counter(other node -> F)
+    cn = {}
+    for a, b, c in caps:
+        cn.setdefault(a, Counter())[b] += c
+        cn.setdefault(b, Counter())[a] += c
+
+    def move_cap(n, shares):
+        """Move node n's capacitors to nodes in `shares` {node: fraction} (fractions sum to 1)."""
+        for o, c in cn.pop(n, Counter()).items():
+            cn[o].pop(n, None)
+            for t, f in shares.items():
+                if t == o:
+                    raise HushwireError(f"{label}: capacitor {n}-{o} across a resistor")
+                cn.setdefault(t, Counter())[o] += c * f
+                cn[o][t] += c * f
+    # 3. eliminate internal degree <= 2 nodes
+    tau_max, elim = 0.0, 0
+    todo = sorted(n for n in g if n not in keep)
+    while todo:
+        n = todo.pop()
+        if n not in g or n in keep or len(g[n]) > 2:
+            continue
+        nb = g.pop(n)
+        gt = sum(nb.values())
+        tau_max = max(tau_max, sum(cn.get(n, {}).values()) / gt)
+        for o in nb:
+            g[o].pop(n)
+        if len(nb) == 2:
+            (a, ga), (b, gb) = nb.items()
+            g[a][b] += ga * gb / gt       # series: 1/(1/ga + 1/gb)
+            g[b][a] += ga * gb / gt
+        move_cap(n, {o: go / gt for o, go in nb.items()})
+        elim += 1
+        todo.extend(o for o in nb if o not in keep)
+    # 4. parallel elements combined
+    res = sorted((a, b, 1.0 / gv) for a, nb in g.items() for b, gv in nb.items() if a < b)
+    caps = sorted((a, b, c) for a, nb in cn.items() for b, c in nb.items() if a < b and c > 0)
+    check_net_caps(caps_in, caps, par, label)
+    groups = {}
+    for n in {x for a, b, _ in res for x in (a, b)} | {x for d in devs for x in d.split()[1:5]}:
+        groups.setdefault(par(n), set()).add(n)
+    for net, nodes in groups.items():
+        if len(nodes) > 1 and _connected_groups(list(nodes), res) != 1:
+            raise HushwireError(f"{label}: RC reduction disconnected net {net}")
+    n1 = len({x for a, b, _ in res for x in (a, b)} | {x for a, b, _ in caps for x in (a, b)}
+             | {x for d in devs for x in d.split()[1:5]})
+    stats = dict(nodes=(n0, n1), resistors=(r0, len(res)), capacitors=(c0, len(caps)),
+                 shorted=shorted, eliminated=elim, tau_max=tau_max)
+    return devs, res, caps, stats
