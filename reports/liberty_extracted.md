@@ -271,3 +271,92 @@ strip at 10 and 30 um, Magic's port-to-gate resistance difference vs the tech fi
 80 squares (measured 1024.0 vs 1024 Ohm, 2 % bound); inv_1 R+C device check, resistors on A and
 Y, capacitor totals per net pair equal to the capacitance-only extraction; buf_4 tt/25 3x3 median
 RC/C delay ratio in 1.03-1.20 (measured 1.090).
+
+## RC reduction and dfrtp_1 with R+C (issue 6, recovery/removal)
+
+`--netlist extracted-rc` now reduces the network (extract.py `reduce_rc`, applied in
+`extract_cell_rc`; `reduce=False` gives the unreduced reference). Steps, derived rather than tuned
+against the kit:
+1. resistors below `R_SHORT` = 1 Ohm: their end nodes are merged (a port or a device terminal
+   names the merged node; two ports never merge). Bound: <= 1 Ohm in series with device
+   on-resistances of >= ~500 Ohm, i.e. <~0.2 % per resistor. Measured on dfrtp_1 CLK->Q (4 points):
+   1 Ohm moved delays by <= 0.08 ps, 10 Ohm by <= 0.25 ps. We kept 1 Ohm.
+2. capacitor ends on supply sub-nodes (VPWR/VGND/VPB/VNB) are moved to the supply port: the rails
+   are AC ground, and the error is the IR bounce between port and sub-node (mV against 1.8 V).
+   This is the step that removes most of the capacitors: the nearest-node pieces to supply
+   sub-nodes collapse into one capacitor per signal node.
+3. internal sub-nodes (no port, no device terminal) with resistors to one or two neighbours are
+   eliminated exactly (Gaussian elimination without fill): series R add, and the node's
+   capacitors go to the neighbours in proportion to conductance (TICER's rule). The dropped pole
+   is the node's own C/G: at most 0.33 fs on dfrtp_1.
+4. parallel R and C are combined (exact).
+Per-net capacitance totals (coupling counted on both nets) are checked equal to the input
+(relative drift > 1e-9 is an error naming the cell and net), so they still equal `extracted`;
+each net's resistors must still connect its remaining sub-nodes.
+
+| cell | nodes | resistors | capacitors |
+|---|---|---|---|
+| inv_2 | 26 -> 22 | 23 -> 16 | 106 -> 75 |
+| buf_4 | 69 -> 58 | 71 -> 55 | 364 -> 199 |
+| buf_8 | 172 -> 147 | 194 -> 163 | 937 -> 533 |
+| clkbuf_16 | 310 -> 271 | 353 -> 313 | 1691 -> 952 |
+| dfrtp_1 | 208 -> 167 | 228 -> 176 | 2846 -> 977 |
+
+Faithfulness (reduced vs unreduced, worst |ratio - 1| over the table, tt/25/1.80):
+buf_4 5x5: cell_rise 0.038 %, cell_fall 0.043 %, rise_transition 0.24 %, fall_transition
+0.075 %; inv_2 3x3 (the test, bound 1 %): 0.02 / 0.11 / 0.16 / 0.09 %. dfrtp_1 CLK->Q, 4 points
+(20/80 ps slews x 0.75/4.5 fF): <= 0.085 ps. The unreduced dfrtp_1 constraint decks cannot be run
+within the timeout, so reduced-vs-unreduced for the constraints themselves is not measured.
+
+Cost (dfrtp_1 5x5, wall s; plain/extracted at -j 1, extracted-rc at -j 2, shared machine, load
+4-6): CLK->Q 27 / 24 / 116 (unreduced: 418); hold rise 253 / 82 / 1049; recovery 74 / 75 / 565;
+removal 86 / 88 / 522. The whole extracted-rc run took 38.5 min; every deck now finishes, but
+hold is within 1.7x of the 1800 s job timeout.
+
+### dfrtp_1, tt / 25 C / 1.80 V, 5x5
+
+Constraints: ours - kit, median over the 4 points inside the kit's index (signed; the absolute
+median is the same except where signs differ: plain hold rise |.| 7.6 ps, extracted setup fall
+|.| 4.3 ps, hold rise 6.7 ps). CLK->Q: ours/kit - 1, median of 20 points.
+
+| arc | quantity | n | plain | extracted | extracted-rc |
+|---|---|---|---|---|---|
+| recovery_rising | rise_constraint | 4 | +145.2 ps | +34.9 ps | +18.5 ps |
+| removal_rising | rise_constraint | 4 | -183.5 ps | -87.3 ps | -67.8 ps |
+| setup_rising | rise_constraint | 4 | -14.1 ps | +15.1 ps | +24.3 ps |
+| setup_rising | fall_constraint | 4 | -18.6 ps | +2.6 ps | +6.9 ps |
+| hold_rising | rise_constraint | 4 | +5.3 ps | -6.6 ps | -10.4 ps |
+| hold_rising | fall_constraint | 4 | -7.6 ps | +13.2 ps | +12.1 ps |
+| rising_edge (CLK->Q) | cell_rise | 20 | -24.3 % | +9.6 % | +17.2 % |
+| rising_edge (CLK->Q) | cell_fall | 20 | -34.9 % | +3.6 % | +12.4 % |
+| rising_edge (CLK->Q) | rise_transition | 20 | +16.7 % | +22.7 % | +34.7 % |
+| rising_edge (CLK->Q) | fall_transition | 20 | -15.2 % | -2.8 % | +8.2 % |
+
+Findings:
+- R narrows the recovery/removal offsets further but does not close them: recovery +34.9 ->
+  +18.5 ps, removal -87.3 -> -67.8 ps. **The removal offset stays (-68 ps)**; wiring resistance
+  is not its main cause.
+- The same R makes CLK->Q slow against the kit (cell_rise +17 %, cell_fall +12 %, rise
+  transition +35 %) and moves setup further positive (+24 ps rise); with C only CLK->Q was
+  already +4..+10 %. So for this flop R+C overshoots on the clock path while the reset path is
+  still off: one parasitic knob does not reconcile both, and the remaining removal gap is not
+  explained by missing R or C.
+- Hold moves by <= 4 ps between extracted and extracted-rc.
+
+### Commands
+
+```
+for n in plain extracted extracted-rc; do
+  hushwire lib --cells dfrtp_1 --corner tt --temp 25 --vdd 1.80 --index 5x5 -j 2 --netlist $n \
+      -o runs/rcflop/$n/sky130_fd_sc_hd__tt_025C_1v80.lib
+  hushwire lib-compare runs/rcflop/$n/sky130_fd_sc_hd__tt_025C_1v80.lib
+done
+```
+Medians: `hushwire.liberty.compare.compare_files(lib)` rows with arc recovery_rising,
+removal_rising, setup_rising, hold_rising (`abs_ps`) and rising_edge (`rel`), grouped by (arc,
+quantity). buf_4 reduced vs unreduced: `extract_cell_rc("buf_4", dir, reduce=False)` written to a
+file and passed as `characterize(..., netlists={"buf_4": file})` beside the default
+(reduced) run, tables divided point by point. Tests (`python -m pytest -n 2 tests/test_extract.py`):
+hand network (short, dangling and series elimination, conductance split, supply ends), the
+per-net capacitance check refusing a lost 1 fF piece, inv_2 tt/25 3x3 reduced vs unreduced
+node/R/C counts down and worst table point within 1 % (measured 0.16 %).
