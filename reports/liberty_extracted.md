@@ -241,7 +241,7 @@ Findings (ss/100 C):
 - Cost: the 6-cell ss run took 318 s with R+C vs 78 s C-only and 107 s plain (`-j 3`, shared
   machine); dfrtp_1 is far slower (see below).
 
-### dfrtp_1, tt / 25 C / 1.80 V: not measured with R+C
+### dfrtp_1, tt / 25 C / 1.80 V: not measured with R+C (superseded: measured after the RC reduction, next section)
 
 Measured here (ours - kit, median of the 4 points inside the kit's index): recovery plain
 +145.2 ps, extracted +34.9 ps; removal plain -183.5 ps, extracted -87.3 ps; CLK->Q (ours/kit - 1,
@@ -360,3 +360,27 @@ file and passed as `characterize(..., netlists={"buf_4": file})` beside the defa
 hand network (short, dangling and series elimination, conductance split, supply ends), the
 per-net capacitance check refusing a lost 1 fF piece, inv_2 tt/25 3x3 reduced vs unreduced
 node/R/C counts down and worst table point within 1 % (measured 0.16 %).
+
+## R+C at tt / 25 C / 1.80 V: the combinational cells (consistency check of the ss attribution)
+
+`hushwire lib --cells inv_2,buf_1,buf_4,buf_8,clkbuf_16,bufbuf_8 --corner tt --temp 25 --vdd 1.80
+--index 5x5 --netlist extracted-rc` (run 2026-12-16 before `reduce_rc` landed, i.e. unreduced; the
+reduction moves buf_4 by <= 0.24 %), compared with `hushwire lib-compare`; signed medians ours/kit - 1
+(positive: ours slower):
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_2 | +22.5 % | +6.6 % | +27.4 % | +8.1 % |
+| buf_1 | +20.9 % | +13.8 % | +24.9 % | +8.8 % |
+| buf_4 | +8.9 % | +12.0 % | +13.2 % | +12.9 % |
+| buf_8 | +4.3 % | +4.8 % | +2.1 % | +5.1 % |
+| clkbuf_16 | -1.9 % | +0.5 % | -7.1 % | -5.3 % |
+| bufbuf_8 | +4.7 % | +7.9 % | -0.4 % | +0.9 % |
+
+Reading, with reports/liberty_corner_step.md: at tt/25 C the R+C big buffers land within -7 ... +8 %
+of the kit, so their plain-netlist offset (-15 ... -35 % at every corner) is layout parasitics,
+about half of it resistance. The small cells, which were near the kit with plain netlists at tt, are
+now 7-27 % slow (rising edges most); at ss/100 C they came out within 3 % with R+C only because our
+ss corner step is 12-17 % smaller than the kit Liberty's. So no single netlist choice reproduces the
+kit at both corners: the kit's tables are not ngspice on these models with this extraction, and
+hushwire keeps its plain-netlist default (the issue's figure of merit) with both effects measured.
