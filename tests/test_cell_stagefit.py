@@ -120,3 +120,28 @@ def test_cascade_planted_fault_b_times_four_is_caught(stage, tmp_path, record_pr
                     min(abs(e) for e in errs))
     assert all(abs(e) > BOUND for e in errs)
     assert all(e < 0 for e in errs)
+
+
+# ---- table-current diagnostic (behav current='table'): the nth-power currents replaced by the
+# networks' own ngspice DC current grid, everything else as in the model
+
+@pytest.mark.slow
+def test_table_current_inv2_1ff_within_5pct_of_transistor_level(tmp_path, record_property):
+    """inv_2 tt/25 C at 1 fF is a row the stage fit + Q(V) misses (+5.5% rise slew at
+    150 ps, reports/cell_fit.md). The same deck with the stage-fit nth-power currents replaced
+    by the pull-down / pull-up networks' own ngspice DC current table (same charge table
+    Q(Vg, Vo), same input ramp) must be within 5% on every 50% delay and 20-80% slew of both
+    edges at 1 fF, input slews 20 and 150 ps (the row's worst cases sit at these), against the
+    kit netlist in ngspice. The table model has no fitted parameter, so the fit loads only set
+    the trajectories the current table does not use (one, 10 fF, keeps the run short).
+    Measured: 0.9% (bench/cell_table_diag.py on the full load set: 1.3% delay / 1.5% slew)."""
+    from hushwire.cell.behav import BOUND, compare
+    from hushwire.cell.driver import C_REF
+    r = compare("inv_2", "tt", 25.0, tmp_path, slews=(20e-12, 150e-12), loads=(1e-15,),
+                modes=("wave",), stage_fit=True, charge=True, fit_loads=(C_REF,),
+                current="table")
+    w = r["worst"]
+    record_property("inv_2 tt/25 C 1 fF table-current worst |err|", w)
+    assert all(abs(row["load"] - 1e-15) < 1e-21 or abs(row["load"] - C_REF) < 1e-21
+               for row in r["rows"])
+    assert w <= BOUND

@@ -132,6 +132,63 @@ def pre_gate_pwl(gw, vdd, slew_in, th):
     return out
 
 
+def _bilinear_terms(v, tab, xg, xo, ext, hat, fmt=".6g", far=False, vo=None):
+    """A table tab[vg, vo] on the grid v (x v, or x vo if given) as an ngspice expression of the expressions xg,
+    xo: a sum of hat(( xg - vk) / h) * pwl(xo, ...) (bilinear). Knots shifted by half a step,
+    so the rest points (Vg, Vo = 0 or VDD) sit inside a segment, never on a slope change (a
+    kink at the operating point stalls ngspice's time steps); values from the bilinear table,
+    linearly extended beyond it (0.5 V in Vo; ext extra hat rows in Vg). far: also knots 5 V
+    beyond each end in Vo (same linear extension) and xg clamped to the hat rows, so no Newton
+    iterate far off the rails sees a flat (zero-conductance) table."""
+    from scipy.interpolate import RegularGridInterpolator
+    v = np.asarray(v, float)
+    w = v if vo is None else np.asarray(vo, float)
+    h = v[1] - v[0]
+    kv = np.arange(w[0] - h / 2, w[-1] + h, h)
+    ko = np.concatenate([[w[0] - 0.5], kv, [w[-1] + 0.5]])
+    k = np.arange(v[0] - h / 2 - ext * h, v[-1] + h + ext * h * (1 - 1e-9), h)
+    if far:
+        ko = np.concatenate([[w[0] - 5.0], ko, [w[-1] + 5.0]])
+        xg = f"min(max({xg}, {k[0]:.6g}), {k[-1]:.6g})"
+    f = RegularGridInterpolator((v, w), np.asarray(tab, float), bounds_error=False,
+                                fill_value=None)
+    terms = []
+    for vg in k:
+        row = f(np.column_stack([np.full(ko.size, vg), ko]))
+        pw = ", ".join(f"{x:.6g}, {y:{fmt}}" for x, y in zip(ko, row))
+        terms.append(f"{hat}(({xg} - {vg:.6g}) / {h:.6g}) * pwl({xo}, {pw})")
+    return " +\n+ ".join(terms)
+
+
+TABLE_EXT = 5        # extra Vg rows (one grid step each) of the table current beyond the rails
+
+
+def table_funcs(surface_file, s=""):
+    """DIAGNOSTIC, not a model: .func block that defines idn{s}/idp{s} (same names and
+    arguments as nth_funcs) as bilinear tables of the networks' own ngspice DC current
+    (stagefit.measure's surface file, step stagefit.STEP; the grid reaching beyond the rails,
+    signed, where the file has it) instead of the nth-power equations
+    (templates/cell_table_funcs.sp). Used by compare(..., current='table') to separate the
+    nth-power form from everything else in the behavioural deck."""
+    try:
+        d = np.load(surface_file)
+    except OSError as e:
+        raise HushwireError(f"table current: cannot read the network surface {surface_file}: "
+                            f"{e}") from None
+    if "In_ext" in d:
+        v, vo, tn, tp = d["vg_ext"], d["vo_ext"], d["In_ext"], d["Ip_ext"]
+    else:
+        v, vo, tn, tp = d["v"], None, d["In"], d["Ip"]
+    return render_file(template_path("cell", "cell_table_funcs.sp"), s=s, surface=surface_file,
+                       ext=TABLE_EXT, v0=f"{v[0]:g}", v1=f"{v[-1]:g}",
+                       o0=f"{(vo if vo is not None else v)[0]:g}",
+                       o1=f"{(vo if vo is not None else v)[-1]:g}",
+                       nexpr=_bilinear_terms(v, tn, "vg", "vd", TABLE_EXT, f"ihat{s}", ".7g",
+                                             far=True, vo=vo),
+                       pexpr=_bilinear_terms(v, tp, "vg", "vd", TABLE_EXT, f"ihat{s}", ".7g",
+                                             far=True, vo=vo))
+
+
 def _q_expr(charge, gnode="g", onode="y", ext=0):
     """The bilinear charge table {'v', 'Q'} (C) as an ngspice expression of v(gnode), v(onode)
     in fC. ext: extra hat rows beyond each end of the Vg axis (linear extension of the table),
@@ -191,7 +248,8 @@ def _drive_pwl(t, i, tol=2e-3):
 
 
 def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="behav",
-             mode="wave", charge=None, nodes=None, gate_charge=None, rout=None, cascade=None):
+             mode="wave", charge=None, nodes=None, gate_charge=None, rout=None, cascade=None,
+             current="nth"):
     """Run the behavioural driver for cases [(slew_in, load)]. Models default to dm's.
     charge: a stage-fit charge table for the output capacitance (cap_lines), default dm's
     constant Cm/Cd. mode 'drive' (multi-stage cells; needs charge and gate_charge): the gate
@@ -205,7 +263,15 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     the stage-fitted pre-driver (templates/cell_behav_cascade.sp), loaded by Qg(Vg, Vo) and the
     pre-driver's own charge Qp; the pre-driver's gate is the input pin, or an earlier internal
     net given by its table at the reference load (pre_gate_pwl).
+    current 'table' (DIAGNOSTIC, not a model): every nth-power current of the deck (output stage,
+    and the cascade's pre-driver) replaced by the network's own ngspice DC current table
+    (table_funcs; the surface the stage fit is fitted to), all else unchanged.
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
+    if current not in ("nth", "table"):
+        raise HushwireError(f"current {current!r}: use 'nth' or 'table'")
+    if current == "table" and not (dm.stage_fit and dm.stage_fit.get("surface_file")):
+        raise HushwireError(f"{dm.cell}: current 'table' needs a stage fit with its network "
+                            f"surface file (a fresh stage fit)")
     nm = nmodel or dm.nmos_model()
     pm = pmodel or dm.pmos_model()
     out_rises_first = not dm.inverting
@@ -223,7 +289,7 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
                                 f"tables (charge and gate_charge)")
         simulate(dm, [(s, C_REF) for s, _ in cases], run_dir, nm, pm, windows,
                  tag=tag + "_ref", mode="wave", charge=charge, nodes=None,
-                 gate_charge=gate_charge)
+                 gate_charge=gate_charge, current=current)
         gate_lines = render_file(template_path("cell", "cell_behav_drive.sp"), g0=g0, vdd=vdd)
         if mode == "drive_hold":
             if not rout:
@@ -283,13 +349,19 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
             gate_alter=alter, post=post, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
             o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
+    if current == "table":
+        funcs = table_funcs(dm.stage_fit["surface_file"])
+        if mode == "cascade":
+            funcs += "\n" + table_funcs(cascade["surface_file"], s="_pre")
+    else:
+        funcs = nth_funcs(nm, pm) + ("\n" + nth_funcs(
+            NthPower.from_dict(cascade["nmos"]), NthPower.from_dict(cascade["pmos"]), s="_pre")
+            if mode == "cascade" else "")
     deck, log = run_template(
         template_path("cell", "cell_behav.sp"), run_dir,
         deck_name=f"{tag}_{dm.cell.split('__')[-1]}_{dm.corner}_{dm.temp:g}_{vdd:g}V.sp",
         cell=dm.cell, corner=dm.corner, temp=f"{dm.temp:g}", note=dm.note, vdd=vdd,
-        t0=f"{T0:g}", funcs=nth_funcs(nm, pm) + ("\n" + nth_funcs(
-            NthPower.from_dict(cascade["nmos"]), NthPower.from_dict(cascade["pmos"]), s="_pre")
-            if mode == "cascade" else ""), gate_lines=gate_lines,
+        t0=f"{T0:g}", funcs=funcs, gate_lines=gate_lines,
         cap_lines=cap_lines(dm, charge, gate_charge, ext=Q_EXT if mode == "cascade" else 0),
         cases="\n".join(blocks))
     got = {}
@@ -404,7 +476,7 @@ def id_errors(dm, char, nm=None, pm=None, vgs=(0.9, 1.2, 1.5, 1.8)):
 
 def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
             modes=("wave",), char=None, tune=False, vdd=None, stage_fit=False,
-            fit_loads=None, charge=False, stage_rec=None):
+            fit_loads=None, charge=False, stage_rec=None, current="nth"):
     """Transistor-level cell vs folded behavioural driver. b_scale: {'n': k, 'p': k} multiplies
     the fitted B of that device (planted fault). modes: gate waveform models to run ('wave': the
     measured internal-node shape, 'linear': a ramp with its delay and 20-80% slew); the first
@@ -415,8 +487,12 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     models (same widths and gate waveform); stage_rec: a dm.stage_fit record from an earlier
     compare of the same cell/corner/temp (reused, no new fit). charge: the output capacitance
     as the stage fit's charge table Q(Vg, Vo) instead of the constant Cm/Cd (needs stage_fit).
+    current: 'nth' (the model) or 'table' (DIAGNOSTIC: the networks' own ngspice DC current
+    tables in place of the stage-fit nth-power currents, simulate; needs stage_fit).
     Returns model, char and error rows."""
     from .driver import nominal_vdd
+    if current == "table" and not stage_fit:
+        raise HushwireError("current 'table' replaces the stage fit's currents (stage_fit=True)")
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
@@ -451,7 +527,8 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     wins = [window(f, c, s, cl, corner, temp) for s, cl in cases]
     res = {"model": dm, "char": char, "id_errors": id_errors(dm, char, nm, pm), "by_mode": {}}
     for mode in modes:
-        tag = f"behav_{mode}" + ("_sfit" if stage_fit else "") + ("_q" if charge else "")
+        tag = (f"behav_{mode}" + ("_sfit" if stage_fit else "") + ("_q" if charge else "")
+               + ("_tab" if current == "table" else ""))
         nodes = None
         if mode == "node":
             if not dm.multi_stage:
@@ -485,7 +562,7 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
                 dm.stage_fit["predriver_rout"] = predriver_rout(c, f, corner, temp, run_dir, vdd)
             rout = dm.stage_fit["predriver_rout"]
         beh = simulate(dm, cases, run_dir, nm, pm, wins, tag=tag, mode=mode, charge=qtab,
-                       nodes=nodes, gate_charge=gq, rout=rout, cascade=casc)
+                       nodes=nodes, gate_charge=gq, rout=rout, cascade=casc, current=current)
         err = errors(char["rows"], beh)
         res["by_mode"][mode] = {"rows": err, "worst": worst(err),
                                 "worst_delay": worst_of(err, "delay"),

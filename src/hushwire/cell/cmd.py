@@ -27,6 +27,13 @@ def register(sub):
                         "current surface (pull-down/pull-up networks, weighted on the switching "
                         "trajectory) and measure its charge table Q(Vg, Vo); written as "
                         "'stage_fit' beside the folded model (folded widths unchanged)")
+    p.add_argument("--gate-mode", choices=("wave", "cascade"), default=None,
+                   help="how the output stage's gate is driven: 'cascade' = the pre-driver as its "
+                        "own stage-fitted nth-power stage driving the gate node (implies "
+                        "--stage-fit, fit loads 0.5/10/60/500 fF; written as stage_fit.cascade; "
+                        "multi-stage cells only), 'wave' = the gate net's voltage measured on "
+                        "the transistor-level cell at 10 fF. Default: cascade for multi-stage "
+                        "cells, the model reports/cell_fit.md adopts; wave for single-stage ones")
     p.add_argument("-o", "--out", default=None, help="output JSON (default: print to stdout)")
     p.set_defaults(func=_fit_cell)
 
@@ -37,9 +44,12 @@ def _fit_cell(args):
     from .netlist import read_cell
     kit.check_corner(args.corner)
     temp = kit.check_temp(args.temp)
-    fold(read_cell(args.cell), args.input_pin, args.output_pin)   # bad pins fail before ngspice
+    from .driver import default_gate_mode
+    f = fold(read_cell(args.cell), args.input_pin, args.output_pin)  # bad pins fail before ngspice
+    gate_mode = args.gate_mode or default_gate_mode(f)
     dm = driver_model(args.cell, args.corner, temp, args.input_pin, args.output_pin,
-                      stage_fit=args.stage_fit)
+                      stage_fit=args.stage_fit, gate_mode=gate_mode)
+    sfit = bool(dm.stage_fit)
     d = dm.as_dict()
     nm, pm = dm.nmos_model(), dm.pmos_model()
     d["models"] = {"nmos": nm.as_dict(), "pmos": pm.as_dict()}
@@ -51,22 +61,24 @@ def _fit_cell(args):
         r = compare(args.cell, args.corner, temp, run)
         d["check"] = {"worst_untuned": r["worst"], "worst_delay": r["worst_delay"],
                       "worst_slew": r["worst_slew"], "bound": BOUND, "rows": r["rows"]}
-        if args.stage_fit:
-            # the stage fit of this model (same fit loads), with the charge-table caps
+        if sfit:
+            # the stage fit of this model (same fit loads), with the charge-table caps, gate
+            # driven as dm.gate_mode
             q = compare(args.cell, args.corner, temp, run, char=r["char"], stage_fit=True,
-                        stage_rec=dm.stage_fit, charge=True)
+                        stage_rec=dm.stage_fit, charge=True, modes=(dm.gate_mode,))
             d["check"]["stage_fit"] = {"worst": q["worst"], "worst_delay": q["worst_delay"],
                                        "worst_slew": q["worst_slew"], "rows": q["rows"],
-                                       "caps": "charge table Q(Vg, Vo)"}
+                                       "caps": "charge table Q(Vg, Vo)",
+                                       "gate_mode": dm.gate_mode}
         for row in r["rows"]:
             print(f"slew_in {row['slew_in']*1e12:6.0f} ps load {row['load']*1e15:6.1f} fF  "
                   + "  ".join(f"{k[4:]} {row[k]*100:+6.1f}%" for k in row if k.startswith("err_")),
                   file=sys.stderr)
         print(f"worst |error| (loads other than the table's reference): {r['worst']*100:.1f}% "
               f"(bound {BOUND*100:.0f}%)", file=sys.stderr)
-        if args.stage_fit:
+        if sfit:
             sc = d["check"]["stage_fit"]
-            print(f"stage fit + Q(V): worst delay {sc['worst_delay']*100:.1f}%, slew "
+            print(f"stage fit + Q(V), gate mode {dm.gate_mode}: worst delay {sc['worst_delay']*100:.1f}%, slew "
                   f"{sc['worst_slew']*100:.1f}% (bound {BOUND*100:.0f}%)", file=sys.stderr)
     if dm.note:
         print(f"note: {dm.note}", file=sys.stderr)

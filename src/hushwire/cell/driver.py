@@ -73,6 +73,9 @@ class DriverModel:
     folding: dict = field(default_factory=dict)  # rule, side pins, static nets, stage transistors
     tuning: dict = field(default_factory=dict)   # W scales fitted at the reference load
     stage_fit: dict = field(default_factory=dict)  # stagefit.py: nth-power fitted to the stage
+    # how the behavioural output stage's gate is driven: 'wave' (voltage table measured at
+    # C_REF) or 'cascade' (multi-stage cells: stage-fitted pre-driver, stage_fit['cascade'])
+    gate_mode: str = "wave"
     extrapolates_kit_models: bool = False
     note: str = ""
     schema: str = SCHEMA
@@ -218,11 +221,38 @@ def build_model(cell, folded, corner, temp, char, c_ref=C_REF):
         extrapolates_kit_models=ext, note=note)
 
 
-def _cache_path(cell, inp, out, corner, temp, tuned, vdd, sfit=False):
+def _cache_path(cell, inp, out, corner, temp, tuned, vdd, sfit=False, gate_mode="wave"):
     short = cell.split("__")[-1]
     return (run_root() / "cell-models" /
             f"{short}__{inp}-{out}__{corner}__t{temp:g}__v{vdd:g}{'__tuned' if tuned else ''}"
-            f"{'__sfit' if sfit else ''}.json")
+            f"{'__sfit' if sfit else ''}{'__cascade' if gate_mode == 'cascade' else ''}.json")
+
+
+GATE_MODES = ("wave", "cascade")
+
+
+def default_gate_mode(folded):
+    """The gate mode reports/cell_fit.md adopts: 'cascade' for multi-stage cells (worst delay
+    1.5-4.2 %, slew 2.0-7.1 % over its 11 multi-stage rows, against 1.9-5.9 / 2.4-15.6 % with
+    the 'wave' table), 'wave' for single-stage cells (no pre-driver)."""
+    return "cascade" if folded.multi_stage else "wave"
+
+
+def add_cascade(dm, run_dir, slews=SLEWS):
+    """The cascade model (gate mode 'cascade') in place: stage fit at CASCADE_FIT_LOADS (with
+    its charge tables) and the pre-driver's stage fit (stagefit.predriver_fit) in
+    dm.stage_fit['cascade']; dm.gate_mode = 'cascade'. Multi-stage cells only."""
+    from .stagefit import predriver_fit
+    if not dm.multi_stage:
+        raise HushwireError(f"{dm.cell}: gate mode 'cascade' is for multi-stage cells "
+                            f"(a single-stage cell's gate is its input pin: use 'wave')")
+    add_stage_fit(dm, run_dir, loads=CASCADE_FIT_LOADS, slews=slews)
+    c = read_cell(dm.cell)
+    f = fold(c, dm.input_pin, dm.output_pin)
+    dm.stage_fit["cascade"] = predriver_fit(c, f, dm.corner, dm.temp, run_dir, float(dm.vdd),
+                                            slews, CASCADE_FIT_LOADS, C_REF)
+    dm.gate_mode = "cascade"
+    return dm
 
 
 def add_stage_fit(dm, run_dir, loads=FIT_LOADS, slews=SLEWS):
@@ -244,7 +274,7 @@ def add_stage_fit(dm, run_dir, loads=FIT_LOADS, slews=SLEWS):
 
 
 def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=False, tune=True,
-                 vdd=None, stage_fit=False):
+                 vdd=None, stage_fit=False, gate_mode="wave"):
     """DriverModel of `cell` (e.g. 'buf_8' or 'sky130_fd_sc_hd__buf_8') at corner/temp/vdd
     (vdd None: the device family's nominal, 1.8 V; the kit's corner supplies are tt 1.80,
     ss 1.60, ff 1.95 V).
@@ -253,11 +283,24 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
     cell at the reference load C_REF and the middle slew (nmos/pmos['W_fold'] keep the folded
     widths; `tuning` records the scales). tune=False keeps the folded widths.
     stage_fit: also fit the stage model (stagefit.py, dm.stage_fit / dm.stage_models()); the
-    folded/tuned widths and nmos_model()/pmos_model() are the same with or without it."""
+    folded/tuned widths and nmos_model()/pmos_model() are the same with or without it.
+    gate_mode: 'wave' or 'cascade' (GATE_MODES; None: default_gate_mode, i.e. 'cascade' for
+    multi-stage cells as reports/cell_fit.md adopts, which `hushwire fit-cell` uses; the
+    library default stays 'wave' for the FDTD drivers). 'cascade' implies the stage fit, at
+    CASCADE_FIT_LOADS, plus the pre-driver's (add_cascade)."""
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
     c = read_cell(cell)
     f = fold(c, input_pin, output_pin)
+    if gate_mode is None:
+        gate_mode = default_gate_mode(f)
+    if gate_mode not in GATE_MODES:
+        raise HushwireError(f"gate mode {gate_mode!r}: use one of {', '.join(GATE_MODES)}")
+    if gate_mode == "cascade" and not f.multi_stage:
+        raise HushwireError(f"{c.name}: gate mode 'cascade' is for multi-stage cells (a "
+                            f"single-stage cell's gate is its input pin: use 'wave')")
+    cascade = gate_mode == "cascade"
+    stage_fit = stage_fit or cascade
     if vdd is None:
         vdd = nominal_vdd(f)
     try:
@@ -266,7 +309,8 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
         raise HushwireError(f"vdd {vdd!r}: not a number (V)") from None
     if not 0.5 <= vdd <= 2.2:
         raise HushwireError(f"vdd {vdd:g} V: outside 0.5..2.2 V for the {nominal_vdd(f):g} V devices")
-    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune, vdd, stage_fit)
+    path = _cache_path(c.name, f.input_pin, f.output_pin, corner, temp, tune, vdd, stage_fit,
+                       gate_mode)
     if path.is_file() and not refresh:
         try:
             dm = DriverModel.load(path)
@@ -280,7 +324,9 @@ def driver_model(cell, corner, temp, input_pin=None, output_pin=None, refresh=Fa
     if tune:
         from .behav import tune_widths
         tune_widths(dm, char, run)
-    if stage_fit:
+    if cascade:
+        add_cascade(dm, run)
+    elif stage_fit:
         add_stage_fit(dm, run)
     dm.save(path)
     return dm

@@ -47,6 +47,12 @@ from .caps import (FREQ, HI, LO, T0, _explain_model_failure, cell_pins, ramp_tim
 from .netlist import RAIL_HI, RAIL_LO
 
 STEP = 0.025                 # V, DC grid step of the network sweeps
+# reach of the extra DC grid beyond the rails (output, gate), in grid steps: the table-current
+# diagnostic (behav.table_funcs) needs the networks' current where light-load edges over- or
+# undershoot (nand2_4 ss/150 C, 20 ps / 1 fF: the cell's output dips to -0.24 V); the stage fit
+# uses the 0..VDD grid only
+EXT_O = 24                   # 0.6 V at STEP
+EXT_G = 12                   # 0.3 V
 Q_STEP = 0.1                 # V, grid step of the AC caps behind the charge table Q(Vg, Vo)
 FLOOR = 0.01                 # fraction of Id(VDD, VDD) below which points carry no weight
 FIGHT = 0.0                  # weight of the fighting-network points (0: off; see fit_points)
@@ -114,7 +120,10 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd, stage=None):
             cell_spice=cell.source, vdd=vdd, t0=f"{T0:g}", cell_pins=cell_pins(cell, folded),
             n_lines=network_lines(cell, st, "n"), p_lines=network_lines(cell, st, "p"),
             stage_lines=stage_lines(cell, st), q_grid=" ".join(qv), freq=FREQ,
-            vend=f"{vdd + step / 2:.10g}", step=f"{step:.10g}", cases="\n".join(blocks))
+            vend=f"{vdd + step / 2:.10g}", step=f"{step:.10g}", cases="\n".join(blocks),
+            ext_o=EXT_O * step, ext_g=EXT_G * step,
+            o_lo=f"{-EXT_O * step:.10g}", o_hi=f"{vdd + (EXT_O + 0.5) * step:.10g}",
+            g_lo=f"{-EXT_G * step:.10g}", g_hi=f"{vdd + (EXT_G + 0.5) * step:.10g}")
     except SpiceError as e:
         _explain_model_failure(e, cell, corner, temp)
         raise
@@ -162,7 +171,27 @@ def measure(cell, folded, corner, temp, slews, loads, run_dir, vdd, stage=None):
     cdd = np.array([[qc[(g, o)][1] for o in qgrid] for g in qgrid])
     cgg = np.array([[qc[(g, o)][2] for o in qgrid] for g in qgrid])
     cgo = np.array([[qc[(g, o)][3] for o in qgrid] for g in qgrid])
+    # the network surfaces as a file in the run folder: the table-current diagnostic
+    # (behav.table_funcs, current='table') reads them back. Beyond-the-rails grid: signed
+    # currents (reverse conduction and junction currents kept), pull-up flipped onto
+    # (Vsg, Vsd) like the 0..VDD grid (the ranges are symmetric about the rails)
+    vo_x = np.linspace(-EXT_O * step, vdd + EXT_O * step, nstep + 2 * EXT_O + 1)
+    vg_x = np.linspace(-EXT_G * step, vdd + EXT_G * step, nstep + 2 * EXT_G + 1)
+    ext = {}
+    for typ in ("n", "p"):
+        d = np.loadtxt(deck.parent / f"stage_{typ}_ext.txt", ndmin=2)
+        if d.shape[0] != vo_x.size * vg_x.size:
+            raise SpiceError(deck, f"stage_{typ}_ext.txt: {d.shape[0]} rows, expected "
+                                   f"{vo_x.size * vg_x.size}")
+        x = d[:, 0].reshape(vg_x.size, vo_x.size)
+        if not np.allclose(x[0], vo_x, atol=1e-6):
+            raise SpiceError(deck, f"stage_{typ}_ext.txt: Vo scale not as swept")
+        ext[typ] = d[:, 1].reshape(vg_x.size, vo_x.size)
+    surface_file = deck.parent / f"{tag}_surface_{cell.name.split('__')[-1]}_{corner}_{temp:g}.npz"
+    np.savez(surface_file, v=v, In=np.maximum(i_n, 0.0), Ip=np.maximum(ip_mag, 0.0),
+             vg_ext=vg_x, vo_ext=vo_x, In_ext=-ext["n"], Ip_ext=ext["p"][::-1, ::-1])
     return {"v": v, "In": np.maximum(i_n, 0.0), "Ip": np.maximum(ip_mag, 0.0), "paths": paths,
+            "surface_file": str(surface_file),
             "raw": raw, "deck": str(deck), "step": step, "qv": np.array(qgrid), "Cdg": cdg, "Cdd": cdd,
             "Cgg": cgg, "Cgo": cgo}
 
@@ -324,7 +353,8 @@ def stage_fit(cell, folded, corner, temp, run_dir, vdd, start_n, start_p, slews,
            "fit_loads": list(loads), "fit_slews": list(slews),
            "nmos": nm.as_dict(), "pmos": pm.as_dict(), "nmos_fit": ni, "pmos_fit": pi,
            "id_errors_folded": id_errors(meas, start_n, start_p),
-           "id_errors": id_errors(meas, nm, pm), "deck": meas["deck"]}
+           "id_errors": id_errors(meas, nm, pm), "deck": meas["deck"],
+           "surface_file": meas["surface_file"]}
     q, rel = charge_table(meas["qv"], meas["Cdg"], meas["Cdd"])
     rec["charge"] = {"method": "output-node charge Q(Vg, Vo) of the whole output stage alone: "
                                f"AC Cdd (= dQ/dVo) and Cdg (= -dQ/dVg) at {FREQ:g} Hz on a "
@@ -439,6 +469,7 @@ def predriver_fit(cell, folded, corner, temp, run_dir, vdd, slews, loads, ref_lo
            "nmos": nm.as_dict(), "pmos": pm.as_dict(), "nmos_fit": ni, "pmos_fit": pi,
            "id_errors_folded": id_errors(meas, starts[0], starts[1]),
            "id_errors": id_errors(meas, nm, pm), "deck": meas["deck"],
+           "surface_file": meas["surface_file"],
            "charge": {"method": "pre-driver output-node charge Qp(Vgp, Vx) of the pre-driver "
                                 f"alone: AC at {FREQ:g} Hz on a {Q_STEP:g} V grid, integrated",
                       "v": meas["qv"].tolist(), "Q": q.tolist(), "edge_residual_rel": rel}}

@@ -2,6 +2,7 @@
 * (1) DC current of the output stage's pull-down network alone (gate gn, output on) and of its
 *     pull-up network alone (gate gp, output op) on a Vg x Vo grid; stacks and side inputs
 *     (at their sensitising values: shi/slo) included
+*     (and, for the table-current diagnostic only, the same on a grid beyond the rails)
 * (2) AC small-signal caps of the whole output stage alone (gate sg, output so) on a finer
 *     Vg x Vo grid: Cdg = Im I(Vo)/w (gate driven), Cdd = -Im I(Vo)/w (output driven); their
 *     integral is the output node's charge table Q(Vg, Vo); likewise the gate node's
@@ -42,6 +43,12 @@ dc von 0 {vend} {step} vgn 0 {vend} {step}
 wrdata stage_n.txt i(von)
 dc vop 0 {vend} {step} vgp 0 {vend} {step}
 wrdata stage_p.txt i(vop)
+* the same two networks on a grid reaching beyond the rails (output {ext_o:g} V, gate {ext_g:g} V
+* each side): the light-load over/undershoot region, for the table-current diagnostic only
+dc von {o_lo} {o_hi} {step} vgn {g_lo} {g_hi} {step}
+wrdata stage_n_ext.txt i(von)
+dc vop {o_lo} {o_hi} {step} vgp {g_lo} {g_hi} {step}
+wrdata stage_p_ext.txt i(vop)
 foreach vgv {q_grid}
 foreach vov {q_grid}
 alter vsg dc = $vgv
