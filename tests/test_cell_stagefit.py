@@ -134,7 +134,7 @@ def test_table_current_inv2_1ff_within_5pct_of_transistor_level(tmp_path, record
     edges at 1 fF, input slews 20 and 150 ps (the row's worst cases sit at these), against the
     kit netlist in ngspice. The table model has no fitted parameter, so the fit loads only set
     the trajectories the current table does not use (one, 10 fF, keeps the run short).
-    Measured: 0.9% (bench/cell_table_diag.py on the full load set: 1.3% delay / 1.5% slew)."""
+    Measured: 0.9% (bench/cell_table_diag.py on the full load set: 0.5% delay / 0.9% slew)."""
     from hushwire.cell.behav import BOUND, compare
     from hushwire.cell.driver import C_REF
     r = compare("inv_2", "tt", 25.0, tmp_path, slews=(20e-12, 150e-12), loads=(1e-15,),

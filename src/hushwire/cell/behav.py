@@ -163,11 +163,12 @@ def _bilinear_terms(v, tab, xg, xo, ext, hat, fmt=".6g", far=False, vo=None):
 TABLE_EXT = 5        # extra Vg rows (one grid step each) of the table current beyond the rails
 
 
-def table_funcs(surface_file, s=""):
+def table_funcs(surface_file, s="", beyond=True):
     """DIAGNOSTIC, not a model: .func block that defines idn{s}/idp{s} (same names and
     arguments as nth_funcs) as bilinear tables of the networks' own ngspice DC current
     (stagefit.measure's surface file, step stagefit.STEP; the grid reaching beyond the rails,
-    signed, where the file has it) instead of the nth-power equations
+    signed, where the file has it and beyond is True; beyond=False: the 0..VDD grid only,
+    linearly extended) instead of the nth-power equations
     (templates/cell_table_funcs.sp). Used by compare(..., current='table') to separate the
     nth-power form from everything else in the behavioural deck."""
     try:
@@ -175,7 +176,7 @@ def table_funcs(surface_file, s=""):
     except OSError as e:
         raise HushwireError(f"table current: cannot read the network surface {surface_file}: "
                             f"{e}") from None
-    if "In_ext" in d:
+    if beyond and "In_ext" in d:
         v, vo, tn, tp = d["vg_ext"], d["vo_ext"], d["In_ext"], d["Ip_ext"]
     else:
         v, vo, tn, tp = d["v"], None, d["In"], d["Ip"]
@@ -265,11 +266,12 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
     net given by its table at the reference load (pre_gate_pwl).
     current 'table' (DIAGNOSTIC, not a model): every nth-power current of the deck (output stage,
     and the cascade's pre-driver) replaced by the network's own ngspice DC current table
-    (table_funcs; the surface the stage fit is fitted to), all else unchanged.
+    (table_funcs; the surface the stage fit is fitted to, plus its grid beyond the rails), all
+    else unchanged; 'table_rails': the same with the 0..VDD grid only (linearly extended).
     Returns rows like caps.characterize: {slew_in, load, rise:{delay,slew}, fall:{...}}."""
-    if current not in ("nth", "table"):
-        raise HushwireError(f"current {current!r}: use 'nth' or 'table'")
-    if current == "table" and not (dm.stage_fit and dm.stage_fit.get("surface_file")):
+    if current not in ("nth", "table", "table_rails"):
+        raise HushwireError(f"current {current!r}: use 'nth', 'table' or 'table_rails'")
+    if current != "nth" and not (dm.stage_fit and dm.stage_fit.get("surface_file")):
         raise HushwireError(f"{dm.cell}: current 'table' needs a stage fit with its network "
                             f"surface file (a fresh stage fit)")
     nm = nmodel or dm.nmos_model()
@@ -349,10 +351,11 @@ def simulate(dm, cases, run_dir, nmodel=None, pmodel=None, windows=None, tag="be
             template_path("cell", "cell_behav_case.sp"), k=k, tr=tr, th=th, cl=c,
             gate_alter=alter, post=post, tstop=2 * th + 2 * T0, tmax=th / 2000, vmid=vdd / 2,
             o1_a=o1[0], o1_b=o1[1], o1_e=o1[2], o2_a=o2[0], o2_b=o2[1], o2_e=o2[2]))
-    if current == "table":
-        funcs = table_funcs(dm.stage_fit["surface_file"])
+    if current != "nth":
+        beyond = current == "table"
+        funcs = table_funcs(dm.stage_fit["surface_file"], beyond=beyond)
         if mode == "cascade":
-            funcs += "\n" + table_funcs(cascade["surface_file"], s="_pre")
+            funcs += "\n" + table_funcs(cascade["surface_file"], s="_pre", beyond=beyond)
     else:
         funcs = nth_funcs(nm, pm) + ("\n" + nth_funcs(
             NthPower.from_dict(cascade["nmos"]), NthPower.from_dict(cascade["pmos"]), s="_pre")
@@ -487,11 +490,12 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     models (same widths and gate waveform); stage_rec: a dm.stage_fit record from an earlier
     compare of the same cell/corner/temp (reused, no new fit). charge: the output capacitance
     as the stage fit's charge table Q(Vg, Vo) instead of the constant Cm/Cd (needs stage_fit).
-    current: 'nth' (the model) or 'table' (DIAGNOSTIC: the networks' own ngspice DC current
-    tables in place of the stage-fit nth-power currents, simulate; needs stage_fit).
+    current: 'nth' (the model), 'table' or 'table_rails' (DIAGNOSTIC: the networks' own
+    ngspice DC current tables in place of the stage-fit nth-power currents, simulate; needs
+    stage_fit).
     Returns model, char and error rows."""
     from .driver import nominal_vdd
-    if current == "table" and not stage_fit:
+    if current != "nth" and not stage_fit:
         raise HushwireError("current 'table' replaces the stage fit's currents (stage_fit=True)")
     kit.check_corner(corner)
     temp = kit.check_temp(temp)
@@ -528,7 +532,7 @@ def compare(cell, corner, temp, run_dir, slews=SLEWS, loads=LOADS, b_scale=None,
     res = {"model": dm, "char": char, "id_errors": id_errors(dm, char, nm, pm), "by_mode": {}}
     for mode in modes:
         tag = (f"behav_{mode}" + ("_sfit" if stage_fit else "") + ("_q" if charge else "")
-               + ("_tab" if current == "table" else ""))
+               + {"nth": "", "table": "_tab", "table_rails": "_tabr"}[current])
         nodes = None
         if mode == "node":
             if not dm.multi_stage:

@@ -50,5 +50,22 @@ Over all cells and both corners: folded worst delay error 64.0%, slew 41.0%; tun
 - dlygate4sd3_1 at ss: the FAILED row is the kit's ss-section pfet_01v8_hvt card (W 0.42 / L 0.5, Dsub < 0), which fails ngspice's BSIM4 check at 25, 85, 100 and 150 C alike (`hushwire lib --cells dlygate4sd3_1 --corner ss --temp T --vdd 1.6 --index small`, 2026-12-16): a model-card fault, not the 150 C extrapolation the row's note mentions.
 - Cascade (multi-stage cells, 11 cell/corner rows): worst slew 2.0-7.1% (stage fit + Q(V) with the 10 fF gate table: 2.4-15.6%), worst delay 1.5-4.2%. The pre-driver's stage fit leaves a weighted rms error of 1.3-6.3% (nMOS) / 1.4-4.9% (pMOS) against its networks' ngspice current; its charge table Qp has edge residuals 0.5-1.9%. Worst cases per row are in the 'cascade worst case' column.
   - Which ingredient does what (tt/25 C, buf_4 / buf_8, worst delay / slew): stage fit + Q(V) with the 10 fF gate table, fit loads 10/60 fF: 4.9% / 15.6% and 3.9% / 10.7%; same with fit loads 0.5/10/60/500 fF: 5.9% / 14.8% and 5.8% / 12.1% (the bracketing loads alone make it worse: they remove the pull-up fit error that offset the gate table's missing Miller feedback); cascade, fit loads 10/60 fF: 5.3% / 7.7% and 5.5% / 8.0% (falling output at 1 fF: -15.6% -> +0.4%; left: rise slew +5.5 ... +7.7% at 1 fF, the pull-up fit at Vsg 1.44-1.59 V, and the 250 fF fall -5.3% delay / -5.9% slew, the output stage's nMOS fit +19% at Vgs = Vds = VDD where the 10/60 fF trajectories do not go); cascade, fit loads 0.5/10/60/500 fF: 3.5% / 4.3% and 3.4% / 5.2%. Only these two fit-load sets were tried with the cascade.
-  - Rows of the cascade column still above 5%: inv_2 tt/25 C +5.5% slew_rise @150 ps/1 fF; buf_8 tt/25 C +5.2% slew_rise @150 ps/1 fF; bufbuf_8 tt/25 C +7.1% slew_rise @150 ps/1 fF; nand2_4 tt/25 C +5.9% delay_fall @60 ps/1 fF; inv_2 ss/150 C +6.7% delay_fall @60 ps/1 fF; bufbuf_8 ss/150 C +5.4% slew_rise @20 ps/1 fF; nand2_4 ss/150 C +7.3% delay_fall @150 ps/1 fF. All sit at 1 fF, model slower than the cell: rising-output slews (the light-load pull-up region measured on buf_4 above, Vsg 1.44-1.59 V; not re-measured per cell) and falling-output delays of the single-stage cells (output switching while the input is mid-ramp). Not attributed further in this run.
+  - Rows of the cascade column still above 5%: inv_2 tt/25 C +5.5% slew_rise @150 ps/1 fF; buf_8 tt/25 C +5.2% slew_rise @150 ps/1 fF; bufbuf_8 tt/25 C +7.1% slew_rise @150 ps/1 fF; nand2_4 tt/25 C +5.9% delay_fall @60 ps/1 fF; inv_2 ss/150 C +6.7% delay_fall @60 ps/1 fF; bufbuf_8 ss/150 C +5.4% slew_rise @20 ps/1 fF; nand2_4 ss/150 C +7.3% delay_fall @150 ps/1 fF. All sit at 1 fF, model slower than the cell: rising-output slews (the light-load pull-up region measured on buf_4 above, Vsg 1.44-1.59 V; not re-measured per cell) and falling-output delays of the single-stage cells (output switching while the input is mid-ramp). Attributed by the table-current diagnostic below: the nth-power form.
+- Which part of the remaining >5 % rows is the nth-power form (table-current diagnostic; `python bench/cell_table_diag.py` for the whole run, 3 workers, about 20 min; `--reuse RUN` re-runs only the behavioural decks on an earlier run's transistor-level tables and fits). The same cascade / stage fit + Q(V) deck (same charge tables Q, Qg, Qp, same gate drive, fit loads 0.5/10/60/500 fF, the report's load set), with every nth-power current, output stage and pre-driver alike, replaced by the network's own ngspice DC current as a bilinear B-source table (`compare(..., current="table")`, `behav.table_funcs`, templates/cell_table_funcs.sp; read from the stage fit's surface file in the run folder): the 0..VDD grid the stage fit is fitted to (0.025 V), plus the same networks swept 0.6 V (output) and 0.3 V (gate) beyond the rails, signed. This is a diagnostic, not a model. Run folders `cell-tablediag-20261216-091220-8z9f3at7` (transistor level, fits, nth-power and table columns) and `cell-tablediag-20261216-093747-bp9n_ho3` (the same fits reused; all three behavioural columns re-run, the nth-power and table columns reproduce to the digit). Error columns: worst |error| over the load set without 10 fF; in the first column, the row's nth-power worst case and the table model's error on that same case.
+
+| cell | corner | row's worst case: nth-power -> table | nth-power: worst delay / slew | table current: worst delay / slew | table worst case | table within 5 % | table, 0..VDD grid only: worst delay / slew (worst case) |
+|---|---|---|---|---|---|---|---|
+| inv_2 | tt/25 C | slew_rise @150 ps/1 fF: +5.5% -> +0.9% | 5.2% / 5.5% | 0.5% / 0.9% | +0.9% slew_rise @150 ps/1 fF | yes | 3.4% / 3.6% (-3.6% slew_fall @20 ps/1 fF) |
+| buf_8 | tt/25 C | slew_rise @150 ps/1 fF: +5.2% -> +1.4% | 3.4% / 5.2% | 0.1% / 1.4% | +1.4% slew_rise @150 ps/1 fF | yes | 1.3% / 2.3% (-2.3% slew_fall @60 ps/1 fF) |
+| bufbuf_8 | tt/25 C | slew_rise @150 ps/1 fF: +7.1% -> +3.3% | 1.7% / 7.1% | 0.5% / 3.3% | +3.3% slew_rise @150 ps/1 fF | yes | 0.7% / 3.6% (-3.6% slew_fall @60 ps/1 fF) |
+| nand2_4 | tt/25 C | delay_fall @60 ps/1 fF: +5.9% -> +0.1% | 5.9% / 5.1% | 0.5% / 1.0% | +1.0% slew_fall @60 ps/1 fF | yes | 4.5% / 1.9% (+4.5% delay_rise @20 ps/1 fF) |
+| inv_2 | ss/150 C | delay_fall @60 ps/1 fF: +6.7% -> +0.7% | 6.7% / 4.5% | 1.0% / 0.8% | +1.0% delay_fall @20 ps/1 fF | yes | 3.5% / 3.3% (+3.5% delay_fall @20 ps/1 fF) |
+| bufbuf_8 | ss/150 C | slew_rise @20 ps/1 fF: +5.4% -> +2.3% | 1.5% / 5.4% | 0.4% / 2.9% | +2.9% slew_rise @150 ps/1 fF | yes | 0.6% / 2.1% (+2.1% slew_rise @150 ps/1 fF) |
+| nand2_4 | ss/150 C | delay_fall @150 ps/1 fF: +7.3% -> -0.4% | 7.3% / 6.6% | 0.4% / 1.4% | +1.4% slew_fall @150 ps/1 fF | yes | 5.3% / 1.3% (+5.3% delay_rise @20 ps/1 fF) |
+
+  - All 7 rows come within 5% with the table current (worst 3.3%, bufbuf_8 tt/25 C), where the nth-power stage fits miss by 5.2-7.3%. The nth-power model's nominal values match the report's cascade column (same worst figures). So the residual of these rows is the nth-power form: one Vt/n/K/m/lam set per network cannot follow the network's current over the light-load trajectories (mid-Vgs with the output near the far rail, see the buf_4 pull-up measurement above), although the charge tables and the gate drive are good to about 1% at 1 fF (inv_2, nand2_4, buf_8: table worst 0.9-1.4%).
+  - With the 0..VDD grid only, linearly extended beyond it, nand2_4 ss/150 C still missed: +5.3% delay_rise at 20 ps/1 fF (tt: +4.5%; inv_2: +3.5% / -3.6% at 20 ps/1 fF). The cause was the grid's range. At a 20 ps input into 1 fF the gate-drain charge drives the output past the rail before it switches. For nand2_4 ss/150 C, rising output, the cell's output dips to -0.239 V and the table model's to -0.337 V (hand runs of the rows' decks at tmax 0.02 ps, /tmp). There the linear extension of the 0..VDD table misses the reverse current of the pull-down network. Along the table model's dip, at (Vg, Vo) = (0.92, -0.28) V it gives -102 uA against -173 uA from the network swept there, and at (0.38, -0.34) V -0.2 uA against -23.5 uA, so the model's output climbs back from below the rail later than the cell's. The deck is not the cause: with the time step cut from 0.83 to 0.02 ps and reltol 1e-5 the cell's delay moved by 0.003 ps and the table model's by 0.002 ps (22.38 vs 23.56 ps). With the networks swept beyond the rails (signed, the grid now in the surface file) the case reads +0.2%, and the row 0.4% / 1.4%. The nth-power functions extend past the rails by their source/drain-swap branch, so this region is not what limits the model.
+  - What remains in the table column is not attributed further: up to +3.3% rise slew at 1 fF on bufbuf_8 (its pre-driver's gate is the 10 fF voltage table of an earlier internal net, the only measured gate input left in the cascade), +1.4% elsewhere.
+  - Test: `tests/test_cell_stagefit.py::test_table_current_inv2_1ff_within_5pct_of_transistor_level` (inv_2 tt/25 C, 1 fF, 20 and 150 ps, bound 5%; measured 0.9%).
+  - `hushwire fit-cell CELL --from-netlist [--check]` writes the adopted model. With `--gate-mode cascade`, the default for multi-stage cells, it writes the stage fit at 0.5/10/60/500 fF plus the pre-driver fit (`stage_fit.cascade`). `--gate-mode wave` gives the earlier form. buf_1 tt/25 C `--check`: cascade worst delay 3.0%, slew 2.0%, the same as its cascade column.
 - Tuning W at one load moves the error rather than removing it: it fixes the 10 fF delay, but light and heavy loads then err in opposite directions because the model's current-voltage shape, not its scale, is off.
