@@ -33,7 +33,7 @@ to a temporary name and renamed, so a failed run never leaves half a file.
 | `hushwire fit-cell sky130_fd_sc_hd__buf_8 --from-netlist [--check] [--stage-fit] [--gate-mode wave\|cascade]` | output stage folded into effective nMOS/pMOS widths (parallel: sum; series stack: 1/W = Σ 1/Wi), Cin, Cd, Cm and internal-node ramp from ngspice; `--stage-fit`: nth-power fitted to the stage's own ngspice current + charge table Q(Vg, Vo); `--gate-mode cascade` (default for multi-stage cells, the adopted model): stage-fitted pre-driver driving the output stage's gate | `reports/cell_fit.md` (`python bench/cell_fit_report.py`) |
 | `hushwire rlc --layer met2 --pitch min --lines 3 [--spice F --length 500 --model T\|pi\|reduced]` | Magic extraction at two lengths, differenced into per-metre R, Maxwell C, Cc; partial inductance (self: Ruehli/Grover rectangular bar; mutual: Grover parallel filaments; return: ideal ground plane at the substrate surface by images) | `reports/rlc.md` (`python bench/rlc_report.py`), `python bench/rlc_time.py` |
 | `hushwire fdtd --lines 3 --victim 2 --case out-of-phase --shield active --driver buf_4 --length 2mm --corner tt --temp 150 [--spef F] [--plot F]` | coupled n-line RLC FDTD (eqs (1)–(21) of the active-shielding paper), nth-power drivers solved by Newton per step; noise peak/area, 50 % delay, energy; SPEF | `reports/fdtd.md`; `hushwire fdtd-check` (vs ngspice, same ladder), `hushwire fdtd-cells` (vs transistor-level cells), `python bench/fdtd_vs_ngspice.py` |
-| `hushwire lib --cells sample --corner ss --temp 150 --vdd 1.60 [--index full\|5x5] [--refine 0.03] [--netlist plain\|extracted]` | NLDM Liberty from ngspice; `--refine` adds index points per arc where the table misses simulated edge midpoints; `--netlist extracted` characterises Magic layout extractions (C only) instead of the kit's plain netlists; `hushwire lib-compare` against the kit's tables | `reports/liberty*.md` (`python bench/liberty_report.py`), `python bench/liberty_throughput.py` |
+| `hushwire lib --cells sample --corner ss --temp 150 --vdd 1.60 [--index full\|5x5] [--refine 0.03] [--netlist plain\|extracted\|extracted-rc]` | NLDM Liberty from ngspice; `--refine` adds index points per arc where the table misses simulated edge midpoints; `--netlist extracted` characterises Magic layout extractions (C only), `extracted-rc` adds extresist's R network (reduced, per-net C kept) instead of the kit's plain netlists; `hushwire lib-compare` against the kit's tables | `reports/liberty*.md` (`python bench/liberty_report.py`; ss gap attribution `python bench/liberty_corner_step.py`), `python bench/liberty_throughput.py` |
 | `hushwire sta / replay / sdf --liberty tt_025C_1v80 --length-um 1000` | OpenSTA on the bus with our SPEF, `write_path_spice` replayed in ngspice beside `report_dcalc`, crosstalk-aware SDF | `reports/sta.md` (`python bench/sta_sweep.py`) |
 
 The FDTD time loop runs in a small C kernel (`fdtd/templates/fdtd_kernel.c`) built at run time with
