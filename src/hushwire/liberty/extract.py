@@ -69,25 +69,9 @@ def _template(name="extract_cell.tcl"):
 
 
 def split_subckt(text, name):
-    """(ports, device lines, cap lines [(a, b, farad)]) of the first .subckt `name` in text."""
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s([^\n]*)\n(.*?)^\.ends", text,
-                  re.M | re.S | re.I)
-    if not m:
-        raise HushwireError(f"extracted netlist: no .subckt {name}")
-    ports = m.group(1).split()
-    devs, caps = [], []
-    for ln in m.group(2).splitlines():
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        tok = s.split()
-        kind = tok[0][0].upper()
-        if kind == "X":
-            devs.append(s)
-        elif kind == "C" and len(tok) == 4:
-            caps.append((tok[1], tok[2], spice_number(tok[3])))
-        else:
-            raise HushwireError(f"extracted netlist of {name}: line not understood: '{s}'")
+    """(ports, device lines, cap lines [(a, b, farad)]) of the first .subckt `name` in text
+    (a capacitance-only extraction: a resistor line is an error)."""
+    ports, devs, res, caps = split_subckt_rc(text, name, allow_r=False)
     return ports, devs, caps
 
 
@@ -201,12 +185,13 @@ def _run_magic(script, run_dir, label, timeout):
     return proc, log
 
 
-def split_subckt_rc(text, name):
+def split_subckt_rc(text, name, allow_r=True):
     """(ports, device lines, resistors [(a, b, ohm)], caps [(a, b, farad)]) of .subckt `name`."""
+    what = "extracted R+C netlist" if allow_r else "extracted netlist"
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s([^\n]*)\n(.*?)^\.ends", text,
                   re.M | re.S | re.I)
     if not m:
-        raise HushwireError(f"extracted R+C netlist: no .subckt {name}")
+        raise HushwireError(f"{what}: no .subckt {name}")
     devs, res, caps = [], [], []
     for ln in m.group(2).splitlines():
         s = ln.strip()
@@ -216,12 +201,12 @@ def split_subckt_rc(text, name):
         kind = tok[0][0].upper()
         if kind == "X":
             devs.append(s)
-        elif kind == "R" and len(tok) == 4:
+        elif kind == "R" and len(tok) == 4 and allow_r:
             res.append((tok[1], tok[2], spice_number(tok[3])))
         elif kind == "C" and len(tok) == 4:
             caps.append((tok[1], tok[2], spice_number(tok[3])))
         else:
-            raise HushwireError(f"extracted R+C netlist of {name}: line not understood: '{s}'")
+            raise HushwireError(f"{what} of {name}: line not understood: '{s}'")
     return m.group(1).split(), devs, res, caps
 
 
