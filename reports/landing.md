@@ -8,3 +8,10 @@ Found on the way: ngspice here is built with OpenMP and starts a second libgomp 
 while waiting. Two ngspice processes on two cores then ran an 8 s cell deck for more than 120 s
 (killed); `OMP_WAIT_POLICY=PASSIVE` (set by `spice/runner.py` for every ngspice run) brought them to
 9.1 and 9.7 s.
+
+## 2026-12-16, session 3
+
+- Fresh clone of 2e01233, `CI=true taskset -c 0,1 bash .ci/run` (2 cores) while three helper
+  sessions ran ngspice on the other cores: **183 passed, 17 xfailed in 17 min 17 s**.
+- Fresh clone of the README commit after it, `bash .ci/run` on 8 cores: 184 passed, 17 xfailed in
+  7 min 54 s. Both well inside the 60 min limit.
