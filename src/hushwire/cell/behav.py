@@ -90,12 +90,7 @@ def gate_pwl(dm, slew_in, th, gate_rises_first, mode, node=None):
         if k == 0:
             pts.append((0.0, v[0]))
         pts.extend(zip(tin + t, v))
-    # the sampled crossings can tie (meas interpolation on a 0.5 ps grid); keep time increasing
-    out, last = [], -1.0
-    for t, v in pts:
-        t = max(t, last + 1e-15)
-        out.append((t, v))
-        last = t
+    out = _increasing(pts)
     if out[1][0] <= 0:
         raise HushwireError(f"{dm.cell}: gate waveform starts before t = 0 (slew {slew_in:g} s)")
     return out
@@ -124,6 +119,12 @@ def pre_gate_pwl(gw, vdd, slew_in, th):
         if k == 0:
             pts.append((0.0, v[0]))
         pts.extend(zip(tin + t, v))
+    return _increasing(pts)
+
+
+def _increasing(pts):
+    """PWL points with strictly increasing times: the sampled crossings can tie (meas
+    interpolation on a 0.5 ps grid), so a tied time moves 1 fs past the previous one."""
     out, last = [], -1.0
     for t, v in pts:
         t = max(t, last + 1e-15)

@@ -115,17 +115,7 @@ def extract_cell(cell, run_dir, timeout=120):
         raise HushwireError("extract_cell.tcl template: unfilled placeholder")
     script = run_dir / f"{c.name}.extract.tcl"
     atomic_write_text(script, text)
-    cmd = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
-    try:
-        proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise HushwireError("magic not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise HushwireError(f"cell {c.short}: magic timed out after {timeout} s ({script})") \
-            from None
-    log = run_dir / f"{c.name}.magic.log"
-    log.write_text(proc.stdout + "\n" + proc.stderr)
+    proc, log = _run_magic(script, run_dir, f"cell {c.short}", timeout)
     if not out.is_file():
         raise HushwireError(f"cell {c.short}: magic wrote no {out.name} "
                             f"(exit {proc.returncode}, log {log})")
