@@ -24,24 +24,15 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from hushwire.cell.behav import BOUND, LOADS, compare
-from hushwire.cell.driver import C_REF, CASCADE_FIT_LOADS
+from hushwire.cell.driver import CASCADE_FIT_LOADS
+
+from cell_fit_report import worst_case   # bench/ is on sys.path when run as a script
 from hushwire.fsio import atomic_write_json, new_run_dir
 
 # the cascade column's rows above 5 % (reports/cell_fit.md, run cell-report-20261216-082713)
 ROWS = (("inv_2", "tt", 25.0), ("buf_8", "tt", 25.0), ("bufbuf_8", "tt", 25.0),
         ("nand2_4", "tt", 25.0), ("inv_2", "ss", 150.0), ("bufbuf_8", "ss", 150.0),
         ("nand2_4", "ss", 150.0))
-
-
-def worst_case(rows):
-    best = None
-    for r in rows:
-        if abs(r["load"] - C_REF) < 1e-21:
-            continue
-        for k in r:
-            if k.startswith("err_") and (best is None or abs(r[k]) > abs(best[0])):
-                best = (r[k], k[4:], r["slew_in"], r["load"])
-    return best
 
 
 def job(cell, corner, temp, root, reuse=None):

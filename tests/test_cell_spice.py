@@ -6,35 +6,20 @@ measured internal ramp); the full 8-cell x 2-corner table is bench/cell_fit_repo
 reports/cell_fit.md. Each cell's ngspice comparison runs once per test session (shared across
 xdist workers through a file lock in the run root).
 """
-import fcntl
-import os
-import pickle
-from pathlib import Path
-
 import pytest
 
 from hushwire.cell.behav import BOUND, compare
 from hushwire.cell.driver import C_REF, DriverModel, driver_model
 from hushwire.cell.reference import kit_pin_capacitance
-from hushwire.fsio import run_root
+from shared_runs import once
 
 pytestmark = pytest.mark.slow
 
 
 def shared_compare(cell):
     """compare(cell, 'tt', 25) computed once per session, shared between xdist workers."""
-    d = Path(run_root()) / "test-cell-shared"
-    d.mkdir(parents=True, exist_ok=True)
-    pkl = d / f"{cell}.pkl"
-    with open(d / f"{cell}.lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if pkl.is_file():
-            return pickle.loads(pkl.read_bytes())
-        r = compare(cell, "tt", 25.0, d / cell, loads=TEST_LOADS)
-        tmp = pkl.with_suffix(".tmp")
-        tmp.write_bytes(pickle.dumps(r))
-        os.replace(tmp, pkl)
-        return r
+    return once("test-cell-shared", cell,
+                lambda d: compare(cell, "tt", 25.0, d, loads=TEST_LOADS))
 
 
 # a subset of the report's load set (CI budget); 10 fF is the internal-ramp table's load
@@ -128,20 +113,10 @@ STAGE_XFAIL = {
 
 def shared_stage(cell):
     """Stage fit + Q(V) compare of `cell` (tt/25 C, TEST_LOADS), once per session."""
-    d = Path(run_root()) / "test-cell-shared"
-    d.mkdir(parents=True, exist_ok=True)
-    pkl = d / f"{cell}-stage.pkl"
     nominal = shared_compare(cell)
-    with open(d / f"{cell}-stage.lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if pkl.is_file():
-            return pickle.loads(pkl.read_bytes())
-        r = compare(cell, "tt", 25.0, d / f"{cell}-stage", char=nominal["char"],
-                    stage_fit=True, charge=True)
-        tmp = pkl.with_suffix(".tmp")
-        tmp.write_bytes(pickle.dumps(r))
-        os.replace(tmp, pkl)
-        return r
+    return once("test-cell-shared", f"{cell}-stage",
+                lambda d: compare(cell, "tt", 25.0, d, char=nominal["char"], stage_fit=True,
+                                  charge=True))
 
 
 @pytest.mark.parametrize("cell,quantity", [

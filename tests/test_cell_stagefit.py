@@ -53,27 +53,12 @@ CASCADE_LOADS = (1e-15, 10e-15, 30e-15, 250e-15)     # 10 fF (the gate table's l
 def shared_cascade(cell):
     """compare(cell, tt, 25 C, gate mode 'cascade', fit loads driver.CASCADE_FIT_LOADS) once per
     session, shared between xdist workers through a file lock in the run root."""
-    import fcntl
-    import os
-    import pickle
-    from pathlib import Path
-
     from hushwire.cell.behav import compare
     from hushwire.cell.driver import CASCADE_FIT_LOADS
-    from hushwire.fsio import run_root
-    d = Path(run_root()) / "test-cell-cascade"
-    d.mkdir(parents=True, exist_ok=True)
-    pkl = d / f"{cell}.pkl"
-    with open(d / f"{cell}.lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if pkl.is_file():
-            return pickle.loads(pkl.read_bytes())
-        r = compare(cell, "tt", 25.0, d / cell, loads=CASCADE_LOADS, modes=("cascade",),
-                    stage_fit=True, charge=True, fit_loads=CASCADE_FIT_LOADS)
-        tmp = pkl.with_suffix(".tmp")
-        tmp.write_bytes(pickle.dumps(r))
-        os.replace(tmp, pkl)
-        return r
+    from shared_runs import once
+    return once("test-cell-cascade", cell,
+                lambda d: compare(cell, "tt", 25.0, d, loads=CASCADE_LOADS, modes=("cascade",),
+                                  stage_fit=True, charge=True, fit_loads=CASCADE_FIT_LOADS))
 
 
 @pytest.mark.slow

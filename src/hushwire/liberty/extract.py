@@ -90,6 +90,17 @@ def device_mismatch(plain_trs, ext_trs):
     return out
 
 
+def check_devices(c, ports, dev_lines, what, where):
+    """Error naming the cell unless the extracted device lines match the plain netlist
+    (device_mismatch: model, gate, drain/source unordered, bulk, W, L)."""
+    _, ext_trs = cellmod.parse_subckt(f".subckt {c.name} {' '.join(ports)}\n"
+                                      + "\n".join(dev_lines), c.name)
+    bad = device_mismatch(c.transistors, ext_trs)
+    if bad:
+        raise HushwireError(f"cell {c.short}: {what} devices differ from the plain netlist "
+                            f"({len(bad)} differences, first: {bad[0]}; {where})")
+
+
 def net_caps(caps):
     """Total parasitic capacitance (F) attached to each net (coupling counted on both nets)."""
     tot = Counter()
@@ -127,12 +138,7 @@ def extract_cell(cell, run_dir, timeout=120):
     if sorted(ports) != sorted(c.ports):
         raise HushwireError(f"cell {c.short}: extracted ports {ports} differ from the plain "
                             f"netlist's {c.ports} ({out})")
-    _, ext_trs = cellmod.parse_subckt(f".subckt {c.name} {' '.join(ports)}\n"
-                                      + "\n".join(devs), c.name)
-    bad = device_mismatch(c.transistors, ext_trs)
-    if bad:
-        raise HushwireError(f"cell {c.short}: extracted devices differ from the plain netlist "
-                            f"({len(bad)} differences, first: {bad[0]}; {out})")
+    check_devices(c, ports, devs, "extracted", out)
     body = "\n".join(devs + [f"C{k} {a} {b} {v:.6g}" for k, (a, b, v) in enumerate(caps)])
     sub = (f"* {c.name}: extracted by hushwire from {mag} with Magic "
            f"(ext2spice cthresh 0; capacitance only, no resistance)\n"
@@ -336,12 +342,7 @@ def extract_cell_rc(cell, run_dir, timeout=120, well_r=False, reduce=True):
     par = lambda n: parent_net(n, nets)   # noqa: E731
     # device check with every terminal mapped back to its parent net
     mapped = [_map_device_line(d, par) for d in devs]
-    _, ext_trs = cellmod.parse_subckt(f".subckt {c.name} {' '.join(ports)}\n"
-                                      + "\n".join(mapped), c.name)
-    bad = device_mismatch(c.transistors, ext_trs)
-    if bad:
-        raise HushwireError(f"cell {c.short}: R+C extracted devices differ from the plain netlist "
-                            f"({len(bad)} differences, first: {bad[0]}; {where})")
+    check_devices(c, ports, mapped, "R+C extracted", where)
     unknown = sorted({par(n) for a, b, _ in res for n in (a, b)} - nets)
     if unknown:
         raise HushwireError(f"cell {c.short}: R+C netlist has nets {unknown[:3]} unknown to the "
